@@ -10,6 +10,30 @@ from auric import ROOT, sizing
 
 TEMPLATES = ROOT / "auric" / "templates"
 CELL_NETLIST = ROOT / "designs" / "comparator" / "comparator.spice"
+BENCHES = ROOT / "benches"
+
+# bench conditions shared by every deck
+BENCH = {
+    "vcm": 0.9,
+    "vrefp": 1.3,
+    "vrefn": 0.5,
+    "period_ns": 10.0,
+    "edge_ns": 0.1,
+    "load_ff": 20,
+    "max_step_ps": 50,
+    "settle_cycles": 2,
+}
+
+# clock edges within the period, in ns; width is rise to start of fall
+CLOCK = {
+    name: {"rise": rise, "fall": fall, "width": round(fall - rise - BENCH["edge_ns"], 3)}
+    for name, rise, fall in [
+        ("clk1", 0.2, 4.8),
+        ("clk1a", 0.2, 4.6),
+        ("clk2", 5.2, 9.8),
+        ("clkl", 5.8, 9.6),
+    ]
+}
 
 
 def environment():
@@ -30,6 +54,24 @@ def cell(sizing_data):
     return render("comparator.spice.j2", title="comparator", sizing=sizing_data)
 
 
+def bench_templates():
+    return sorted(TEMPLATES.glob("bench_*.sp.j2"))
+
+
+def bench(template):
+    name = template.name.removeprefix("bench_").removesuffix(".sp.j2")
+    return name, render(template.name, name=name, bench=BENCH, clock=CLOCK)
+
+
+def write_benches(folder=BENCHES):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for template in bench_templates():
+        name, text = bench(template)
+        (folder / f"{name}.sp").write_text(text)
+        print(f"netlist: wrote {folder / name}.sp")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="auric netlist")
     parser.add_argument("--sizing", default=str(sizing.SIZING_PATH))
@@ -42,6 +84,7 @@ def main(argv=None):
         return 1
     Path(args.out).write_text(cell(data))
     print(f"netlist: wrote {args.out}")
+    write_benches()
     return 0
 
 
