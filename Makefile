@@ -1,0 +1,41 @@
+# AURIC comparator flow
+
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/comparator.toml
+
+.PHONY: all setup netlist layout rules signoff test clean
+
+all: signoff
+
+# set up the virtual environment
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e ".[test]"
+	touch $@
+
+# render the cell netlist and the bench decks
+netlist: setup
+	$(PY) -m auric.netlist
+
+# write the layout with Magic
+layout: setup
+	$(PY) -m auric.layout
+
+# run the project's own layout rules
+rules: layout
+	$(PY) -m auric.rules build/gds/comparator.gds
+
+# sign off the comparator; only a last line of SIGNOFF PASS is signed off
+signoff: netlist layout rules
+	signoff run $(CONFIG)
+
+test: setup
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+"""Design review cases simulated on the schematic."""
+
+import shutil
+import subprocess
+
+import jinja2
+import numpy as np
+from auric import ROOT, netlist, simulate, sizing
+
+FAULTS = ROOT / "tests" / "faults"
+
+def patched_cell(tmp_path, patch):
+    """Render the cell from a copy of the templates with a deliberate test bug applied."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "auric" / "templates", copy / "auric" / "templates")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / patch)], cwd=copy, check=True)
+    environment = netlist.environment()
+    environment.loader = jinja2.FileSystemLoader(copy / "auric" / "templates")
+    return environment.get_template("comparator.spice.j2").render(title="comparator", sizing=sizing.load())
+
+
+def lower_cell_decisions(cell, folder, corner, inputs):
+    """Decisions of the lower comparator (references swapped at its pins), one input a cycle."""
+    points = " ".join(f"{k * 10}n {v} {k * 10 + 9.99}n {v}" for k, v in enumerate(inputs))
+    deck = "\n".join([
+        "* lower comparator decisions",
+        simulate.corner_header(corner),
+        cell,
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vcm vcm 0 0.9",
+        "vrefp refp 0 1.3",
+        "vrefn refn 0 0.5",
+        "vclk1 clk1 0 pulse(0 {vdd} 0.2n 0.1n 0.1n 4.5n 10n)",
+        "vclk1a clk1a 0 pulse(0 {vdd} 0.2n 0.1n 0.1n 4.3n 10n)",
+        "vclk2 clk2 0 pulse(0 {vdd} 5.2n 0.1n 0.1n 4.5n 10n)",
+        "vclkl clkl 0 pulse(0 {vdd} 5.8n 0.1n 0.1n 3.7n 10n)",
+        f"vd vd 0 pwl({points})",
+        "binp inp 0 v=0.9+v(vd)/2",
+        "binn inn 0 v=0.9-v(vd)/2",
+        "xlow inp inn refn refp vcm clk1 clk1a clk2 clkl q qb vdd vss comparator",
+        "cq q 0 20f",
+        "cqb qb 0 20f",
+        ".control",
+        f"tran 50p {len(inputs) * 10}n",
+        "wrdata decisions.txt v(q)",
+        ".endc",
+        ".end",
+        ""])
+    simulate.run(deck, folder)
+    data = np.loadtxt(folder / "decisions.txt")
+    late = [np.argmin(abs(data[:, 0] - (k * 10 + 9.5) * 1e-9)) for k in range(len(inputs))]
+    return [bool(data[index, 1] > 0.8) for index in late]
+
+
+# inputs around the lower trip point of -0.2 V, each after a full-scale history
+INPUTS = [0.8, -0.15, -0.8, -0.25, 0.8, -0.1, -0.8, -0.3]
+EXPECTED = [vd > -0.2 for vd in INPUTS]
+
+
+def test_lower_comparator_samples_its_references(tmp_path):
+    print("simulating the lower comparator at ss_cold")
+    cell = netlist.cell(sizing.load())
+    assert lower_cell_decisions(cell, tmp_path, "ss_cold", INPUTS) == EXPECTED
+
+
+def test_single_device_reference_switches_fail_lower_comparator(tmp_path):
+    print("simulating single-device reference switches at ss_cold")
+    cell = patched_cell(tmp_path, "reference_single_device.patch")
+    assert "nfet_01v8 w=" in cell
+    assert lower_cell_decisions(cell, tmp_path / "run", "ss_cold", INPUTS) != EXPECTED
