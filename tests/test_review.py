@@ -19,8 +19,8 @@ def patched_cell(tmp_path, patch):
     return environment.get_template("comparator.spice.j2").render(title="comparator", sizing=sizing.load())
 
 
-def lower_cell_decisions(cell, folder, corner, inputs):
-    """Decisions of the lower comparator (references swapped at its pins), one input a cycle."""
+def decisions(cell, folder, corner, inputs, lower=False):
+    """Decisions and the xp, xn common mode 0.4 ns into the decision, one input a cycle."""
     points = " ".join(f"{k * 10}n {v} {k * 10 + 9.99}n {v}" for k, v in enumerate(inputs))
     deck = "\n".join([
         "* lower comparator decisions",
@@ -38,19 +38,21 @@ def lower_cell_decisions(cell, folder, corner, inputs):
         f"vd vd 0 pwl({points})",
         "binp inp 0 v=0.9+v(vd)/2",
         "binn inn 0 v=0.9-v(vd)/2",
-        "xlow inp inn refn refp vcm clk1 clk1a clk2 clkl q qb vdd vss comparator",
+        f"xdut inp inn {'refn refp' if lower else 'refp refn'} vcm clk1 clk1a clk2 clkl q qb vdd vss comparator",
         "cq q 0 20f",
         "cqb qb 0 20f",
         ".control",
         f"tran 50p {len(inputs) * 10}n",
-        "wrdata decisions.txt v(q)",
+        "let common = (v(xdut.xp) + v(xdut.xn)) / 2",
+        "wrdata decisions.txt v(q) common",
         ".endc",
         ".end",
         ""])
     simulate.run(deck, folder)
     data = np.loadtxt(folder / "decisions.txt")
     late = [np.argmin(abs(data[:, 0] - (k * 10 + 9.5) * 1e-9)) for k in range(len(inputs))]
-    return [bool(data[index, 1] > 0.8) for index in late]
+    deciding = [np.argmin(abs(data[:, 0] - (k * 10 + 6.3) * 1e-9)) for k in range(len(inputs))]
+    return [bool(data[index, 1] > 0.8) for index in late], [data[index, 3] for index in deciding]
 
 
 # inputs around the lower trip point of -0.2 V, each after a full-scale history
@@ -61,11 +63,34 @@ EXPECTED = [vd > -0.2 for vd in INPUTS]
 def test_lower_comparator_samples_its_references(tmp_path):
     print("simulating the lower comparator at ss_cold")
     cell = netlist.cell(sizing.load())
-    assert lower_cell_decisions(cell, tmp_path, "ss_cold", INPUTS) == EXPECTED
+    assert decisions(cell, tmp_path, "ss_cold", INPUTS, lower=True)[0] == EXPECTED
 
 
 def test_single_device_reference_switches_fail_lower_comparator(tmp_path):
     print("simulating single-device reference switches at ss_cold")
     cell = patched_cell(tmp_path, "reference_single_device.patch")
     assert "nfet_01v8 w=" in cell
-    assert lower_cell_decisions(cell, tmp_path / "run", "ss_cold", INPUTS) != EXPECTED
+    assert decisions(cell, tmp_path / "run", "ss_cold", INPUTS, lower=True)[0] != EXPECTED
+
+
+# inputs around the upper trip point of +0.2 V, each after a full-scale history
+NEAR_UPPER = [-0.8, 0.205, 0.8, 0.195, -0.8, 0.203, 0.8, 0.197]
+
+
+def test_anchored_common_mode_holds_the_input_pair(tmp_path):
+    print("simulating the upper comparator at tt and ss_cold")
+    cell = netlist.cell(sizing.load())
+    for corner in ["tt", "ss_cold"]:
+        decided, levels = decisions(cell, tmp_path / corner, corner, NEAR_UPPER)
+        print(corner, "common mode during the decision", [round(level, 3) for level in levels])
+        assert decided == [vd > 0.2 for vd in NEAR_UPPER]
+        assert min(levels[1:]) > 0.68
+
+
+def test_floating_bottom_plates_lose_the_common_mode(tmp_path):
+    print("simulating the cell without common-mode anchors at tt")
+    cell = patched_cell(tmp_path, "no_common_mode_anchor.patch")
+    assert "Xsacipn" not in cell
+    _, levels = decisions(cell, tmp_path / "run", "tt", NEAR_UPPER)
+    print("common mode during the decision", [round(level, 3) for level in levels])
+    assert max(levels[1:]) < 0.68

@@ -1,0 +1,55 @@
+# AURIC user guide
+
+## The comparator
+
+The cell `comparator` is the switched-capacitor dynamic comparator of the sub-ADC (Low-Power Mixed-Architecture ADC, Section 5, Fig. 9). Each side has an input capacitor Ci of four unit MIM capacitors and a reference capacitor Cr of one unit. The top plates of both meet at the latch input, xp or xn. In the sample phase the bottom plates of Ci follow the input and those of Cr take the reference, while the top plates are held at vcm. In the redistribution phase the bottom plates of p and n are shorted, so
+
+    v(xp) - v(xn) = [Cr (Vrefp - Vrefn) - Ci (Vinp - Vinn)] / Ctot
+
+and the comparator trips at Vinp - Vinn = (Cr/Ci)(Vrefp - Vrefn) = +0.2 V for the 0.8 V reference. The lower comparator of the sub-ADC is the same cell with refp and refn swapped at its pins, and it trips at -0.2 V. A StrongARM latch decides on the rising edge of clkl, and an SR latch of two NAND gates holds the decision while the StrongARM resets.
+
+### Ports
+
+| Port | Direction | Nominal | Description |
+|---|---|---|---|
+| inp, inn | in | 0.9 V common mode, 0.8 V differential full scale | sampled input |
+| refp, refn | in | 1.3 V and 0.5 V | reference (swapped on the lower comparator) |
+| vcm | in | 0.9 V | top-plate reset and bottom-plate common mode |
+| clk1 | in | high from 0.2 ns to 4.8 ns | bottom-plate sampling phase |
+| clk1a | in | high from 0.2 ns to 4.6 ns | top-plate sampling edge (falling) |
+| clk2 | in | high from 5.2 ns to 9.8 ns | redistribution phase |
+| clkl | in | high from 5.8 ns to 9.6 ns | latch clock |
+| q, qb | out | CMOS levels, at most 20 fF load each | decision, q high when Vinp - Vinn is above the trip point |
+| vdd, vss | supply | 1.8 V, 0 V | |
+
+The clock times are the starts of 100 ps edges within a 10 ns period. The outputs are specified for a load of up to 20 fF on each of q and qb, which covers the selection logic that the outputs drive in a 1.5-bit stage. Every bench puts exactly this load on both outputs, so the decision time and the supply current are signed off with it.
+
+### Circuit
+
+Every clock pin enters the cell through two local inverters powered from vdd, which give the true and complement drive of the switches (s1 and s1b from clk1, s1a and s1ab from clk1a, s2 and s2b from clk2, sl from clkl). The switch drive is therefore part of the measured supply current.
+
+Every switch that passes a voltage near mid-supply is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt. This includes the reference switches. The lower comparator has 1.3 V on its refn pin and 0.5 V on its refp pin, so a single nfet_01v8 on refn or pfet_01v8 on refp would stay off at ss_cold. The test `test_single_device_reference_switches_fail_lower_comparator` applies that variant to a copy and shows the lower cell deciding -0.15 V as below its trip point at ss_cold.
+
+The bottom plates of each side are shorted p to n in the redistribution phase, as in the plan, and each bottom plate is also connected to vcm through a small transmission gate (the common-mode anchors, `switch.anchor`). Without the anchors the shorted bottom plates float, so nothing but junction capacitance holds the common mode of xp and xn, and the gate charge of the input pair pulls it down when the tail turns on. In `test_floating_bottom_plates_lose_the_common_mode` (a copy without anchors, schematic at tt) the common mode of xp and xn 0.5 ns after the clkl edge was 0.59 V to 0.64 V, against 0.77 V to 0.79 V with the anchors (`test_anchored_common_mode_holds_the_input_pair`, which also gives 0.71 V to 0.76 V at ss_cold). A low-Vt input pair near 0.6 V at ss_cold has little overdrive left. The differential charge, and so the trip point, is the same as with the short alone, because vcm moves both sides alike.
+
+The StrongARM latch has an nfet_01v8_lvt input pair, a clocked NMOS tail, cross-coupled inverters and four PMOS reset devices. The NAND gates of the SR latch take the StrongARM outputs on the NMOS next to vss. That device is on and has both ends at vss during the reset phase whatever the state of the SR latch, so the load on op and on does not depend on the previous decision. With the StrongARM outputs on the upper NMOS of the stack instead, the floating node between the two NMOS loads one output and not the other, and the decision then depends on the previous one.
+
+### First-cut sizing
+
+The sizes live in `designs/comparator/sizing.toml`. The netlist template and the layout generator both read it, so a change there moves schematic and layout together. The first cut was sized by hand as follows.
+
+| Group | Size | Reason |
+|---|---|---|
+| unit capacitor | 2.8 x 2.8 um | about 17 fF at 2 fF/um2, so Ci is about 70 fF and the kT/C noise sqrt(2kT Ctot)/Ci is about 0.5 mV at 125 C with Ctot near 100 fF, which leaves room for the latch noise under 0.8 mV |
+| input and top-plate switches | 5 um n and p | about 25 kOhm um for a low-Vt gate at ss_cold gives 5 kOhm each, so the Ci loop settles with a time constant near 0.7 ns, six of them in the 4.4 ns clk1a phase |
+| bottom-plate shorts | 4 um n and p | the short drives Ci in series with the top-plate capacitance, about 10 fF, so its time constant is near 60 ps against the 0.6 ns before clkl |
+| reference switches | 1 um n and p | Cr is one unit, so 25 kOhm settles it within 1 ns |
+| anchors | 1 um n and p | they only hold the common mode |
+| input pair | 4 fingers of 2/0.3 um per side | Pelgrom offset of about 5.8 mV um / sqrt(2.4 um2), 3.7 mV at xp or 5.2 mV at the input (Ctot/Ci near 1.4), so three sigma stays near half of 30 mV |
+| tail | 2/0.15 um | |
+| cross-coupled pair | 1/0.15 um n and p | |
+| reset devices | 0.5/0.15 um | |
+| NAND gates | 1/0.15 um | they drive the 20 fF output load |
+| clock gates | 0.5 and 1 um, then 1 and 2 um | |
+
+A missing, unknown or garbled key stops the generator with a message that names it.
