@@ -1,0 +1,5 @@
+import sys
+
+from auric.layout import main
+
+sys.exit(main())

@@ -1,0 +1,285 @@
+"""Transmission-gate switch rows"""
+
+import math
+
+from auric.layout.caps import bbox, groups
+from auric.sizing import SizingError
+
+# left to right, with the terminal nets on the left and right strips of a finger
+GATES = [
+    ("stp", "top", "xp", "vcm"),
+    ("sip", "input", "inp", "cip"),
+    ("sacip", "anchor", "cip", "vcm"),
+    ("srp", "reference", "refn", "crp"),
+    ("sacrp", "anchor", "crp", "vcm"),
+    ("shi", "short", "cip", "cin"),
+    ("shr", "short", "crp", "crn"),
+    ("sacrn", "anchor", "vcm", "crn"),
+    ("srn", "reference", "crn", "refp"),
+    ("sacin", "anchor", "vcm", "cin"),
+    ("sin", "input", "cin", "inn"),
+    ("stn", "top", "vcm", "xn"),
+]
+CLOCKS = {"input": ("s1", "s1b"), "reference": ("s1", "s1b"), "top": ("s1a", "s1ab"),
+          "short": ("s2", "s2b"), "anchor": ("s2", "s2b")}
+N_BUSES = ("s1", "s1a", "s2")
+P_BUSES = ("s1b", "s1ab", "s2b")
+GROUPS = ("input", "reference", "short", "anchor", "top")
+PAIRS = [("vcm",), ("xp", "xn"), ("inp", "inn"), ("refn", "refp"), ("cip", "cin"), ("crp", "crn")]
+
+FINGER_MAX = 2.5
+WIDTH_MIN = 0.42
+TRACK = 0.37
+TRACK_PITCH = 0.52
+DIFF_SPACE = 0.34
+SWITCH_SPACE = 0.5
+RISER = 0.34
+RISER_CLEAR = 0.72
+
+
+def switch_size(data, group):
+    node = data.get("switch", {}).get(group) if isinstance(data.get("switch"), dict) else None
+    if not isinstance(node, dict):
+        raise SizingError(f"sizing: missing group [switch.{group}]")
+    values = []
+    for key in ("wn", "ln", "wp", "lp"):
+        if key not in node:
+            raise SizingError(f"sizing: missing key switch.{group}.{key}")
+        values.append(node[key])
+    return values
+
+
+def fingers(wn, wp):
+    """Finger count and finger widths of a transmission gate."""
+    count = max(1, math.ceil(max(wn, wp) / FINGER_MAX - 1e-9))
+    count = max(1, min(count, int(wn / WIDTH_MIN + 1e-9), int(wp / WIDTH_MIN + 1e-9)))
+    return count, round(wn / count, 3), round(wp / count, 3)
+
+
+def devices(data):
+    """Generator cells that the switch rows need, keyed by group and type."""
+    wanted = {}
+    for group in GROUPS:
+        wn, ln, wp, lp = switch_size(data, group)
+        count, finger_n, finger_p = fingers(wn, wp)
+        wanted[f"n_{group}"] = ("sky130_fd_pr__nfet_01v8_lvt", {
+            "w": finger_n, "l": ln, "nf": 1, "m": 1, "guard": 0, "topc": 1, "botc": 0})
+        wanted[f"p_{group}"] = ("sky130_fd_pr__pfet_01v8_lvt", {
+            "w": finger_p, "l": lp, "nf": 1, "m": 1, "guard": 0, "topc": 0, "botc": 1})
+    return wanted
+
+
+class Device:
+    """Geometry of one generator transistor around its origin."""
+
+    def __init__(self, measured, kind):
+        layers = measured["layers"]
+        self.cell = measured["cell"]
+        diff = "ndiff" if kind == "n" else "pdiff"
+        self.diff = bbox(layers[diff])
+        pieces = groups(layers["metal1"])
+        strips = sorted((box for box in pieces if box[1] < self.diff[3] and box[3] > self.diff[1]),
+                        key=lambda box: box[0])
+        pads = [box for box in pieces if box not in strips]
+        if len(strips) != 2 or len(pads) != 1:
+            raise ValueError(f"transistor {self.cell}: expected two contact strips and one gate pad")
+        self.left, self.right = strips
+        self.pad = pads[0]
+        self.nwell = bbox(layers["nwell"]) if "nwell" in layers else None
+
+
+class SwitchBlock:
+    def __init__(self, data, geometry, snap):
+        self.snap = snap
+        self.groups = {}
+        for group in GROUPS:
+            wn, ln, wp, lp = switch_size(data, group)
+            count, _, _ = fingers(wn, wp)
+            n = Device(geometry[f"n_{group}"], "n")
+            p = Device(geometry[f"p_{group}"], "p")
+            width = max(n.diff[2] - n.diff[0], p.diff[2] - p.diff[0])
+            self.groups[group] = {"count": count, "n": n, "p": p,
+                                  "pitch": snap(width + DIFF_SPACE)}
+
+        # Lay out the finger centres
+        self.fingers = []
+        x = 0.0
+        for index, (name, group, left, right) in enumerate(GATES):
+            info = self.groups[group]
+            if index:
+                x += SWITCH_SPACE
+            for finger in range(info["count"]):
+                if finger:
+                    x += info["pitch"]
+                else:
+                    x += info["pitch"] / 2
+                # Count fingers from the outer end on the right half to mirror the left half
+                order = info["count"] - 1 - finger if 2 * index >= len(GATES) else finger
+                nets = (left, right) if order % 2 == 0 else (right, left)
+                self.fingers.append({"switch": name, "group": group, "x": x, "nets": nets})
+            x += info["pitch"] / 2
+        self.row_width = snap(x)
+
+    def terminals(self):
+        """Strip bridges as (net, x centre) in row coordinates."""
+        points = []
+        for finger in self.fingers:
+            info = self.groups[finger["group"]]
+            for side, net in zip(("left", "right"), finger["nets"]):
+                n, p = getattr(info["n"], side), getattr(info["p"], side)
+                low, high = min(n[0], p[0]), max(n[2], p[2])
+                points.append((net, finger["x"] + (low + high) / 2, finger["x"] + low,
+                               finger["x"] + high))
+        return points
+
+    def span(self, net):
+        xs = [x for name, x, _, _ in self.terminals() if name == net]
+        return min(xs), max(xs)
+
+    def layout(self, x_left, y_bottom, links, edges):
+        """Fix every height from the bottom up.
+
+        links maps each gap net to the x positions where it leaves the block.
+        """
+        snap = self.snap
+        self.x0 = snap(x_left)
+        self.y_bottom = snap(y_bottom)
+        self.links = links
+
+        # Collect the gap nets and their spans
+        intervals = {}
+        for net, x, _, _ in self.terminals():
+            intervals.setdefault(net, []).append(self.x0 + x)
+        for net, xs in links.items():
+            intervals.setdefault(net, []).extend(xs)
+        self.intervals = {net: (max(min(xs) - 0.2, edges[0]), min(max(xs) + 0.2, edges[1]))
+                          for net, xs in intervals.items()}
+
+        # Give both nets of a pair one track so the gap stays mirror-symmetric
+        tracks = []
+        self.track_of = {}
+        for pair in PAIRS:
+            spans = [self.intervals[net] for net in pair]
+            together = len(pair) == 1 or free(spans[0], spans[1:])
+            for nets in [pair] if together else [(net,) for net in pair]:
+                spans = [self.intervals[net] for net in nets]
+                index = next((index for index, taken in enumerate(tracks)
+                              if all(free(span, taken) for span in spans)), len(tracks))
+                if index == len(tracks):
+                    tracks.append([])
+                tracks[index].extend(spans)
+                for net in nets:
+                    self.track_of[net] = index
+        self.track_count = len(tracks)
+
+        # Stack the heights from the bottom
+        self.ntap_y = snap(self.y_bottom + 0.18 + 0.205)
+        self.p_bus_y = {net: snap(self.ntap_y + 0.145 + 0.3 + TRACK / 2 + index * TRACK_PITCH)
+                        for index, net in enumerate(P_BUSES)}
+        clear = max(self.p_bus_y.values()) + TRACK / 2 + 0.34
+        below = max(info["p"].diff[3] - info["p"].pad[1] for info in self.groups.values())
+        self.p_diff_top = snap(clear + below)
+        first = self.p_diff_top + 0.3 + TRACK / 2
+        self.gap_y = [snap(first + index * TRACK_PITCH) for index in range(self.track_count)]
+        nwell_top = max(info["p"].nwell[3] - info["p"].diff[3] for info in self.groups.values())
+        self.nwell_top = snap(self.p_diff_top + nwell_top)
+        self.n_diff_bottom = snap(max(self.gap_y[-1] + TRACK / 2 + 0.3, self.nwell_top + 0.34))
+        above = max(info["n"].pad[3] - info["n"].diff[1] for info in self.groups.values())
+        pad_top = self.n_diff_bottom + above
+        self.n_bus_y = {net: snap(pad_top + 0.34 + TRACK / 2 + index * TRACK_PITCH)
+                        for index, net in enumerate(N_BUSES)}
+        self.ptap_y = snap(max(self.n_bus_y.values()) + TRACK / 2 + 0.3 + 0.145)
+        self.y_top = snap(self.ptap_y + 0.145 + 0.2)
+        self.height = snap(self.y_top - self.y_bottom)
+
+    def draw(self, canvas, script, place, feeds, edges, labels):
+        """feeds maps a clock or supply net to the x of its riser from the channel."""
+        snap = self.snap
+        x0 = self.x0
+
+        # Place the fingers
+        for index, finger in enumerate(self.fingers):
+            info = self.groups[finger["group"]]
+            x = snap(x0 + finger["x"])
+            n, p = info["n"], info["p"]
+            place(script, n.cell, f"{finger['switch']}n_{index}", x, snap(self.n_diff_bottom - n.diff[1]))
+            place(script, p.cell, f"{finger['switch']}p_{index}", x, snap(self.p_diff_top - p.diff[3]))
+
+        # Bridge n and p strips across the gap and tap them onto their tracks
+        n_low = self.n_diff_bottom
+        p_high = self.p_diff_top
+        for net, x, low, high in self.terminals():
+            canvas.rect("metal1", x0 + low, p_high - 0.2, x0 + high, n_low + 0.2)
+            canvas.via("via1", x0 + x, self.gap_y[self.track_of[net]])
+        for net, (low, high) in self.intervals.items():
+            y = self.gap_y[self.track_of[net]]
+            canvas.rect("metal2", low, y - TRACK / 2, high, y + TRACK / 2)
+
+        # Connect the gates to the clock buses
+        spans = {}
+        for index, finger in enumerate(self.fingers):
+            info = self.groups[finger["group"]]
+            n_clock, p_clock = CLOCKS[finger["group"]]
+            x = snap(x0 + finger["x"])
+            pad = info["n"].pad
+            pad_y = self.n_diff_bottom - info["n"].diff[1]
+            bus = self.n_bus_y[n_clock]
+            canvas.rect("metal1", x + pad[0], pad_y + pad[1], x + pad[2], bus + 0.16)
+            canvas.via("via1", x, bus)
+            spans.setdefault(n_clock, []).append(x)
+            pad = info["p"].pad
+            pad_y = self.p_diff_top - info["p"].diff[3]
+            bus = self.p_bus_y[p_clock]
+            canvas.rect("metal1", x + pad[0], bus - 0.16, x + pad[2], pad_y + pad[3])
+            canvas.via("via1", x, bus)
+            spans.setdefault(p_clock, []).append(x)
+        for net, x in feeds.items():
+            if net in spans:
+                spans[net].append(x)
+        for net, xs in spans.items():
+            y = self.n_bus_y.get(net, self.p_bus_y.get(net))
+            canvas.rect("metal2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+
+        # Draw the well and taps
+        first, last = x0 - 0.2, x0 + self.row_width + 0.2
+        canvas.rect("nwell", first - 0.4, self.y_bottom, last + 0.4, self.nwell_top)
+        tap(canvas, "nsubdiff", "nsubdiffcont", first, last, self.ntap_y)
+        tap(canvas, "psubdiff", "psubdiffcont", first, last, self.ptap_y)
+
+        # Carry each tap rail over to its supply riser
+        for net, y in (("vdd", self.ntap_y), ("vss", self.ptap_y)):
+            x = feeds[net]
+            canvas.rect("metal1", min(x - 0.2, first + 0.2), y - 0.145, max(x + 0.2, last - 0.2), y + 0.145)
+        labels.append(("vdd", "metal1", first + 0.3, self.ntap_y - 0.1, first + 0.6, self.ntap_y + 0.1))
+        labels.append(("vss", "metal1", first + 0.3, self.ptap_y - 0.1, first + 0.6, self.ptap_y + 0.1))
+
+        # Pin the ports at the cell edges
+        for net, side in (("inp", 0), ("refn", 0), ("vcm", 0), ("inn", 1), ("refp", 1)):
+            y = self.gap_y[self.track_of[net]]
+            x = edges[side]
+            inner = x + 0.5 if side == 0 else x - 0.5
+            labels.append((net, "metal2", x, y - TRACK / 2, inner, y + TRACK / 2))
+
+    def riser_reach(self, net):
+        """Height where a clock or supply riser from the channel ends."""
+        if net in self.n_bus_y:
+            return self.n_bus_y[net]
+        if net in self.p_bus_y:
+            return self.p_bus_y[net]
+        if net == "vdd":
+            return self.ntap_y
+        if net == "vss":
+            return self.ptap_y
+        raise KeyError(net)
+
+
+def free(span, taken, clearance=0.35):
+    return all(span[0] > high + clearance or span[1] < low - clearance for low, high in taken)
+
+
+def tap(canvas, diffusion, contact, x1, x2, y):
+    canvas.rect(diffusion, x1, y - 0.205, x2, y + 0.205)
+    canvas.rect(contact, x1 + 0.12, y - 0.085, x2 - 0.12, y + 0.085)
+    canvas.rect("locali", x1 + 0.04, y - 0.085, x2 - 0.04, y + 0.085)
+    canvas.rect("viali", x1 + 0.2, y - 0.085, x2 - 0.2, y + 0.085)
+    canvas.rect("metal1", x1 + 0.17, y - 0.145, x2 - 0.17, y + 0.145)

@@ -1,0 +1,148 @@
+"""Latch block layout tests."""
+
+import copy
+import re
+
+import pytest
+
+from auric import sizing
+from auric.layout import latch
+
+PORTS = ("clk1", "clk1a", "clk2", "clkl", "q", "qb")
+BOX = re.compile(r"box values (\S+)um (\S+)um (\S+)um (\S+)um")
+
+
+def nominal():
+    return sizing.load()
+
+
+def changed(*edits):
+    data = copy.deepcopy(nominal())
+    for dotted, value in edits:
+        *path, key = dotted.split(".")
+        node = data
+        for part in path:
+            node = node[part]
+        node[key] = value
+    return data
+
+
+def draw_script(data, x0=0.0, y0=0.0):
+    script = []
+    latch.draw(script, data, x0, y0)
+    return script
+
+
+def shapes(script, layer):
+    found = []
+    for previous, line in zip(script, script[1:]):
+        if line == f"paint {layer}":
+            found.append(tuple(float(value) for value in BOX.match(previous).groups()))
+    return found
+
+
+def input_fingers(script):
+    fingers = []
+    for line in script:
+        words = line.split()
+        if words and words[0] == "latch_device" and words[1].startswith(("minp", "minn", "mdummy")):
+            params = dict(zip(words[5::2], words[6::2]))
+            params = {key.strip("{}"): value.strip("{}") for key, value in params.items()}
+            fingers.append((words[1], float(words[3]), float(words[4]), float(params["w"]), float(params["l"])))
+    return sorted(fingers, key=lambda finger: finger[1])
+
+
+def centroids(fingers):
+    sums = {}
+    for name, x, y, w, l in fingers:
+        if name.startswith("mdummy"):
+            continue
+        net = "xp" if name.startswith("minp") else "xn"
+        total = sums.setdefault(net, [0.0, 0.0, 0.0])
+        total[0] += w * l * x
+        total[1] += w * l * y
+        total[2] += w * l
+    return {net: (mx / area, my / area) for net, (mx, my, area) in sums.items()}
+
+
+@pytest.mark.parametrize("counts, pattern", [((2, 2), "ABBA"), ((4, 4), "ABBAABBA"), ((3, 2), "ABABA"),
+                                             ((2, 3), "ABBBA"), ((2, 4), "ABBBBA")])
+def test_pattern_is_a_palindrome(counts, pattern):
+    assert latch.finger_pattern(*counts) == pattern
+
+
+@pytest.mark.parametrize("counts", [(1, 1), (3, 3), (0, 2), (2, 0)])
+def test_pattern_without_centroid_fails(counts):
+    with pytest.raises(ValueError):
+        latch.finger_pattern(*counts)
+
+
+@pytest.mark.parametrize("edits", [
+    (),
+    (("latch.input_n.w", 4.0),),
+    (("latch.input_p.w", 4.0),),
+    (("latch.input_p.fingers", 2), ("latch.input_n.fingers", 2)),
+    (("latch.input_p.fingers", 2), ("latch.input_n.fingers", 2), ("latch.input_n.w", 4.0)),
+    (("latch.input_p.fingers", 3), ("latch.input_n.fingers", 2), ("latch.input_p.w", 1.0)),
+])
+def test_input_gates_share_one_centroid(edits):
+    fingers = input_fingers(draw_script(changed(*edits), 3.0, 5.0))
+    points = centroids(fingers)
+    assert points["xp"] == pytest.approx(points["xn"], abs=1e-6)
+    assert fingers[0][0].startswith("mdummy") and fingers[-1][0].startswith("mdummy")
+
+
+def test_wide_fault_keeps_the_finger_order():
+    order = [name.split("_")[0] for name, *_ in input_fingers(draw_script(nominal()))]
+    wide = [name.split("_")[0] for name, *_ in input_fingers(draw_script(changed(("latch.input_n.w", 4.0))))]
+    assert order == wide
+
+
+
+@pytest.mark.parametrize("edits", [(), (("latch.tail.w", 1.0),), (("latch.input_n.w", 4.0),)])
+def test_pins_end_on_the_top_edge(edits):
+    script = []
+    x0, y0 = 3.0, 5.0
+    block = latch.draw(script, changed(*edits), x0, y0)
+    top = round(y0 + block["height"], 3)
+    metal2 = shapes(script, "metal2")
+    for net in latch.PINS_UP:
+        layer, x = block["pins"][net]
+        assert layer == "met2"
+        assert x0 < x < x0 + block["width"]
+        stubs = [box for box in metal2 if box[3] == top and box[0] <= x - 0.149 and box[2] >= x + 0.149]
+        assert stubs, f"no metal2 stub of {net} ends at the top edge"
+    xs = sorted(x for _, x in block["pins"].values())
+    assert min(b - a for a, b in zip(xs, xs[1:])) >= 0.44
+
+
+def test_ports_are_labelled():
+    script = draw_script(nominal())
+    ports = [line.split()[1] for line, after in zip(script, script[1:])
+             if line.startswith("label ") and after == "port make"]
+    assert sorted(ports) == sorted(PORTS)
+
+
+def test_block_fits_its_budget():
+    block = latch.draw([], nominal(), 0.0, 0.0)
+    assert block["width"] <= 45.0
+    assert block["height"] <= 16.0
+
+
+@pytest.mark.parametrize("dotted", ["latch.input_n.fingers", "sr.nand_p.w", "clock.first.l"])
+def test_missing_key_is_named(dotted):
+    data = copy.deepcopy(nominal())
+    *path, key = dotted.split(".")
+    node = data
+    for part in path:
+        node = node[part]
+    del node[key]
+    with pytest.raises(sizing.SizingError, match=re.escape(dotted)):
+        latch.draw([], data, 0.0, 0.0)
+
+
+def test_missing_group_is_named():
+    data = copy.deepcopy(nominal())
+    del data["latch"]["tail"]
+    with pytest.raises(sizing.SizingError, match="latch.tail"):
+        latch.draw([], data, 0.0, 0.0)
