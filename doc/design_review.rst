@@ -1,0 +1,138 @@
+Design review of the comparator
+===============================
+
+The plan was reviewed before any design work, and a second set of cases was read from the plan and the specification later. Each finding is kept here with its fix and the test or run that covers it. A finding without a covering test or run has an ``auric:review:R<n>`` row in ``signoff/pending``. No limit was changed for any of them.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Standard-Vt transmission gates near mid-supply stall at ss_cold and keep the previous sample
+     - serious
+     - Every mid-supply switch is a low-Vt transmission gate, sized for full-scale settling at ss_cold
+     - ``test_mid_supply_switches_are_low_vt_gates``, the decision bench (full-scale history before each measured cycle) and the range bench (alternating order), both signed off at ss_cold
+   * - R2
+     - Gate noise sources on devices that are off reach volts
+     - serious
+     - Sources only in the conducting phase, none on off devices, any source above 20 mV rms fails the run
+     - not built yet (noise bench), ``auric:review:R2``
+   * - R3
+     - The probit noise figure scatters more than the margin
+     - serious
+     - One-sided 95 % upper bound, ramp must cross 5 % and 95 %
+     - not built yet (noise bench), ``auric:review:R3``
+   * - R4
+     - The decision bench finds no edge when the SR latch already holds the answer
+     - serious
+     - A full-scale cycle of the opposite sign before each measured cycle, the later of q and qb within half a period, a missing edge or wrong final state fails the run
+     - ``test_decision_fails_on_missing_edge``, ``test_decision_edges_match_waveform``
+   * - R5
+     - A kickback window that ends before sampling starts cannot see the latch
+     - serious
+     - Two cells behind 1 kOhm pins, one with clkl held low, compared up to the next fall of clk1a
+     - ``test_kickback_window_ends_at_clk1a_fall``, ``test_kickback_moves_with_unbalanced_latch``, ``test_kickback_agrees_with_waveforms``
+   * - R6
+     - Noise and threshold rows cannot close inside a 25 fF input capacitance
+     - serious
+     - Ci sized by noise and threshold, the input capacitance printed as a stretch row
+     - ``test_load_against_hand_value``, the load bench in sign-off; the second loading-model run is not built yet, ``auric:review:R6``
+   * - R7
+     - The hand noise equation misses the bottom-plate shorts
+     - serious
+     - min(kT/C_sw, 2kT R_on / T_int) for every switch that conducts during integration
+     - not built yet (hand equations), ``auric:review:R7``
+   * - R8
+     - The CI budget was too low
+     - serious
+     - Budget table from measured run times, windowed noise sources as the first lever
+     - the timed two-core CI run in the user guide's budget table
+   * - R9
+     - The full-scale swing at xp and xn reaches 0.4 V a node
+     - minor
+     - Switches and input pair must work from vcm - 0.4 V to vcm + 0.4 V
+     - the range bench at every corner
+   * - R10
+     - A search that leaves its window reads the window edge
+     - minor
+     - Fourteen agreeing decisions fail the run
+     - ``test_threshold_fails_outside_window``
+   * - R11
+     - The first cycle starts from an undefined DC point
+     - minor
+     - Two settling cycles before the first decision
+     - every bench (``settle_cycles`` in ``auric/netlist.py``)
+   * - R12
+     - ``.noise`` cannot refer to inp in the decide phase, and the decide-phase check misses the sampling switches
+     - minor
+     - Refer at xp and xn scaled by Ctot/Ci, and a sample-phase static case
+     - not built yet (noise bench), ``auric:review:R12``
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Single-device reference switches cannot pass the swapped references of the lower comparator
+     - serious
+     - Both reference switches are low-Vt transmission gates
+     - ``test_lower_comparator_samples_its_references``, ``test_single_device_reference_switches_fail_lower_comparator``
+   * - S2
+     - Input-pair noise sources sized at the metastable point, where the pair is in triode
+     - serious
+     - Size the input-pair sources and their ``.noise`` check at the integration bias (clkl high, drains and outputs near their precharge level)
+     - not built yet (noise bench), ``auric:review:S2``
+   * - S3
+     - The sample-phase check compares the voltage on xp, not the sampled charge, with 2kT/Ctot
+     - serious
+     - Integrate the noise of [Ctot v(x) - Ci v(Ci bottom) - Cr v(Cr bottom)] / Ctot, p side minus n side
+     - not built yet (noise bench), ``auric:review:S3``
+   * - S4
+     - Decision time signed off with no load on q and qb
+     - serious
+     - At most 20 fF on each output, stated in the port table, and on both outputs in every bench
+     - the ``cell`` macro of ``auric/templates/harness.j2``, the decision and power benches in sign-off
+
+Findings while sizing the first cut
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the bottom plates only shorted p to n, the common mode of xp and xn floats and the input pair's gate charge pulls it to about 0.6 V
+     - serious
+     - Common-mode anchors from each bottom plate to vcm in the redistribution phase
+     - ``test_anchored_common_mode_holds_the_input_pair``, ``test_floating_bottom_plates_lose_the_common_mode``
+   * - D2
+     - The NAND pull-ups load op and on by an amount that depends on the held decision, so the latch repeats its previous decision within about a millivolt
+     - serious
+     - StrongARM outputs on the NAND transistors next to vss, and minimum-width NAND pull-ups
+     - ``test_decision_does_not_follow_the_previous_one``, ``test_wide_nand_pullups_make_the_latch_repeat_itself``
+   * - D3
+     - The anchors of D1 carry the latch's common-mode charge to the vcm pin while the latch fires
+     - serious
+     - not fixed yet; a vcm node inside the cell with its own decoupling and a resistive path to the pin is the candidate
+     - the kickback bench, ``comparator:spec:kickback``
