@@ -1,0 +1,115 @@
+"""Mismatch estimate of the trip points."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from auric import ROOT, netlist, simulate, sizing
+
+FIGURES = ("upper_error_mv", "lower_error_mv")
+
+
+class MismatchError(RuntimeError):
+    pass
+
+
+def header(corner, seed):
+    table = simulate.corners()
+    if corner not in table:
+        raise MismatchError(f"mismatch: no corner {corner}")
+    row = table[corner]
+    library = simulate.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    return "\n".join([
+        f".lib {library} {row['process']}_mm",
+        f".option seed={seed}",
+        f".temp {row['temp']}",
+        f".param vdd={row['vdd']}",
+        ""])
+
+
+def bench_body(name="threshold"):
+    text = (netlist.BENCHES / f"{name}.sp").read_text()
+    title, _, body = text.partition("\n")
+    return title, body
+
+
+def parse(output):
+    values = {}
+    for name in FIGURES:
+        match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise MismatchError(f"mismatch: {name} was not printed")
+        try:
+            values[name] = float(match.group(1))
+        except ValueError as error:
+            raise MismatchError(f"mismatch: {name} = {match.group(1)} does not parse") from error
+    return values
+
+
+def statistics(samples):
+    """Mean, sigma and mean plus and minus three sigma of each figure over every sample."""
+    if len(samples) < 2:
+        raise MismatchError("mismatch: at least two samples are needed")
+    result = {}
+    for name in FIGURES:
+        values = [sample[name] for sample in samples]
+        if any(not math.isfinite(value) for value in values):
+            raise MismatchError(f"mismatch: a sample of {name} is not a number")
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+        result[name] = {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+    return result
+
+
+def estimate(cell, corner, samples, folder, workers):
+    title, body = bench_body()
+
+    def one(seed):
+        deck = "\n".join([title, header(corner, seed), cell, body])
+        output = simulate.run(deck, Path(folder) / f"{corner}_{seed}")
+        return parse(output)
+
+    with ThreadPoolExecutor(workers) as pool:
+        return statistics(list(pool.map(one, range(1, samples + 1))))
+
+
+def override(data, assignments):
+    for assignment in assignments:
+        key, _, value = assignment.partition("=")
+        *groups, leaf = key.split(".")
+        group = data
+        for part in groups:
+            group = group[part]
+        if leaf not in group:
+            raise MismatchError(f"mismatch: no sizing key {key}")
+        group[leaf] = int(value) if isinstance(group[leaf], int) else float(value)
+    return sizing.check(data)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m auric.mismatch")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--folder", default=str(ROOT / "build" / "mismatch"))
+    parser.add_argument("set", nargs="*", help="sizing overrides such as latch.input_p.l=0.6")
+    args = parser.parse_args(argv)
+    try:
+        data = override(sizing.load(), args.set)
+        print(f"mismatch: {args.samples} samples at {args.corner} {' '.join(args.set)}", flush=True)
+        result = estimate(netlist.cell(data), args.corner, args.samples, args.folder, args.workers)
+    except (MismatchError, sizing.SizingError, simulate.SimulationError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    for name, row in result.items():
+        print(f"{name}: mean {row['mean']:.2f} sigma {row['sigma']:.2f} "
+              f"mean-3sigma {row['low']:.2f} mean+3sigma {row['high']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
