@@ -53,3 +53,30 @@ The sizes live in `designs/comparator/sizing.toml`. The netlist template and the
 | clock gates | 0.5 and 1 um, then 1 and 2 um | |
 
 A missing, unknown or garbled key stops the generator with a message that names it.
+
+## Layout
+
+`python3 -m auric.layout` (or `make layout`) writes a Magic Tcl script from `sizing.toml` to `build/layout/comparator.tcl`, runs Magic 8.3 in batch, and leaves `build/gds/comparator.gds`, `build/mag/comparator.mag` and `build/lef/comparator.lef`. Every device comes from Magic's sky130 device generators, and no kit cell is copied. The top cell `comparator` is flat apart from the generator cells, so every port is a labelled pin on metal in the top cell.
+
+The floorplan has three parts, from top to bottom.
+
+1. The capacitor array. Ci and Cr of both sides sit in one common-centroid array of two active rows (`Cip Cin Crp Cip Cin` over `Cin Cip Crn Cin Cip` for four Ci units), with a ring of dummy units whose plates are tied to vss. The capm top plates face xp and xn and are collected on metal4 spines of equal length.
+2. The switch rows. Every transmission gate sits directly below the array, mirrored p to n about the centre line, with its clock buses.
+3. The latch block. It holds the clock gates, the StrongARM and the SR latch. The input pair is split into fingers in an ABBAABBA pattern with a dummy finger at each end, inside a closed p+ guard ring tied to vss.
+
+`python3 -m auric.rules build/gds/comparator.gds` checks on the GDS that the guard ring is closed and tied to vss and that the gate centroids of the two input devices coincide within 0.01 um. It traces the labels `xp`, `xn` and `vss` through poly, diffusion, li1 and met1 with KLayout. `make signoff` runs it before `signoff`.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`, rendered by `python3 -m auric.netlist` from `auric/templates/bench_*.sp.j2` and the shared macros of `harness.j2`. Each deck instantiates `comparator` by name, feeds it from `{vdd}`, loads q and qb with 20 fF and prints its figures as `name = value`. `signoff` supplies the models, the corner, the mismatch seed and the extracted cell. The differential input vd is applied as inp = vcm + vd/2 and inn = vcm - vd/2, and every bench runs two settling cycles first.
+
+| Bench | Prints | Method |
+|---|---|---|
+| threshold | upper_error_mv, lower_error_mv | an upper and a lower cell in one deck, each with a 14-step successive-approximation search in a window of plus or minus 100 mV, made by a behavioural integrator whose step halves every cycle; a search whose decisions all agree fails the run |
+| decision | decision_time_ns | the same search, then the found trip point plus 1 mV after a -0.8 V cycle and minus 1 mV after a +0.8 V cycle, on both cells; the larger delay from the 50 % point of clkl to the 50 % point of the later of q and qb within half a period, and a missing edge or a wrong final state fails the run |
+| power | supply_current_ua | one cell, the average vdd current over 16 cycles with the input stepping from -0.8 V to +0.8 V |
+| kickback | kickback_mv | two cells on the same sources, every pin behind its own 1 kOhm, one with clkl held low; the largest difference of corresponding pins from the rise of clkl to the next fall of clk1a, at 1 mV beyond the trip point and at full scale, both signs |
+| range | wrong_decisions | both cells, -0.8 V to +0.8 V in 0.1 V steps without the points within 50 mV of a trip point, alternating far and near values; a decision that is not a clean logic level fails the run |
+| load | input_capacitance_ff | the charge drawn from inp during the sample phase for a 0.1 V step, minus the same charge without a step, divided by the step |
+
+The noise bench is not built yet.
