@@ -11,6 +11,12 @@ from pathlib import Path
 from auric import ROOT, netlist, simulate, sizing
 
 FIGURES = ("upper_error_mv", "lower_error_mv")
+BENCH_FIGURES = {
+    "threshold": FIGURES,
+    "decision": ("decision_time_ns",),
+    "power": ("supply_current_ua",),
+    "kickback": ("kickback_mv",),
+}
 
 
 class MismatchError(RuntimeError):
@@ -18,13 +24,15 @@ class MismatchError(RuntimeError):
 
 
 def header(corner, seed):
+    """Models of a corner, with mismatch unless the seed is 0."""
     table = simulate.corners()
     if corner not in table:
         raise MismatchError(f"mismatch: no corner {corner}")
     row = table[corner]
     library = simulate.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    section = f"{row['process']}_mm" if seed else row["process"]
     return "\n".join([
-        f".lib {library} {row['process']}_mm",
+        f".lib {library} {section}",
         f".option seed={seed}",
         f".temp {row['temp']}",
         f".param vdd={row['vdd']}",
@@ -37,9 +45,9 @@ def bench_body(name="threshold"):
     return title, body
 
 
-def parse(output):
+def parse(output, names=FIGURES):
     values = {}
-    for name in FIGURES:
+    for name in names:
         match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
         if not match:
             raise MismatchError(f"mismatch: {name} was not printed")
@@ -50,12 +58,12 @@ def parse(output):
     return values
 
 
-def statistics(samples):
+def statistics(samples, names=FIGURES):
     """Mean, sigma and mean plus and minus three sigma of each figure over every sample."""
     if len(samples) < 2:
         raise MismatchError("mismatch: at least two samples are needed")
     result = {}
-    for name in FIGURES:
+    for name in names:
         values = [sample[name] for sample in samples]
         if any(not math.isfinite(value) for value in values):
             raise MismatchError(f"mismatch: a sample of {name} is not a number")
@@ -65,16 +73,19 @@ def statistics(samples):
     return result
 
 
-def estimate(cell, corner, samples, folder, workers):
-    title, body = bench_body()
+def estimate(cell, corner, samples, folder, workers, bench="threshold"):
+    title, body = bench_body(bench)
+    names = BENCH_FIGURES[bench]
 
     def one(seed):
         deck = "\n".join([title, header(corner, seed), cell, body])
-        output = simulate.run(deck, Path(folder) / f"{corner}_{seed}")
-        return parse(output)
+        output = simulate.run(deck, Path(folder) / f"{bench}_{corner}_{seed}")
+        return parse(output, names)
 
+    if samples == 0:
+        return one(0)
     with ThreadPoolExecutor(workers) as pool:
-        return statistics(list(pool.map(one, range(1, samples + 1))))
+        return statistics(list(pool.map(one, range(1, samples + 1))), names)
 
 
 def override(data, assignments):
@@ -93,18 +104,24 @@ def override(data, assignments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m auric.mismatch")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--samples", type=int, default=40, help="0 runs the corner once without mismatch")
+    parser.add_argument("--bench", default="threshold", choices=sorted(BENCH_FIGURES))
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("--folder", default=str(ROOT / "build" / "mismatch"))
     parser.add_argument("set", nargs="*", help="sizing overrides such as latch.input_p.l=0.6")
     args = parser.parse_args(argv)
     try:
         data = override(sizing.load(), args.set)
-        print(f"mismatch: {args.samples} samples at {args.corner} {' '.join(args.set)}", flush=True)
-        result = estimate(netlist.cell(data), args.corner, args.samples, args.folder, args.workers)
+        print(f"mismatch: {args.bench} bench, {args.samples} samples at {args.corner} {' '.join(args.set)}",
+              flush=True)
+        result = estimate(netlist.cell(data), args.corner, args.samples, args.folder, args.workers, args.bench)
     except (MismatchError, sizing.SizingError, simulate.SimulationError) as error:
         print(error, file=sys.stderr)
         return 1
+    if args.samples == 0:
+        for name, value in result.items():
+            print(f"{name}: {value:.4g}")
+        return 0
     for name, row in result.items():
         print(f"{name}: mean {row['mean']:.2f} sigma {row['sigma']:.2f} "
               f"mean-3sigma {row['low']:.2f} mean+3sigma {row['high']:.2f}")
