@@ -116,6 +116,55 @@ def test_pins_end_on_the_top_edge(edits):
     assert min(b - a for a, b in zip(xs, xs[1:])) >= 0.44
 
 
+MIRRORED = [("mcnp", "mcnn"), ("mcpp", "mcpn"), ("mrop", "mron"), ("mrdp", "mrdn"), ("mtailp", "mtailn"),
+            ("mnb1", "mnq1"), ("mnb2", "mnq2"), ("mpb1", "mpq1"), ("mpb2", "mpq2")]
+
+
+def devices(script):
+    found = {}
+    for line in script:
+        words = line.split()
+        if words and words[0] == "latch_device":
+            params = " ".join(words[5:]).strip("{}").split()
+            found[words[1]] = (float(words[3]), float(words[4]), dict(zip(params[::2], params[1::2])))
+    return found
+
+
+@pytest.mark.parametrize("edits", [(), (("latch.tail.w", 1.0),), (("latch.input_n.w", 4.0),)])
+def test_strongarm_and_sr_latch_mirror_about_the_block_axis(edits):
+    x0 = 3.0
+    script = []
+    block = latch.draw(script, changed(*edits), x0, 5.0)
+    axis = x0 + block["width"] / 2
+    found = devices(script)
+    for left, right in MIRRORED:
+        (x_left, y_left, params_left), (x_right, y_right, params_right) = found[left], found[right]
+        assert x_left < axis < x_right
+        assert x_left + x_right == pytest.approx(2 * axis, abs=0.006), (left, right)
+        assert y_left == pytest.approx(y_right)
+        assert params_left == params_right
+
+
+@pytest.mark.parametrize("tail_w, half", [(2.0, "1.0"), (1.0, "0.5")])
+def test_tail_is_split_into_two_halves(tail_w, half):
+    found = devices(draw_script(changed(("latch.tail.w", tail_w))))
+    assert found["mtailp"][2]["w"] == found["mtailn"][2]["w"] == half
+
+
+def test_tail_too_narrow_to_split_fails():
+    with pytest.raises(ValueError, match="latch.tail.w"):
+        draw_script(changed(("latch.tail.w", 0.6)))
+
+
+def test_pins_mirror_about_the_block_axis():
+    block = latch.draw([], nominal(), 0.0, 0.0)
+    pins = {net: x for net, (_, x) in block["pins"].items()}
+    for left, right in (("xp", "xn"), ("vss", "vdd")):
+        assert pins[left] + pins[right] == pytest.approx(block["width"], abs=0.006)
+    assert pins["xp"] < min(x for net, x in pins.items() if net != "xp")
+    assert pins["xn"] > max(x for net, x in pins.items() if net != "xn")
+
+
 def test_ports_are_labelled():
     script = draw_script(nominal())
     ports = [line.split()[1] for line, after in zip(script, script[1:])

@@ -22,10 +22,23 @@ TAP_CLEARANCE = 0.35
 TRACK_PITCH = 0.65
 INPUT_PITCH = 0.6
 STUB_WIDTH = 0.3
-EDGE = 1.2
+EDGE = 2.7
+OUTER_X = 0.35
+PIN_X = 1.15
+CLOCK_ROWS = 4
+CLOCK_PITCH = 0.8
+CLOCK_EDGE = 0.8
+SUPPLY_X = 1.95
 
 PINS_UP = ("xp", "xn", "s1", "s1b", "s1a", "s1ab", "s2", "s2b", "vdd", "vss")
-BALANCED = (("op", "on"),)
+NFET_MIN_W = 0.42
+
+# Each pair trades rows at the block axis, the p net lying on the lower row left of it
+TWINS = (("dp", "dn"), ("qb", "q"), ("op", "on"))
+CROSS_GAP = 0.65
+CROSS_HALF = 0.4
+CENTER_SPACE = 0.8
+BRIDGE_HALF = {"metal1": 0.16, "metal2": 0.185, "metal3": 0.165, "metal4": 0.17}
 
 
 def snap(value):
@@ -169,6 +182,11 @@ class Block:
         self.square("via2", x, y, 0.14)
         self.square("metal3", x, y, 0.165)
 
+    def via3(self, x, y):
+        self.paint("metal3", x - 0.19, y - 0.165, x + 0.19, y + 0.165)
+        self.square("via3", x, y, 0.16)
+        self.square("metal4", x, y, 0.17)
+
     def tap(self, tap, contact, x1, y1, x2, y2):
         self.paint(tap, x1, y1, x2, y2)
         if x2 - x1 > y2 - y1:
@@ -215,6 +233,9 @@ class LatchLayout:
         self.pattern = finger_pattern(self.input_p[2], self.input_n[2])
         self.pins = {}
         self.track_x = {}
+        self.riser_x = {}
+        self.vias = []
+        self.outputs = {}
 
     def columns(self):
         first_wn, first_wp, first_l = self.first
@@ -234,10 +255,19 @@ class LatchLayout:
                        p=("pfet_01v8", second_wp, second_l, "vdd", output)),
             ]
 
-        # Mirror the p and n halves of the StrongARM about the input pair
-        left = gate_pair("clk1", "s1b", "s1") + gate_pair("clk1a", "s1ab", "s1a") + gate_pair("clk2", "s2b", "s2") + [
+        # Split the tail so that each half of the StrongARM carries one
+        tail_half = snap(tail_w / 2)
+        if tail_half < NFET_MIN_W:
+            raise ValueError(f"latch.tail.w = {tail_w} cannot be split into two legal halves")
+
+        # Mirror the StrongARM and the SR latch about the input pair
+        left = gate_pair("clk1", "s1b", "s1") + gate_pair("clk1a", "s1ab", "s1a") + [
+            Column("mnb1", "q", -1, n=("nfet_01v8", nand_nw, nand_nl, "nb", "qb"),
+                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qb"), p_name="mpb2"),
+            Column("mnb2", "op", -1, n=("nfet_01v8", nand_nw, nand_nl, "vss", "nb"),
+                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qb"), p_name="mpb1"),
             Column("mrdp", "sl", 1, p=("pfet_01v8", reset_w, reset_l, "vdd", "dp")),
-            Column("mtail", "sl", 1, n=("nfet_01v8", tail_w, tail_l, "vss", "tail"),
+            Column("mtailp", "sl", 1, n=("nfet_01v8", tail_half, tail_l, "vss", "tail"),
                    p=("pfet_01v8", reset_w, reset_l, "vdd", "op"), p_name="mrop"),
             Column("mcnp", "on", 1, n=("nfet_01v8", cross_nw, cross_nl, "dp", "op"),
                    p=("pfet_01v8", cross_pw, cross_pl, "vdd", "op"), p_name="mcpp"),
@@ -245,17 +275,14 @@ class LatchLayout:
         right = [
             Column("mcnn", "op", -1, n=("nfet_01v8", cross_nw, cross_nl, "dn", "on"),
                    p=("pfet_01v8", cross_pw, cross_pl, "vdd", "on"), p_name="mcpn"),
-            Column("mron", "sl", -1, p=("pfet_01v8", reset_w, reset_l, "vdd", "on")),
+            Column("mtailn", "sl", -1, n=("nfet_01v8", tail_half, tail_l, "vss", "tail"),
+                   p=("pfet_01v8", reset_w, reset_l, "vdd", "on"), p_name="mron"),
             Column("mrdn", "sl", -1, p=("pfet_01v8", reset_w, reset_l, "vdd", "dn")),
             Column("mnq2", "on", 1, n=("nfet_01v8", nand_nw, nand_nl, "vss", "nq"),
                    p=("pfet_01v8", nand_pw, nand_pl, "vdd", "q"), p_name="mpq1"),
             Column("mnq1", "qb", 1, n=("nfet_01v8", nand_nw, nand_nl, "nq", "q"),
                    p=("pfet_01v8", nand_pw, nand_pl, "vdd", "q"), p_name="mpq2"),
-            Column("mnb1", "q", -1, n=("nfet_01v8", nand_nw, nand_nl, "nb", "qb"),
-                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qb"), p_name="mpb2"),
-            Column("mnb2", "op", -1, n=("nfet_01v8", nand_nw, nand_nl, "vss", "nb"),
-                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qb"), p_name="mpb1"),
-        ] + gate_pair("clkl", "slb", "sl")
+        ] + gate_pair("clk2", "s2b", "s2") + gate_pair("clkl", "slb", "sl")
         return left, right
 
     def plan(self):
@@ -268,10 +295,11 @@ class LatchLayout:
         self.n_top = snap(N_BOTTOM + max(column.n[1] for column in columns if column.n))
         low = [snap(N_BOTTOM + 0.25 + index * TRACK_PITCH) for index in range(3)]
         start = max(self.n_top + 0.65, low[-1] + TRACK_PITCH)
-        high = [snap(start + index * TRACK_PITCH) for index in range(3)]
-        self.tracks = {"tail": low[0], "dp": low[1], "dn": low[2], "q": low[0], "qb": low[1],
-                       "sl": high[0], "op": high[1], "on": high[2]}
-        self.jog_y = high[1]
+        high = [snap(start + index * TRACK_PITCH) for index in range(5)]
+        self.tracks = {"tail": (low[0], low[0]), "dp": (low[1], low[2]), "dn": (low[2], low[1]),
+                       "qb": (high[0], high[1]), "q": (high[1], high[0]), "sl": (high[2], high[2]),
+                       "op": (high[3], high[4]), "on": (high[4], high[3])}
+        self.jog_y = high[2]
         self.p_bottom = snap(high[-1] + 0.7)
         self.p_top = snap(self.p_bottom + max(column.p[1] for column in columns if column.p))
 
@@ -279,10 +307,15 @@ class LatchLayout:
         self.finger_center = snap(N_BOTTOM + finger_w / 2)
         self.riser_y = snap(N_BOTTOM + finger_w + PAD_GAP["nfet"] + PAD_HEIGHT + 0.3)
         self.ring_top = snap(self.riser_y + 0.335)
-        self.xn_y = snap(max(self.ring_top + TAP_WIDTH + 0.4, high[-1] + 0.625))
+        self.xn_y = snap(max(self.ring_top + TAP_WIDTH + 0.4, high[-1] + 0.65))
         self.xp_y = snap(self.xn_y + INPUT_PITCH)
         self.rail_y = snap(max(self.p_top + 0.3, self.xp_y + 0.46))
-        self.height = snap(self.rail_y + 0.6)
+
+        # Carry the inputs to the block ends above the clock-gate outputs, and the clocks above them
+        self.outer_y = (snap(self.p_top + 0.05), snap(self.p_top + 0.05 + TRACK_PITCH))
+        self.shield_y = snap(self.outer_y[1] + TRACK_PITCH)
+        self.clock_y = [snap(self.shield_y + (index + 1) * TRACK_PITCH) for index in range(CLOCK_ROWS)]
+        self.height = snap(max(self.rail_y + 0.6, self.clock_y[-1] + 0.465))
 
         # Place the columns and the ring from left to right
         x = EDGE
@@ -295,25 +328,40 @@ class LatchLayout:
         pitch = snap(2 * finger_half + FINGER_SPACE)
         first = snap(self.ring_left + TAP_WIDTH + TAP_CLEARANCE + finger_half)
         self.finger_x = [snap(first + index * pitch) for index in range(len(self.pattern) + 2)]
+
+        # Open the middle of an even row so the input tracks can cross clear of the gate risers
+        self.split = len(self.pattern) % 2 == 0
+        if self.split:
+            middle = len(self.pattern) // 2 + 1
+            self.finger_x[middle:] = [snap(x + CENTER_SPACE) for x in self.finger_x[middle:]]
         self.ring_right = snap(self.finger_x[-1] + finger_half + TAP_CLEARANCE + TAP_WIDTH)
         x = snap(self.ring_right + TAP_CLEARANCE + 0.18)
         for index, column in enumerate(self.right):
             step = self.right[index - 1].half_width + COLUMN_SPACE if index else 0
             x = snap(x + step + column.half_width)
             column.x = x
-        self.width = snap(x + self.right[-1].half_width + EDGE)
+        self.center = snap((self.ring_left + self.ring_right) / 2)
+        self.width = snap(2 * self.center)
+        if self.width < x + self.right[-1].half_width + 0.5:
+            raise ValueError("the right half of the latch block is wider than the left")
+
+    def track_y(self, net, x):
+        left, right = self.tracks[net]
+        return left if x < self.center else right
 
     def connect(self, net, x, low, high):
         # Drop from the terminal on metal2 when the track lies outside it
         if net not in self.tracks:
             return
-        track = self.tracks[net]
+        track = self.track_y(net, x)
         via = min(max(track, low + 0.16), high - 0.16)
         self.block.via1(x, via)
         if abs(via - track) > 1e-6:
             self.block.paint("metal2", x - 0.14, via, x + 0.14, track)
+            self.vias.append((x, via))
         self.block.via2(x, track)
         self.track_x.setdefault(net, []).append(x)
+        self.vias.append((x, track))
 
     def gate_contact(self, column, y):
         self.block.paint("locali", column.x, y - 0.085, column.gate_x, y + 0.085)
@@ -335,8 +383,7 @@ class LatchLayout:
         pads = [device.pad for device in column.devices if device]
         low = min(pad[0] for pad in pads)
         high = max(pad[1] for pad in pads)
-        track = self.tracks.get(column.gate, 0)
-        contact_y = track if track > self.n_top else self.jog_y
+        contact_y = self.track_y(column.gate, column.x) if column.gate in self.tracks else self.jog_y
         block.paint("locali", column.x - 0.085, min(low, contact_y - 0.085), column.x + 0.085, high)
 
         # Tie sources to the rails or their tracks
@@ -362,7 +409,7 @@ class LatchLayout:
             block.paint("metal1", x_n - 0.115, n_device.top, x_n + 0.115, joint + 0.115)
             block.paint("metal1", x_n - 0.115, joint - 0.115, x_p + 0.115, joint + 0.115)
             block.paint("metal1", x_p - 0.115, joint - 0.115, x_p + 0.115, p_device.bottom)
-            if self.tracks.get(n_net, joint) < joint:
+            if n_net in self.tracks and self.track_y(n_net, x_n) < joint:
                 self.connect(n_net, x_n, n_device.bottom, joint)
             else:
                 self.connect(n_net, x_p, joint, p_device.bottom)
@@ -374,12 +421,9 @@ class LatchLayout:
                 column.output = p_device.column(column.drain)
                 self.connect(p_net, column.output, p_device.bottom, p_device.top)
 
-        # Bring clock-gate outputs up to the top edge
+        # Keep clock-gate outputs for routing
         if p_net in PINS_UP:
-            x = column.output
-            block.via1(x, self.p_top - 0.16)
-            block.paint("metal2", x - STUB_WIDTH / 2, self.p_top - 0.32, x + STUB_WIDTH / 2, self.height)
-            self.pins[p_net] = ("met2", x)
+            self.outputs[p_net] = column.output
 
         # Feed the gate from its track, its clock pin or the stage before
         self.gate_contact(column, contact_y)
@@ -395,8 +439,8 @@ class LatchLayout:
 
     def draw_stacks(self):
         # Join the series nodes of the two NAND gates
-        columns = {column.name: column for column in self.right}
-        for left, right in (("mnq2", "mnq1"), ("mnb1", "mnb2")):
+        columns = {column.name: column for column in self.left + self.right}
+        for left, right in (("mnb1", "mnb2"), ("mnq2", "mnq1")):
             device_a, device_b = columns[left].devices[0], columns[right].devices[0]
             x_a, x_b = device_a.column(1), device_b.column(-1)
             y = snap((N_BOTTOM + min(device_a.top, device_b.top)) / 2)
@@ -426,15 +470,16 @@ class LatchLayout:
 
             # Raise the gate to its input track
             net = "xp" if letter == "A" else "xn"
-            track = self.xp_y if letter == "A" else self.xn_y
+            track = self.input_y(net, x)
             block.paint("locali", x - 0.085, pad_low, x + 0.085, self.riser_y)
             block.mcon(x, self.riser_y)
             block.paint("metal1", x - 0.13, self.riser_y, x + 0.13, track)
             block.via1(x, track)
             block.label(net, "metal1", x, self.riser_y)
+            self.riser_x.setdefault(net, []).append(x)
 
-            # Mirror source and drain about the middle of the row
-            side = -1 if index < len(letters) / 2 else 1
+            # Flip every other finger so drains face drains and sources face sources
+            side = -1 if index % 2 else 1
             self.connect("tail", device.column(side), device.bottom, device.top)
             self.connect("dp" if letter == "A" else "dn", device.column(-side), device.bottom, device.top)
 
@@ -445,16 +490,90 @@ class LatchLayout:
         block.tap("psubdiff", "psubdiffcont", left, self.ring_top, right, self.ring_top + TAP_WIDTH)
         block.label("vss", "locali", (left + right) / 2, self.ring_top + TAP_WIDTH / 2)
 
-        # Run the input tracks the same length and lift them to the top edge
+        # Twist the input tracks at the axis
         x_p = snap(left + TAP_WIDTH / 2)
         x_n = snap(right - TAP_WIDTH / 2)
         half = STUB_WIDTH / 2
-        block.paint("metal2", x_p - half, self.xp_y - 0.16, self.finger_x[-1] + 0.3, self.xp_y + 0.16)
-        block.paint("metal2", self.finger_x[0] - 0.3, self.xn_y - 0.16, x_n + half, self.xn_y + 0.16)
-        block.paint("metal2", x_p - half, self.xp_y - 0.16, x_p + half, self.height)
-        block.paint("metal2", x_n - half, self.xn_y - 0.16, x_n + half, self.height)
-        self.pins["xp"] = ("met2", x_p)
-        self.pins["xn"] = ("met2", x_n)
+        reach = max(abs(x - self.center) for xs in self.riser_x.values() for x in xs) + 0.3
+        if self.split:
+            risers = [(x, self.xn_y) for xs in self.riser_x.values() for x in xs]
+            extents = ((self.center - reach, self.center + reach), (x_p, x_n))
+            self.cross(("xn", "xp"), "metal2", 0.16, (self.xn_y, self.xp_y), extents,
+                       (self.block.via2, "metal3"), (self.block.via1, "metal1"), risers, 0.45,
+                       copy=(self.block.via1, "metal1"))
+        else:
+            owner = "xn" if self.pattern[len(self.pattern) // 2] == "B" else "xp"
+            spans = {"xp": (x_p, self.center + reach), "xn": (self.center - reach, x_n)}
+            rows = {net: (self.input_y(net, -1e9), self.input_y(net, 1e9)) for net in ("xp", "xn")}
+            self.twist("metal2", "metal3", self.block.via2, 0.16, rows, spans, owner)
+
+        # Run the inputs out to the block ends on twisted rows that every stub crosses
+        low, high = self.outer_y
+        for x in (x_p, x_n):
+            block.paint("metal2", x - half, self.xp_y - 0.16, x + half, low)
+            block.via2(x, low)
+        ends = (PIN_X - 0.165, self.width - PIN_X + 0.165)
+        self.cross(("xp", "xn"), "metal3", 0.165, self.outer_y, (ends, ends), (self.block.via3, "metal4"),
+                   (self.block.via2, "metal2"), [], 0.5, copy=(self.block.via2, "metal2"))
+        for x in (PIN_X, self.width - PIN_X):
+            block.via2(x, low)
+            block.paint("metal2", x - half, low - 0.16, x + half, self.height)
+        self.pins["xp"] = ("met2", PIN_X)
+        self.pins["xn"] = ("met2", snap(self.width - PIN_X))
+
+    def input_y(self, net, x):
+        left = x < self.center
+        return self.xp_y if (net == "xp") == left else self.xn_y
+
+    def twist(self, layer, bridge_layer, bridge_via, half, rows, spans, owner):
+        """Draw two nets that trade rows at the axis.
+
+        rows maps each net to its (left, right) row, spans to its (low, high) x.
+        The owner jogs on its own layer at the axis, the other net bridges over it.
+        """
+        block, center = self.block, self.center
+        for net, (low, high) in spans.items():
+            left_y, right_y = rows[net]
+            if net == owner:
+                block.paint(layer, low - half, left_y - half, center + 0.15, left_y + half)
+                block.paint(layer, center - 0.15, right_y - half, high + half, right_y + half)
+                block.paint(layer, center - 0.15, min(left_y, right_y) - half, center + 0.15,
+                            max(left_y, right_y) + half)
+                continue
+            start, end = snap(center - CROSS_GAP), snap(center + CROSS_GAP)
+            block.paint(layer, low - half, left_y - half, start + half, left_y + half)
+            block.paint(layer, end - half, right_y - half, high + half, right_y + half)
+            bridge_via(start, left_y)
+            bridge_via(end, right_y)
+            block.paint(bridge_layer, start - 0.15, min(left_y, right_y) - 0.15, start + 0.15,
+                        max(left_y, right_y) + 0.15)
+            block.paint(bridge_layer, start - 0.15, right_y - 0.15, end + 0.15, right_y + 0.15)
+
+    def draw_clock_routes(self):
+        """Bring the clock-gate outputs to stubs above the ring.
+
+        The risers above the block then stay clear of the xp and xn switches at the ends of the
+        switch row, which would otherwise take unequal kicks from the clocks of one side. The
+        stubs sit at the ring edges to keep the clock wiring short, because the delay of s2
+        eats into the time the bottom plates have to settle before the latch fires.
+        """
+        block, half = self.block, STUB_WIDTH / 2
+        for side in (-1, 1):
+            nets = sorted((net for net, x in self.outputs.items() if (x > self.center) == (side > 0)),
+                          key=lambda net: -abs(self.outputs[net] - self.center))
+            if len(nets) > CLOCK_ROWS:
+                raise ValueError(f"{len(nets)} clock outputs on one side, only {CLOCK_ROWS} rows")
+            for index, net in enumerate(nets):
+                x, y = self.outputs[net], self.clock_y[index]
+                edge = self.ring_left if side < 0 else self.ring_right
+                stub = snap(edge - side * (CLOCK_EDGE + index * CLOCK_PITCH))
+                block.via1(x, self.p_top - 0.16)
+                block.paint("metal2", x - half, self.p_top - 0.32, x + half, y + 0.16)
+                block.via2(x, y)
+                block.paint("metal3", min(x, stub) - 0.165, y - 0.165, max(x, stub) + 0.165, y + 0.165)
+                block.via2(stub, y)
+                block.paint("metal2", stub - half, y - 0.16, stub + half, self.height)
+                self.pins[net] = ("met2", stub)
 
     def draw_rails(self):
         block = self.block
@@ -472,27 +591,91 @@ class LatchLayout:
             block.paint("viali", x1 + 0.4, rail + 0.155, x2 - 0.4, rail + 0.325)
         block.paint("metal1", 0, rail, width, rail + 0.48)
 
-        # Lift both supplies to the top edge at the block ends
-        block.via1(0.35, 0.34)
-        block.paint("metal2", 0.2, 0.18, 0.5, self.height)
-        block.via1(width - 0.35, rail + 0.24)
-        block.paint("metal2", width - 0.5, rail + 0.08, width - 0.2, self.height)
-        self.pins["vss"] = ("met2", 0.35)
-        self.pins["vdd"] = ("met2", snap(width - 0.35))
+        # Lift both supplies at both ends, so that each input pin runs between a vss and a vdd stub
+        for x in (SUPPLY_X, snap(width - OUTER_X)):
+            block.via1(x, 0.34)
+            block.paint("metal2", x - 0.15, 0.18, x + 0.15, self.height)
+        for x in (OUTER_X, snap(width - SUPPLY_X)):
+            block.via1(x, rail + 0.24)
+            block.paint("metal2", x - 0.15, self.outer_y[0] - 0.4, x + 0.15, self.height)
+
+        # Screen the input rows from the clock rows above them with a vss row
+        block.via2(SUPPLY_X, self.shield_y)
+        block.paint("metal3", SUPPLY_X - 0.165, self.shield_y - 0.165, width - SUPPLY_X + 0.165,
+                    self.shield_y + 0.165)
+        self.pins["vss"] = ("met2", SUPPLY_X)
+        self.pins["vdd"] = ("met2", snap(width - SUPPLY_X))
 
     def draw_tracks(self):
-        # Give each pair of latch nodes the same metal3 length
-        spans = {net: (min(xs), max(xs)) for net, xs in self.track_x.items()}
-        for pair in BALANCED:
-            low = min(spans[net][0] for net in pair)
-            high = max(spans[net][1] for net in pair)
-            spans.update({net: (low, high) for net in pair})
-        for net, (low, high) in spans.items():
-            y = self.tracks[net]
-            self.block.paint("metal3", low - 0.165, y - 0.165, high + 0.165, y + 0.165)
-        for net in ("q", "qb"):
-            low, high = spans[net]
-            self.block.label(net, "metal3", (low + high) / 2, self.tracks[net], port=True)
+        # Run every track the same distance either side of the axis
+        reach = {net: max(abs(x - self.center) for x in xs) for net, xs in self.track_x.items()}
+        for pair in TWINS:
+            reach.update(dict.fromkeys(pair, max(reach[net] for net in pair)))
+        for net in ("tail", "sl"):
+            y = self.tracks[net][0]
+            self.block.paint("metal3", self.center - reach[net] - 0.165, y - 0.165,
+                             self.center + reach[net] + 0.165, y + 0.165)
+
+        # Twist each p and n pair at the axis. The op and on bridges run along the lower row to
+        # keep their metal2 away from the input rows above.
+        for pair in TWINS:
+            rows = self.tracks[pair[0]]
+            extents = ((self.center - reach[pair[0]] - 0.165, self.center + reach[pair[0]] + 0.165),) * 2
+            self.cross(pair, "metal3", 0.165, rows, extents, (self.block.via3, "metal4"),
+                       (self.block.via2, "metal2"), self.vias, 0.5, upper=pair != ("op", "on"),
+                       copy=(self.block.via2, "metal2"), reach=reach[pair[0]] - 1.0)
+
+        # Label the outputs on their own sides
+        for net, side in (("q", 1), ("qb", -1)):
+            x = self.center + side * reach[net]
+            self.block.label(net, "metal3", x, self.track_y(net, x), port=True)
+
+    def cross(self, pair, layer, half, rows, extents, up, down, obstacles, clearance, upper=True, copy=None,
+              reach=2.0):
+        """Swap the rows of two nets with a gap of the same size in both rows.
+
+        The net on the lower row at the left bridges on the layer above and the other net on the
+        layer below, both along one row (the upper one unless told). The first net also gets a
+        short stub on the layer below, so that both carry some of it beside the gap.
+        """
+        block = self.block
+        low, high = rows
+        size = CROSS_HALF
+
+        # Move the crossing off the axis only when a via or riser is in the way
+        def clear(x):
+            return all(abs(other_x - x) >= size + clearance or not low - 0.4 < other_y < high + 0.4
+                       for other_x, other_y in obstacles)
+
+        candidates = (snap(self.center + sign * step * 0.05) for step in range(int(reach / 0.05))
+                      for sign in (1, -1))
+        x = next((x for x in candidates if clear(x)), None)
+        if x is None:
+            raise ValueError(f"no room to cross {pair[0]} and {pair[1]}")
+        start, end = snap(x - size), snap(x + size)
+
+        # Rows either side of the gap
+        for y, (outer_left, outer_right) in zip(rows, extents):
+            block.paint(layer, outer_left, y - half, start, y + half)
+            block.paint(layer, end, y - half, outer_right, y + half)
+
+        # Bridge the nets along one row, the upper net turning at the start or the end
+        along, other = (high, low) if upper else (low, high)
+        up_turn, down_turn = (start, end) if upper else (end, start)
+        for (via, bridge), turn in ((up, up_turn), (down, down_turn)):
+            width = BRIDGE_HALF[bridge]
+            via(turn, other)
+            via(start + end - turn, along)
+            block.paint(bridge, turn - width, low - width, turn + width, high + width)
+            block.paint(bridge, start - width, along - width, end + width, along + width)
+
+        # Give the upper net its stub of the lower layer
+        if copy:
+            via, bridge = copy
+            width = BRIDGE_HALF[bridge]
+            step = 0.35 if along > other else -0.35
+            via(up_turn, other)
+            block.paint(bridge, up_turn - width, other, up_turn + width, along - step)
 
     def draw(self):
         self.plan()
@@ -504,6 +687,7 @@ class LatchLayout:
         self.draw_stacks()
         self.draw_pair()
         self.draw_tracks()
+        self.draw_clock_routes()
         pins = {net: (layer, snap(self.block.x0 + x)) for net, (layer, x) in self.pins.items()}
         return {"width": self.width, "height": self.height, "pins": pins}
 
