@@ -110,7 +110,7 @@ def hand_input_capacitance_ff():
     # shorts and anchors are off while sampling and touch the bottom plate with one side
     overlap_off = sum(
         OVERLAP_N_FF_UM * size["switch"][group]["wn"] + OVERLAP_P_FF_UM * size["switch"][group]["wp"]
-        for group in ("short", "anchor")
+        for group in ("input_short", "anchor")
     )
     return sampling_cap + channel + overlap_on + overlap_off
 

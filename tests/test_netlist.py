@@ -81,8 +81,8 @@ def test_missing_key_is_named(tmp_path):
 
 
 def test_missing_group_is_named(tmp_path):
-    text = SIZING_TEXT.replace("[switch.short]", "[switch.shorts]")
-    with pytest.raises(sizing.SizingError, match=r"switch\.short\]"):
+    text = SIZING_TEXT.replace("[switch.input_short]", "[switch.input_shorts]")
+    with pytest.raises(sizing.SizingError, match=r"switch\.input_short\]"):
         sizing.load(write_sizing(tmp_path, text))
 
 

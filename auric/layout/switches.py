@@ -12,8 +12,8 @@ GATES = [
     ("sacip", "anchor", "cip", "vcm"),
     ("srp", "reference", "refn", "crp"),
     ("sacrp", "anchor", "crp", "vcm"),
-    ("shi", "short", "cip", "cin"),
-    ("shr", "short", "crp", "crn"),
+    ("shi", "input_short", "cip", "cin"),
+    ("shr", "reference_short", "crp", "crn"),
     ("sacrn", "anchor", "vcm", "crn"),
     ("srn", "reference", "crn", "refp"),
     ("sacin", "anchor", "vcm", "cin"),
@@ -21,10 +21,10 @@ GATES = [
     ("stn", "top", "vcm", "xn"),
 ]
 CLOCKS = {"input": ("s1", "s1b"), "reference": ("s1", "s1b"), "top": ("s1a", "s1ab"),
-          "short": ("s2", "s2b"), "anchor": ("s2", "s2b")}
+          "input_short": ("s2", "s2b"), "reference_short": ("s2", "s2b"), "anchor": ("s2", "s2b")}
 N_BUSES = ("s1", "s1a", "s2")
 P_BUSES = ("s1b", "s1ab", "s2b")
-GROUPS = ("input", "reference", "short", "anchor", "top")
+GROUPS = ("input", "reference", "input_short", "reference_short", "anchor", "top")
 PAIRS = [("vcm",), ("xp", "xn"), ("inp", "inn"), ("refn", "refp"), ("cip", "cin"), ("crp", "crn")]
 
 FINGER_MAX = 2.5
