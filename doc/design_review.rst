@@ -129,10 +129,20 @@ Findings while sizing the first cut
    * - D2
      - The NAND pull-ups load op and on by an amount that depends on the held decision, so the latch repeats its previous decision within about a millivolt
      - serious
-     - StrongARM outputs on the NAND transistors next to vss, and minimum-width NAND pull-ups
+     - StrongARM outputs on the NAND transistors next to vss, minimum-width NAND pull-ups, and output inverters to drive the load
      - ``test_decision_does_not_follow_the_previous_one``, ``test_wide_nand_pullups_make_the_latch_repeat_itself``
    * - D3
      - The anchors of D1 carry the latch's common-mode charge to the vcm pin while the latch fires
      - serious
      - not fixed yet; a vcm node inside the cell with its own decoupling and a resistive path to the pin is the candidate
      - the kickback bench, ``comparator:spec:kickback``
+   * - D4
+     - With equal bottom-plate shorts the Ci plates settle more slowly than the Cr plates, and the extracted cell tripped 38.7 mV above and 42.3 mV below nominal at ss_cold in the sign-off run of commit c67af6e
+     - serious
+     - The Ci short is about six times the Cr short, so both settle with one time constant and the unsettled charge cancels at the trip point
+     - the threshold_nominal rows in sign-off at every corner
+   * - D5
+     - The latch block had op routed beside the latch clock and the tail reached from one side, so the extracted cell of commit 44fe2fc tripped 49.4 mV (upper) and 51.8 mV (lower) below nominal at tt
+     - serious
+     - Mirrored latch block, twisted p and n tracks, and a check of the extracted couplings of every p and n pair
+     - ``python3 -m auric.symmetry`` and ``tests/test_symmetry.py``, the threshold_nominal rows in sign-off

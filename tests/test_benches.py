@@ -118,6 +118,22 @@ def test_threshold_search_finds_hand_trip(offset_search):
     assert lower == pytest.approx(-2.5, abs=0.1)
 
 
+@pytest.fixture(scope="module")
+def nominal_search(tmp_path_factory):
+    print("benches: threshold search with refp at 1.3 V")
+    results, _ = simulate(tmp_path_factory.mktemp("nominal"), render("threshold"))
+    return results
+
+
+def test_threshold_search_moves_with_the_reference(offset_search, nominal_search):
+    # The cell's own offset is in both searches, so only the move is compared with the hand figure.
+    moves = [measure.figure(offset_search, name) - measure.figure(nominal_search, name)
+             for name in ("upper_error_mv", "lower_error_mv")]
+    print(f"benches: trip points moved {moves[0]:.4f} mV and {moves[1]:.4f} mV against 2.5 mV by hand")
+    assert moves[0] == pytest.approx(2.5, abs=0.1)
+    assert moves[1] == pytest.approx(-2.5, abs=0.1)
+
+
 @pytest.mark.parametrize("step_mv", [0.1, 1.0, 3.0])
 def test_threshold_search_matches_fixed_inputs(offset_search, tmp_path, step_mv):
     trips = {

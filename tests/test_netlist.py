@@ -120,7 +120,7 @@ def test_missing_and_unparsed_files_fail(tmp_path):
 
 
 def test_generator_stops_with_message(tmp_path, capsys):
-    path = write_sizing(tmp_path, SIZING_TEXT.replace("[sr.nand_p]\nw = 1.0", "[sr.nand_p]"))
+    path = write_sizing(tmp_path, re.sub(r"(\[sr.nand_p\]\n)w = [0-9.]+\n", r"\1", SIZING_TEXT))
     assert netlist.main(["--sizing", str(path), "--out", str(tmp_path / "cell.spice")]) == 1
     assert "sr.nand_p.w" in capsys.readouterr().err
     assert not (tmp_path / "cell.spice").exists()

@@ -119,6 +119,6 @@ def test_decision_does_not_follow_the_previous_one(tmp_path):
 def test_wide_nand_pullups_make_the_latch_repeat_itself(tmp_path):
     print("simulating wide NAND pull-ups at tt")
     cell = netlist.cell(patched_sizing(tmp_path, "sr_wide_pullup.patch"))
-    assert "Xmpq1 q on vdd vdd sky130_fd_pr__pfet_01v8 w=1.0" in cell
+    assert "Xmpq1 qi on vdd vdd sky130_fd_pr__pfet_01v8 w=1.0" in cell
     decided, _ = decisions(cell, tmp_path / "run", "tt", HALF_MILLIVOLT)
     assert decided[1::2] == [False, True, False, True]

@@ -32,7 +32,9 @@ Every switch that passes a voltage near mid-supply is a transmission gate of nfe
 
 The bottom plates of each side are shorted p to n in the redistribution phase, as in the plan, and each bottom plate is also connected to vcm through a small transmission gate (the common-mode anchors, `switch.anchor`). Without the anchors the shorted bottom plates float, so nothing but junction capacitance holds the common mode of xp and xn, and the gate charge of the input pair pulls it down when the tail turns on. In `test_floating_bottom_plates_lose_the_common_mode` (a copy without anchors, schematic at tt) the common mode of xp and xn 0.5 ns after the clkl edge was 0.59 V to 0.64 V, against 0.77 V to 0.79 V with the anchors (`test_anchored_common_mode_holds_the_input_pair`, which also gives 0.71 V to 0.76 V at ss_cold). A low-Vt input pair near 0.6 V at ss_cold has little overdrive left. The differential charge, and so the trip point, is the same as with the short alone, because vcm moves both sides alike.
 
-The StrongARM latch has an nfet_01v8_lvt input pair, a clocked NMOS tail, cross-coupled inverters and four PMOS reset devices. The NAND gates of the SR latch take the StrongARM outputs on the NMOS next to vss. That device is on and has both ends at vss during the reset phase whatever the state of the SR latch, so the load on op and on does not depend on the previous decision. With the StrongARM outputs on the upper NMOS of the stack instead, the floating node between the two NMOS loads one output and not the other, and the decision then depends on the previous one.
+The StrongARM latch has an nfet_01v8_lvt input pair, a clocked NMOS tail split into two mirrored halves, cross-coupled inverters and four PMOS reset devices. The SR latch of two NAND gates takes the StrongARM outputs op and on on the NMOS next to vss. That device is on and has both ends at vss during the reset phase whatever the state of the SR latch. The pull-up of each NAND gate still has its gate on op or on and its drain on the held output, so its gate load depends on the previous decision, and a wide pull-up makes the latch repeat that decision. The pull-ups are therefore of minimum width (`test_decision_does_not_follow_the_previous_one` and, with 1 um pull-ups in a copy, `test_wide_nand_pullups_make_the_latch_repeat_itself`). Two output inverters (`output` in the sizing file) drive q and qb, so the weak NAND gates only drive the inverters and not the 20 fF load.
+
+The bottom-plate short of Ci is about six times as wide as that of Cr. The latch fires 0.6 ns after clk2 rises, before the redistribution has settled at ss_cold. When the Ci and Cr plates settle with one time constant, the part still unsettled is proportional to the charge that is still to move, which is zero at the trip point, so the trip point does not depend on the settling. With equal shorts of 4 um the Ci plates were the slower ones, and the sign-off run of commit c67af6e put the extracted trip points 38.7 mV above and 42.3 mV below nominal at ss_cold.
 
 ### First-cut sizing
 
@@ -42,14 +44,15 @@ The sizes live in `designs/comparator/sizing.toml`. The netlist template and the
 |---|---|---|
 | unit capacitor | 2.8 x 2.8 um | about 17 fF at 2 fF/um2, so Ci is about 70 fF and the kT/C noise sqrt(2kT Ctot)/Ci is about 0.5 mV at 125 C with Ctot near 100 fF, which leaves room for the latch noise under 0.8 mV |
 | input and top-plate switches | 5 um n and p | about 25 kOhm um for a low-Vt gate at ss_cold gives 5 kOhm each, so the Ci loop settles with a time constant near 0.7 ns, six of them in the 4.4 ns clk1a phase |
-| bottom-plate shorts | 4 um n and p | the short drives Ci in series with the top-plate capacitance, about 10 fF, so its time constant is near 60 ps against the 0.6 ns before clkl |
+| bottom-plate shorts | 7.5 um (Ci) and 1.2 um (Cr), n and p | Ci settles through a short whose time constant is near 100 ps at ss_cold, against the 0.6 ns before clkl, and the Cr short is scaled so that both plates settle alike |
 | reference switches | 1 um n and p | Cr is one unit, so 25 kOhm settles it within 1 ns |
 | anchors | 1 um n and p | they only hold the common mode |
 | input pair | 4 fingers of 2/0.3 um per side | Pelgrom offset of about 5.8 mV um / sqrt(2.4 um2), 3.7 mV at xp or 5.2 mV at the input (Ctot/Ci near 1.4), so three sigma stays near half of 30 mV |
 | tail | 2/0.15 um | |
 | cross-coupled pair | 1/0.15 um n and p | |
 | reset devices | 0.5/0.15 um | |
-| NAND gates | 1/0.15 um | they drive the 20 fF output load |
+| NAND gates | 1/0.15 um n, 0.42/0.15 um p | minimum pull-ups against the hysteresis above |
+| output drivers | 1 and 2 um | they drive the 20 fF output load |
 | clock gates | 0.5 and 1 um, then 1 and 2 um | |
 
 A missing, unknown or garbled key stops the generator with a message that names it.
