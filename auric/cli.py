@@ -11,6 +11,7 @@ COMMANDS = {
     "trip": ("auric.trip", "trip point by hand from an extracted netlist"),
     "mismatch": ("auric.mismatch", "mismatch estimate of the trip points"),
     "loading": ("auric.loading", "total-loading model of the pipeline"),
+    "report": ("auric.report", "sign-off figures as a short report"),
 }
 
 
