@@ -117,7 +117,8 @@ def test_pins_end_on_the_top_edge(edits):
 
 
 MIRRORED = [("mcnp", "mcnn"), ("mcpp", "mcpn"), ("mrop", "mron"), ("mrdp", "mrdn"), ("mtailp", "mtailn"),
-            ("mnb1", "mnq1"), ("mnb2", "mnq2"), ("mpb1", "mpq1"), ("mpb2", "mpq2")]
+            ("mnb1", "mnq1"), ("mnb2", "mnq2"), ("mpb1", "mpq1"), ("mpb2", "mpq2"), ("gqn", "gqbn"),
+            ("gqp", "gqbp")]
 
 
 def devices(script):
@@ -143,6 +144,16 @@ def test_strongarm_and_sr_latch_mirror_about_the_block_axis(edits):
         assert x_left + x_right == pytest.approx(2 * axis, abs=0.006), (left, right)
         assert y_left == pytest.approx(y_right)
         assert params_left == params_right
+
+
+@pytest.mark.parametrize("edits", [(("latch.input_n.w", 4.0),),
+                                   (("latch.input_p.fingers", 2), ("latch.input_n.fingers", 2),
+                                    ("latch.input_p.w", 4.0))])
+def test_narrow_fingers_leave_room_for_the_dp_dn_crossing(edits):
+    live = [finger for finger in input_fingers(draw_script(changed(*edits))) if not finger[0].startswith("mdummy")]
+    left, right = live[len(live) // 2 - 1], live[len(live) // 2]
+    gap = (right[1] - right[4] / 2) - (left[1] + left[4] / 2) - 2 * latch.CONTACT_SHIFT
+    assert gap >= 2 * (latch.CROSS_HALF + 0.5)
 
 
 @pytest.mark.parametrize("tail_w, half", [(2.0, "1.0"), (1.0, "0.5")])
@@ -172,13 +183,52 @@ def test_ports_are_labelled():
     assert sorted(ports) == sorted(PORTS)
 
 
+def port_labels(script):
+    found = {}
+    for box, line, after in zip(script, script[1:], script[2:]):
+        if line.startswith("label ") and after == "port make":
+            words = line.split()
+            x1, y1, x2, y2 = (float(value) for value in BOX.match(box).groups())
+            found[words[1]] = (words[3], (x1 + x2) / 2, (y1 + y2) / 2)
+    return found
+
+
+@pytest.mark.parametrize("edits", [(), (("output.wp", 1.0),), (("output.wn", 0.42), ("output.l", 0.3))])
+def test_outputs_are_labelled_on_their_drivers(edits):
+    x0 = 3.0
+    script = []
+    block = latch.draw(script, changed(*edits), x0, 5.0)
+    found = devices(script)
+    labels = port_labels(script)
+    for net, driver in (("q", "gq"), ("qb", "gqb")):
+        layer, x, _ = labels[net]
+        assert layer == "metal1"
+        assert abs(x - found[driver + "n"][0]) < 0.6 and abs(x - found[driver + "p"][0]) < 0.6
+    assert labels["q"][1] + labels["qb"][1] == pytest.approx(2 * x0 + block["width"], abs=0.006)
+    assert labels["q"][2] == labels["qb"][2]
+
+
+def test_driver_sizes_follow_the_output_group():
+    found = devices(draw_script(changed(("output.wn", 0.84), ("output.wp", 3.0))))
+    for name, w in (("gqn", "0.84"), ("gqbn", "0.84"), ("gqp", "3.0"), ("gqbp", "3.0")):
+        assert found[name][2]["w"] == w
+
+
+@pytest.mark.parametrize("edits", [(), (("latch.input_n.w", 4.0),), (("latch.input_p.w", 4.0),)])
+def test_block_is_no_wider_than_the_array(edits):
+    # The array of the nominal sizing is 41.18 um wide. A wider latch block sets the left edge of the
+    # cell, which brings the vss riser within metal3 spacing of the xp spine.
+    block = latch.draw([], changed(*edits), 0.0, 0.0)
+    assert block["width"] <= 41.18
+
+
 def test_block_fits_its_budget():
     block = latch.draw([], nominal(), 0.0, 0.0)
     assert block["width"] <= 45.0
     assert block["height"] <= 16.0
 
 
-@pytest.mark.parametrize("dotted", ["latch.input_n.fingers", "sr.nand_p.w", "clock.first.l"])
+@pytest.mark.parametrize("dotted", ["latch.input_n.fingers", "sr.nand_p.w", "clock.first.l", "output.wp"])
 def test_missing_key_is_named(dotted):
     data = copy.deepcopy(nominal())
     *path, key = dotted.split(".")

@@ -15,6 +15,7 @@ BALANCED = {
     ("op", "dp"): 0.4, ("on", "dn"): 0.4,
     ("op", "xp"): 0.2, ("on", "xn"): 0.2,
     ("op", "qb"): 0.3, ("on", "q"): 0.3,
+    ("op", "qbi"): 0.3, ("on", "qi"): 0.3,
     ("crp", "refn"): 0.6, ("crn", "refp"): 0.6,
     ("op", "on"): 0.7,
 }
@@ -60,6 +61,7 @@ def test_balanced_netlist_passes(capsys):
     (("op", "sl"), ("on", "sl")),
     (("op", "xp"), ("on", "xn")),
     (("op", "qb"), ("on", "q")),
+    (("op", "qbi"), ("on", "qi")),
 ])
 @pytest.mark.parametrize("order", ["p", "n"])
 def test_unbalanced_pair_fails(key, image, order):

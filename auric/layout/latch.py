@@ -15,7 +15,7 @@ DIFF_MARGIN = 0.29
 
 # rows, tracks and spacings (um)
 N_BOTTOM = 0.8
-COLUMN_SPACE = 0.5
+COLUMN_SPACE = 0.35
 FINGER_SPACE = 0.35
 TAP_WIDTH = 0.29
 TAP_CLEARANCE = 0.35
@@ -31,10 +31,11 @@ CLOCK_EDGE = 0.8
 SUPPLY_X = 1.95
 
 PINS_UP = ("xp", "xn", "s1", "s1b", "s1a", "s1ab", "s2", "s2b", "vdd", "vss")
+OUTPUTS = ("q", "qb")
 NFET_MIN_W = 0.42
 
 # Each pair trades rows at the block axis, the p net lying on the lower row left of it
-TWINS = (("dp", "dn"), ("qb", "q"), ("op", "on"))
+TWINS = (("dp", "dn"), ("qbi", "qi"), ("op", "on"))
 CROSS_GAP = 0.65
 CROSS_HALF = 0.4
 CENTER_SPACE = 0.8
@@ -230,6 +231,7 @@ class LatchLayout:
         self.reset = (get("latch.reset_p.w"), get("latch.reset_p.l"))
         self.nand_n = (get("sr.nand_n.w"), get("sr.nand_n.l"))
         self.nand_p = (get("sr.nand_p.w"), get("sr.nand_p.l"))
+        self.driver = (get("output.wn"), get("output.wp"), get("output.l"))
         self.pattern = finger_pattern(self.input_p[2], self.input_n[2])
         self.pins = {}
         self.track_x = {}
@@ -246,6 +248,7 @@ class LatchLayout:
         reset_w, reset_l = self.reset
         nand_nw, nand_nl = self.nand_n
         nand_pw, nand_pl = self.nand_p
+        driver_wn, driver_wp, driver_l = self.driver
 
         def gate_pair(clock, middle, output):
             return [
@@ -260,12 +263,18 @@ class LatchLayout:
         if tail_half < NFET_MIN_W:
             raise ValueError(f"latch.tail.w = {tail_w} cannot be split into two legal halves")
 
+        # Drive each output from the side of the NAND gate that feeds it
+        def driver(name, gate, output, drain):
+            return Column(name, gate, drain, n=("nfet_01v8", driver_wn, driver_l, "vss", output),
+                          p=("pfet_01v8", driver_wp, driver_l, "vdd", output))
+
         # Mirror the StrongARM and the SR latch about the input pair
         left = gate_pair("clk1", "s1b", "s1") + gate_pair("clk1a", "s1ab", "s1a") + [
-            Column("mnb1", "q", -1, n=("nfet_01v8", nand_nw, nand_nl, "nb", "qb"),
-                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qb"), p_name="mpb2"),
+            driver("gq", "qbi", "q", -1),
+            Column("mnb1", "qi", -1, n=("nfet_01v8", nand_nw, nand_nl, "nb", "qbi"),
+                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qbi"), p_name="mpb2"),
             Column("mnb2", "op", -1, n=("nfet_01v8", nand_nw, nand_nl, "vss", "nb"),
-                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qb"), p_name="mpb1"),
+                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qbi"), p_name="mpb1"),
             Column("mrdp", "sl", 1, p=("pfet_01v8", reset_w, reset_l, "vdd", "dp")),
             Column("mtailp", "sl", 1, n=("nfet_01v8", tail_half, tail_l, "vss", "tail"),
                    p=("pfet_01v8", reset_w, reset_l, "vdd", "op"), p_name="mrop"),
@@ -279,9 +288,10 @@ class LatchLayout:
                    p=("pfet_01v8", reset_w, reset_l, "vdd", "on"), p_name="mron"),
             Column("mrdn", "sl", -1, p=("pfet_01v8", reset_w, reset_l, "vdd", "dn")),
             Column("mnq2", "on", 1, n=("nfet_01v8", nand_nw, nand_nl, "vss", "nq"),
-                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "q"), p_name="mpq1"),
-            Column("mnq1", "qb", 1, n=("nfet_01v8", nand_nw, nand_nl, "nq", "q"),
-                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "q"), p_name="mpq2"),
+                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qi"), p_name="mpq1"),
+            Column("mnq1", "qbi", 1, n=("nfet_01v8", nand_nw, nand_nl, "nq", "qi"),
+                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qi"), p_name="mpq2"),
+            driver("gqb", "qi", "qb", 1),
         ] + gate_pair("clk2", "s2b", "s2") + gate_pair("clkl", "slb", "sl")
         return left, right
 
@@ -297,7 +307,7 @@ class LatchLayout:
         start = max(self.n_top + 0.65, low[-1] + TRACK_PITCH)
         high = [snap(start + index * TRACK_PITCH) for index in range(5)]
         self.tracks = {"tail": (low[0], low[0]), "dp": (low[1], low[2]), "dn": (low[2], low[1]),
-                       "qb": (high[0], high[1]), "q": (high[1], high[0]), "sl": (high[2], high[2]),
+                       "qbi": (high[0], high[1]), "qi": (high[1], high[0]), "sl": (high[2], high[2]),
                        "op": (high[3], high[4]), "on": (high[4], high[3])}
         self.jog_y = high[2]
         self.p_bottom = snap(high[-1] + 0.7)
@@ -333,7 +343,8 @@ class LatchLayout:
         self.split = len(self.pattern) % 2 == 0
         if self.split:
             middle = len(self.pattern) // 2 + 1
-            self.finger_x[middle:] = [snap(x + CENTER_SPACE) for x in self.finger_x[middle:]]
+            space = self.center_space(middle - 1, pitch)
+            self.finger_x[middle:] = [snap(x + space) for x in self.finger_x[middle:]]
         self.ring_right = snap(self.finger_x[-1] + finger_half + TAP_CLEARANCE + TAP_WIDTH)
         x = snap(self.ring_right + TAP_CLEARANCE + 0.18)
         for index, column in enumerate(self.right):
@@ -344,6 +355,23 @@ class LatchLayout:
         self.width = snap(2 * self.center)
         if self.width < x + self.right[-1].half_width + 0.5:
             raise ValueError("the right half of the latch block is wider than the left")
+
+    def center_space(self, index, pitch):
+        """Gap added at the middle of an even input row.
+
+        Widen the gap when a middle finger is too narrow to reach the tail row, because its via
+        then lands between the dp and dn rows and would push their crossing past a finger, which
+        joins that finger to the wrong row.
+        """
+        w, l, _ = self.input_p if self.pattern[index - 1] == "A" else self.input_n
+        net = "tail" if index % 2 == 0 else "dp"
+        bottom = self.finger_center - w / 2
+        via = min(max(self.tracks[net][0], bottom + 0.16), bottom + w - 0.16)
+        rows = self.tracks["dp"]
+        if not min(rows) - 0.4 < via < max(rows) + 0.4:
+            return CENTER_SPACE
+        inner = pitch - l - 2 * CONTACT_SHIFT
+        return max(CENTER_SPACE, snap(2 * (CROSS_HALF + 0.5) + 0.05 - inner))
 
     def track_y(self, net, x):
         left, right = self.tracks[net]
@@ -414,6 +442,8 @@ class LatchLayout:
             else:
                 self.connect(n_net, x_p, joint, p_device.bottom)
             column.output = x_p
+            if n_net in OUTPUTS:
+                block.label(n_net, "metal1", x_n, joint, port=True)
         else:
             if n_device:
                 self.connect(n_net, n_device.column(column.drain), n_device.bottom, n_device.top)
@@ -625,10 +655,10 @@ class LatchLayout:
                        (self.block.via2, "metal2"), self.vias, 0.5, upper=pair != ("op", "on"),
                        copy=(self.block.via2, "metal2"), reach=reach[pair[0]] - 1.0)
 
-        # Label the outputs on their own sides
-        for net, side in (("q", 1), ("qb", -1)):
+        # Name the latch nodes at the far ends of their tracks
+        for net, side in (("qi", 1), ("qbi", -1)):
             x = self.center + side * reach[net]
-            self.block.label(net, "metal3", x, self.track_y(net, x), port=True)
+            self.block.label(net, "metal3", x, self.track_y(net, x))
 
     def cross(self, pair, layer, half, rows, extents, up, down, obstacles, clearance, upper=True, copy=None,
               reach=2.0):

@@ -19,9 +19,11 @@ C11 op xp 0.2f
 C12 on xn 0.2f
 C13 op qb 0.3f
 C14 on q 0.3f
-C15 crp refn 0.6f
-C16 crn refp 0.6f
-C17 op on 0.7f
+C15 op qbi 0.3f
+C16 on qi 0.3f
+C17 crp refn 0.6f
+C18 crn refp 0.6f
+C19 op on 0.7f
 C90 op sl 1e-15
 C91 sl op 500a
 C92 on sl 0.0005p

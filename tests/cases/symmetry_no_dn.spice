@@ -14,7 +14,9 @@ C10 op xp 0.2f
 C11 on xn 0.2f
 C12 op qb 0.3f
 C13 on q 0.3f
-C14 crp refn 0.6f
-C15 crn refp 0.6f
-C16 op on 0.7f
+C14 op qbi 0.3f
+C15 on qi 0.3f
+C16 crp refn 0.6f
+C17 crn refp 0.6f
+C18 op on 0.7f
 .ends comparator

@@ -20,7 +20,9 @@ C12 op xp 0.2f
 C13 on xn 0.2f
 C14 op qb 0.3f
 C15 on q 0.3f
-C16 crp refn 0.6f
-C17 crn refp 0.6f
-C18 op on 0.7f
+C16 op qbi 0.3f
+C17 on qi 0.3f
+C18 crp refn 0.6f
+C19 crn refp 0.6f
+C20 op on 0.7f
 .ends comparator
