@@ -83,3 +83,38 @@ Every bench is a plain ngspice deck in `benches/`, rendered by `python3 -m auric
 | load | input_capacitance_ff | the charge drawn from inp during the sample phase for a 0.1 V step, minus the same charge without a step, divided by the step |
 
 The noise bench is not built yet.
+
+## Sign-off
+
+`make signoff` (or `signoff run signoff/comparator.toml`) checks DRC in Magic and in the kit's KLayout deck, LVS in netgen, extraction in Magic, and every row of the specification on the extracted netlist at the five corners, 40 mismatch samples for the threshold rows with mismatch. Only a last line of `SIGNOFF PASS` is signed off. While rows are unmet the verdict is `SIGNOFF OPEN`, and every failure is listed in `signoff/pending` with its reason and best figure. After a run, `python3 -m auric.report` writes the figures of every row and corner to `runs/signoff-comparator.md`.
+
+The nominal trip point can be checked by hand from the extracted netlist with `python3 -m auric.trip build/signoff/comparator/netlists/comparator.spice`. It adds the coupling of each top plate to its own bottom plates to Ci or Cr and subtracts the coupling to the far side's plates, because those move the opposite way when the plates are shorted. The figures of both are in `runs/signoff-comparator.md`.
+
+### Deliberate faults
+
+Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. `signoff` applies it to a copy, rebuilds with `make netlist layout` and runs the named row.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| clock_tail_half | tail width halved in `sizing.toml` | spec:decision_time |
+| latch_input_wide | minn twice as wide as minp | spec:threshold_nominal_upper |
+| cr_ci_half | two Ci units against one Cr unit, trip points at plus and minus Vref/2 | spec:threshold_nominal_upper |
+| input_switch_in_decide | input switches on s2 and s2b in schematic and layout, so inp stays connected while the latch decides | spec:kickback |
+
+A fault that the design cannot catch yet stays in `signoff/pending` with the figure it reached. The patches `reference_single_device.patch`, `no_common_mode_anchor.patch` and `sr_wide_pullup.patch` are used by `tests/test_review.py` only.
+
+### Run time
+
+The sign-off runs every bench as a separate ngspice run, one thread each, on every core it is given. Loading the sky130 models from `libs.tech/combined/sky130.lib.spice` took 3.5 s to 4.6 s in runs of a deck that holds nothing else. The table gives the elapsed time of one run of each bench on the extracted cell at tt, read from the run logs of the sign-off run of the report, model loading included.
+
+| Bench | Runs in sign-off | One run at tt |
+|---|---|---|
+| threshold, nominal | 5 | 5.5 s |
+| threshold, mismatch | 200 | 5.6 s |
+| decision | 5 | 7.1 s |
+| power | 5 | 2.8 s |
+| kickback | 5 | 2.7 s |
+| range | 5 | 6.2 s |
+| load | 5 | 0.8 s |
+
+A whole `signoff run signoff/comparator.toml`, with the four faults, took 3 min 8 s of wall time and 22.6 CPU minutes on 8 cores.
