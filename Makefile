@@ -34,7 +34,7 @@ rules: layout
 signoff: netlist layout rules
 	signoff run $(CONFIG)
 
-test: setup
+test: netlist layout
 	$(PY) -m pytest -q
 
 clean:

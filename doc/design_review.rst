@@ -1,7 +1,7 @@
 Design review of the comparator
 ===============================
 
-The plan was reviewed before any design work, and a second set of cases was read from the plan and the specification later. Each finding is kept here with its fix and the test or run that covers it. A finding without a covering test or run has an ``auric:review:R<n>`` row in ``signoff/pending``. No limit was changed for any of them.
+Findings R1 to R8 and the minor ones (R9 to R12 here) come from the design review of the plan that preceded the design work. The S cases were found later by reading the plan and the specification, and the D findings came up while the first cut was sized and laid out. Each finding is kept here with its fix and the test or run that covers it. A finding without a covering test or run has an ``auric:review:R<n>`` row in ``signoff/pending``. No limit was changed for any of them.
 
 Findings of the first review
 ----------------------------

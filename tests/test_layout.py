@@ -1,6 +1,5 @@
 """Layout generator tests"""
 
-import os
 import re
 import shutil
 import tomllib
@@ -129,9 +128,7 @@ def test_missing_magic_is_an_error(monkeypatch, tmp_path):
 
 def require_magic():
     if shutil.which("magic") is None:
-        if os.environ.get("CI"):
-            pytest.fail("magic is not on PATH, and CI must build the layout")
-        pytest.skip("magic is not on PATH")
+        pytest.fail("magic is not on PATH, so the layout cannot be built")
 
 
 @pytest.mark.parametrize("variant", ["nominal", "ci2"])

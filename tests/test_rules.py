@@ -1,6 +1,5 @@
 """Guard ring and common-centroid rule tests."""
 
-import os
 
 import klayout.db as db
 import pytest
@@ -298,8 +297,6 @@ def test_missing_xn_label_fails(capsys):
 
 def test_comparator_gds(capsys):
     if not COMPARATOR_GDS.is_file():
-        if os.environ.get("CI"):
-            pytest.fail(f"{COMPARATOR_GDS} is missing")
-        pytest.skip(f"{COMPARATOR_GDS} not built")
+        pytest.fail(f"{COMPARATOR_GDS} is missing; make test builds it with make layout first")
     status, output = run(COMPARATOR_GDS, capsys)
     assert status == 0, output
