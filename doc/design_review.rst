@@ -44,7 +44,7 @@ Findings of the first review
      - Noise and threshold rows cannot close inside a 25 fF input capacitance
      - serious
      - Ci sized by noise and threshold, the input capacitance printed as a stretch row
-     - ``test_load_against_hand_value``, the load bench in sign-off; the second loading-model run is not built yet, ``auric:review:R6``
+     - ``test_load_against_hand_value``, the load bench in sign-off, and the second loading-model run in ``runs/loading-measured.md``; a test of it waits for a signed-off comparator, ``auric:review:R6``
    * - R7
      - The hand noise equation misses the bottom-plate shorts
      - serious
