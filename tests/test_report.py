@@ -51,3 +51,15 @@ def test_missing_garbled_and_empty_files_fail(tmp_path):
         report.read_values(write(tmp_path, HEADER))
     with pytest.raises(report.ReportError, match="not finite"):
         report.read_values(write(tmp_path, HEADER + "supply_current,tt,nan,uA,layout\n"))
+
+
+def test_row_without_figures_is_read_from_its_logs(tmp_path):
+    table = report.read_values(write(tmp_path, GOOD))
+    specs, corners = report.limits()
+    for corner, printed in [("tt", "1.44293e+00"), ("ss_cold", "failed")]:
+        folder = tmp_path / "decision" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"decision_time_ns    =  {printed}\n")
+    text = report.markdown(table, specs, corners, "abc1234", "signoff run", tmp_path)
+    line = next(row for row in text.splitlines() if row.startswith("| decision_time"))
+    assert "1.44293e+00" in line and "failed" in line and "not measured" in line

@@ -88,7 +88,15 @@ The noise bench is not built yet.
 
 `make signoff` (or `signoff run signoff/comparator.toml`) checks DRC in Magic and in the kit's KLayout deck, LVS in netgen, extraction in Magic, and every row of the specification on the extracted netlist at the five corners, 40 mismatch samples for the threshold rows with mismatch. Only a last line of `SIGNOFF PASS` is signed off. While rows are unmet the verdict is `SIGNOFF OPEN`, and every failure is listed in `signoff/pending` with its reason and best figure. After a run, `python3 -m auric.report` writes the figures of every row and corner to `runs/signoff-comparator.md`.
 
-The nominal trip point can be checked by hand from the extracted netlist with `python3 -m auric.trip build/signoff/comparator/netlists/comparator.spice`. It adds the coupling of each top plate to its own bottom plates to Ci or Cr and subtracts the coupling to the far side's plates, because those move the opposite way when the plates are shorted. The figures of both are in `runs/signoff-comparator.md`.
+### Results
+
+The figures of every row at every corner are in `runs/signoff-comparator.md`, from the sign-off run that CI made on two cores at commit b5aa9b3. The verdict was `SIGNOFF OPEN`: DRC, LVS and extraction pass, the area is 1916 um2, and the nominal threshold and range rows pass at every corner. The threshold rows with mismatch, the decision time at ss_hot and ss_cold, the supply current, the kickback and the noise row are open, each with its reason in `signoff/pending`.
+
+### Hand checks
+
+The nominal trip point can be checked by hand from the extracted netlist with `python3 -m auric.trip build/signoff/comparator/netlists/comparator.spice`. It adds the coupling of each top plate to its own bottom plates to Ci or Cr and subtracts the coupling to the far side's plates, because those move the opposite way when the plates are shorted. On the netlist of the run above it gives 201.96 mV. The threshold bench at tt gave errors of -0.03 mV (upper) and -2.24 mV (lower), and half their difference is the part that scales with the reference, so the bench's trip point is 201.1 mV. The remaining common part, -1.1 mV, is the latch offset.
+
+The input capacitance was summed by hand from the same netlist. The capacitance from inp and the Ci bottom plate to every net that does not move with them is 104.4 fF, of which 74.3 fF is Ci itself. The input switch adds about 22 fF of gate capacitance (2.5 um2 of channel), and its junctions about 9 fF (4.9 um2 and 38.6 um of perimeter), so about 135 fF against the 143.5 fF that the load bench measured at tt.
 
 ### Deliberate faults
 
@@ -117,4 +125,12 @@ The sign-off runs every bench as a separate ngspice run, one thread each, on eve
 | range | 5 | 6.2 s |
 | load | 5 | 0.8 s |
 
-A whole `signoff run signoff/comparator.toml`, with the four faults, took 3 min 8 s of wall time and 22.6 CPU minutes on 8 cores.
+A whole `signoff run signoff/comparator.toml`, with the four faults, took 3 min 8 s of wall time and 22.6 CPU minutes on 8 cores. `taskset -c 0,1 bash .ci/run` on a clean clone at commit b5aa9b3, with CI=true and an empty HOME, took 14 min 25 s of wall time and 25.1 CPU minutes, within the 60 minutes that CI allows on two cores.
+
+| CI step on two cores | Wall time |
+|---|---|
+| tests (`make test`, 230 tests) | 2 min 24 s |
+| sign-off, spec rows | 10 min 32 s |
+| sign-off, four faults | 1 min 3 s |
+
+The rest of the run (set-up, netlist, layout, DRC, LVS and extraction) took the remaining 26 s.
