@@ -25,6 +25,7 @@ SCHEMA = {
     "switch.reference_short": {"wn": 0.42, "ln": 0.15, "wp": 0.42, "lp": 0.35},
     "switch.anchor": {"wn": 0.42, "ln": 0.15, "wp": 0.42, "lp": 0.35},
     "switch.top": {"wn": 0.42, "ln": 0.15, "wp": 0.42, "lp": 0.35},
+    "buffer": {"wn": 0.42, "wp": 0.42, "l": 0.15},
     "output": {"wn": 0.42, "wp": 0.42, "l": 0.15},
     "clock.first": {"wn": 0.42, "wp": 0.42, "l": 0.15},
     "clock.second": {"wn": 0.42, "wp": 0.42, "l": 0.15},

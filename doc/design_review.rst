@@ -129,8 +129,8 @@ Findings while sizing the first cut
    * - D2
      - The NAND pull-ups load op and on by an amount that depends on the held decision, so the latch repeats its previous decision within about a millivolt
      - serious
-     - StrongARM outputs on the NAND transistors next to vss, minimum-width NAND pull-ups, and output inverters to drive the load
-     - ``test_decision_does_not_follow_the_previous_one``, ``test_wide_nand_pullups_make_the_latch_repeat_itself``
+     - Two inverters buffer op and on before the SR latch, and output inverters drive the load
+     - ``test_decision_does_not_follow_the_previous_one``, ``test_unbuffered_sr_latch_makes_the_latch_repeat_itself``
    * - D3
      - The anchors of D1 carry the latch's common-mode charge to the vcm pin while the latch fires
      - serious

@@ -19,15 +19,6 @@ def patched_cell(tmp_path, patch):
     return environment.get_template("comparator.spice.j2").render(title="comparator", sizing=sizing.load())
 
 
-def patched_sizing(tmp_path, patch):
-    """Sizing from a copy of sizing.toml with a deliberate test bug applied."""
-    copy = tmp_path / "sizing"
-    (copy / "designs" / "comparator").mkdir(parents=True)
-    shutil.copy(sizing.SIZING_PATH, copy / "designs" / "comparator" / "sizing.toml")
-    subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / patch)], cwd=copy, check=True)
-    return sizing.load(copy / "designs" / "comparator" / "sizing.toml")
-
-
 def decisions(cell, folder, corner, inputs, lower=False):
     """Decisions and the xp, xn common mode 0.4 ns into the decision, one input a cycle."""
     points = " ".join(f"{k * 10}n {v} {k * 10 + 9.99}n {v}" for k, v in enumerate(inputs))
@@ -116,9 +107,9 @@ def test_decision_does_not_follow_the_previous_one(tmp_path):
     assert decided == [vd > 0.2 for vd in HALF_MILLIVOLT]
 
 
-def test_wide_nand_pullups_make_the_latch_repeat_itself(tmp_path):
-    print("simulating wide NAND pull-ups at tt")
-    cell = netlist.cell(patched_sizing(tmp_path, "sr_wide_pullup.patch"))
+def test_unbuffered_sr_latch_makes_the_latch_repeat_itself(tmp_path):
+    print("simulating the SR latch on op and on without buffers at tt")
+    cell = patched_cell(tmp_path, "sr_without_buffers.patch")
     assert "Xmpq1 qi on vdd vdd sky130_fd_pr__pfet_01v8 w=1.0" in cell
     decided, _ = decisions(cell, tmp_path / "run", "tt", HALF_MILLIVOLT)
     assert decided[1::2] == [False, True, False, True]

@@ -32,7 +32,7 @@ Every switch that passes a voltage near mid-supply is a transmission gate of nfe
 
 The bottom plates of each side are shorted p to n in the redistribution phase, as in the plan, and each bottom plate is also connected to vcm through a small transmission gate (the common-mode anchors, `switch.anchor`). Without the anchors the shorted bottom plates float, so nothing but junction capacitance holds the common mode of xp and xn, and the gate charge of the input pair pulls it down when the tail turns on. In `test_floating_bottom_plates_lose_the_common_mode` (a copy without anchors, schematic at tt) the common mode of xp and xn 0.5 ns after the clkl edge was 0.59 V to 0.64 V, against 0.77 V to 0.79 V with the anchors (`test_anchored_common_mode_holds_the_input_pair`, which also gives 0.71 V to 0.76 V at ss_cold). A low-Vt input pair near 0.6 V at ss_cold has little overdrive left. The differential charge, and so the trip point, is the same as with the short alone, because vcm moves both sides alike.
 
-The StrongARM latch has an nfet_01v8_lvt input pair, a clocked NMOS tail split into two mirrored halves, cross-coupled inverters and four PMOS reset devices. The SR latch of two NAND gates takes the StrongARM outputs op and on on the NMOS next to vss. That device is on and has both ends at vss during the reset phase whatever the state of the SR latch. The pull-up of each NAND gate still has its gate on op or on and its drain on the held output, so its gate load depends on the previous decision, and a wide pull-up makes the latch repeat that decision. The pull-ups are therefore of minimum width (`test_decision_does_not_follow_the_previous_one` and, with 1 um pull-ups in a copy, `test_wide_nand_pullups_make_the_latch_repeat_itself`). Two output inverters (`output` in the sizing file) drive q and qb, so the weak NAND gates only drive the inverters and not the 20 fF load.
+The StrongARM latch has an nfet_01v8_lvt input pair, a clocked NMOS tail split into two mirrored halves, cross-coupled inverters and four PMOS reset devices. Its outputs op and on reach the SR latch of two NAND gates through two inverters each (`buffer` in the sizing file). A NAND gate driven straight from op or on loads it with a pull-up whose drain sits on the held output, so the load depends on the previous decision and the latch repeats that decision within about a millivolt. The buffers keep the load on op and on the same whatever the SR latch holds (`test_decision_does_not_follow_the_previous_one`, and `test_unbuffered_sr_latch_makes_the_latch_repeat_itself` on a copy without buffers). Two output inverters (`output`) drive q and qb, so the NAND gates do not drive the 20 fF load.
 
 The bottom-plate short of Ci is about six times as wide as that of Cr. The latch fires 0.6 ns after clk2 rises, before the redistribution has settled at ss_cold. When the Ci and Cr plates settle with one time constant, the part still unsettled is proportional to the charge that is still to move, which is zero at the trip point, so the trip point does not depend on the settling. With equal shorts of 4 um the Ci plates were the slower ones, and the sign-off run of commit c67af6e put the extracted trip points 38.7 mV above and 42.3 mV below nominal at ss_cold.
 
@@ -47,11 +47,12 @@ The sizes live in `designs/comparator/sizing.toml`. The netlist template and the
 | bottom-plate shorts | 7.5 um (Ci) and 1.2 um (Cr), n and p | Ci settles through a short whose time constant is near 100 ps at ss_cold, against the 0.6 ns before clkl, and the Cr short is scaled so that both plates settle alike |
 | reference switches | 1 um n and p | Cr is one unit, so 25 kOhm settles it within 1 ns |
 | anchors | 1 um n and p | they only hold the common mode |
-| input pair | 4 fingers of 2/0.3 um per side | Pelgrom offset of about 5.8 mV um / sqrt(2.4 um2), 3.7 mV at xp or 5.2 mV at the input (Ctot/Ci near 1.4), so three sigma stays near half of 30 mV |
+| input pair | 4 fingers of 2/0.3 um per side | Pelgrom offset of about 5.8 mV um / sqrt(2.4 um2), 3.7 mV at xp or 5.2 mV at the input (Ctot/Ci near 1.4), so three sigma would stay near half of 30 mV; the mismatch study (`runs/mismatch-study.md`) measured 14.8 mV at the input instead, because this short low-Vt pair matches far worse than its area predicts |
 | tail | 2/0.15 um | |
 | cross-coupled pair | 1/0.15 um n and p | |
 | reset devices | 0.5/0.15 um | |
-| NAND gates | 1/0.15 um n, 0.42/0.15 um p | minimum pull-ups against the hysteresis above |
+| buffers | 0.5 and 1 um | they only drive the NAND inputs |
+| NAND gates | 1/0.15 um | |
 | output drivers | 1 and 2 um | they drive the 20 fF output load |
 | clock gates | 0.5 and 1 um, then 1 and 2 um | |
 
@@ -109,7 +110,7 @@ Each fault is a patch in `tests/faults/` whose first lines say that it is a deli
 | cr_ci_half | two Ci units against one Cr unit, trip points at plus and minus Vref/2 | spec:threshold_nominal_upper |
 | input_switch_in_decide | input switches on s2 and s2b in schematic and layout, so inp stays connected while the latch decides | spec:kickback |
 
-A fault that the design cannot catch yet stays in `signoff/pending` with the figure it reached. The patches `reference_single_device.patch`, `no_common_mode_anchor.patch` and `sr_wide_pullup.patch` are used by `tests/test_review.py` only.
+A fault that the design cannot catch yet stays in `signoff/pending` with the figure it reached. The patches `reference_single_device.patch`, `no_common_mode_anchor.patch` and `sr_without_buffers.patch` are used by `tests/test_review.py` only.
 
 ### Run time
 
