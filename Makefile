@@ -18,9 +18,10 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet -e ".[test]"
 	touch $@
 
-# render the cell netlist and the bench decks
+# render the cell netlist, the bench decks and the symbol
 netlist: setup
 	$(PY) -m auric.netlist
+	$(PY) -m auric.views
 
 # write the layout with Magic
 layout: setup

@@ -12,6 +12,7 @@ COMMANDS = {
     "mismatch": ("auric.mismatch", "mismatch estimate of the trip points"),
     "loading": ("auric.loading", "total-loading model of the pipeline"),
     "report": ("auric.report", "sign-off figures as a short report"),
+    "views": ("auric.views", "write the xschem symbol"),
 }
 
 

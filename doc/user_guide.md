@@ -70,6 +70,10 @@ The floorplan has three parts, from top to bottom.
 
 `python3 -m auric.rules build/gds/comparator.gds` checks on the GDS that the guard ring is closed and tied to vss and that the gate centroids of the two input devices coincide within 0.01 um. It traces the labels `xp`, `xn` and `vss` through poly, diffusion, li1 and met1 with KLayout. `make signoff` runs it before `signoff`.
 
+## Views
+
+`make netlist` also writes the xschem symbol `designs/comparator/comparator.sym` with `python3 -m auric.views`. Its pins follow the port order of the cell, and `tests/test_views.py` netlists a testbench with it in xschem. The LEF view is written by `make layout` to `build/lef/comparator.lef` and is not committed yet.
+
 ## Benches
 
 Every bench is a plain ngspice deck in `benches/`, rendered by `python3 -m auric.netlist` from `auric/templates/bench_*.sp.j2` and the shared macros of `harness.j2`. Each deck instantiates `comparator` by name, feeds it from `{vdd}`, loads q and qb with 20 fF and prints its figures as `name = value`. `signoff` supplies the models, the corner, the mismatch seed and the extracted cell. The differential input vd is applied as inp = vcm + vd/2 and inn = vcm - vd/2, and every bench runs two settling cycles first.
