@@ -13,6 +13,7 @@ COMMANDS = {
     "loading": ("auric.loading", "total-loading model of the pipeline"),
     "report": ("auric.report", "sign-off figures as a short report"),
     "views": ("auric.views", "write the xschem symbol"),
+    "equations": ("auric.equations", "A_VT fit and hand equations"),
 }
 
 

@@ -29,6 +29,8 @@ CLOCK_ROWS = 4
 CLOCK_PITCH = 0.8
 CLOCK_EDGE = 0.8
 SUPPLY_X = 1.95
+BUFFER_AXIS = 1.5
+BUFFER_PITCH = 1.08
 
 PINS_UP = ("xp", "xn", "s1", "s1b", "s1a", "s1ab", "s2", "s2b", "vdd", "vss")
 OUTPUTS = ("q", "qb")
@@ -232,6 +234,7 @@ class LatchLayout:
         self.nand_n = (get("sr.nand_n.w"), get("sr.nand_n.l"))
         self.nand_p = (get("sr.nand_p.w"), get("sr.nand_p.l"))
         self.driver = (get("output.wn"), get("output.wp"), get("output.l"))
+        self.buffer = (get("buffer.wn"), get("buffer.wp"), get("buffer.l"))
         self.pattern = finger_pattern(self.input_p[2], self.input_n[2])
         self.pins = {}
         self.track_x = {}
@@ -273,7 +276,7 @@ class LatchLayout:
             driver("gq", "qbi", "q", -1),
             Column("mnb1", "qi", -1, n=("nfet_01v8", nand_nw, nand_nl, "nb", "qbi"),
                    p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qbi"), p_name="mpb2"),
-            Column("mnb2", "op", -1, n=("nfet_01v8", nand_nw, nand_nl, "vss", "nb"),
+            Column("mnb2", "opd", -1, n=("nfet_01v8", nand_nw, nand_nl, "vss", "nb"),
                    p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qbi"), p_name="mpb1"),
             Column("mrdp", "sl", 1, p=("pfet_01v8", reset_w, reset_l, "vdd", "dp")),
             Column("mtailp", "sl", 1, n=("nfet_01v8", tail_half, tail_l, "vss", "tail"),
@@ -287,7 +290,7 @@ class LatchLayout:
             Column("mtailn", "sl", -1, n=("nfet_01v8", tail_half, tail_l, "vss", "tail"),
                    p=("pfet_01v8", reset_w, reset_l, "vdd", "on"), p_name="mron"),
             Column("mrdn", "sl", -1, p=("pfet_01v8", reset_w, reset_l, "vdd", "dn")),
-            Column("mnq2", "on", 1, n=("nfet_01v8", nand_nw, nand_nl, "vss", "nq"),
+            Column("mnq2", "ond", 1, n=("nfet_01v8", nand_nw, nand_nl, "vss", "nq"),
                    p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qi"), p_name="mpq1"),
             Column("mnq1", "qbi", 1, n=("nfet_01v8", nand_nw, nand_nl, "nq", "qi"),
                    p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qi"), p_name="mpq2"),
@@ -308,7 +311,8 @@ class LatchLayout:
         high = [snap(start + index * TRACK_PITCH) for index in range(5)]
         self.tracks = {"tail": (low[0], low[0]), "dp": (low[1], low[2]), "dn": (low[2], low[1]),
                        "qbi": (high[0], high[1]), "qi": (high[1], high[0]), "sl": (high[2], high[2]),
-                       "op": (high[3], high[4]), "on": (high[4], high[3])}
+                       "op": (high[3], high[4]), "on": (high[4], high[3]),
+                       "opd": (high[3], high[3]), "ond": (high[3], high[3])}
         self.jog_y = high[2]
         self.p_bottom = snap(high[-1] + 0.7)
         self.p_top = snap(self.p_bottom + max(column.p[1] for column in columns if column.p))
@@ -326,6 +330,14 @@ class LatchLayout:
         self.shield_y = snap(self.outer_y[1] + TRACK_PITCH)
         self.clock_y = [snap(self.shield_y + (index + 1) * TRACK_PITCH) for index in range(CLOCK_ROWS)]
         self.height = snap(max(self.rail_y + 0.6, self.clock_y[-1] + 0.465))
+
+        # Stack the buffers above the vdd rail over the ring, p devices first
+        buffer_wn, buffer_wp, _ = self.buffer
+        self.buffer_p = snap(self.rail_y + 0.7)
+        self.buffer_gate = snap(self.buffer_p + buffer_wp + 0.4)
+        self.buffer_n = snap(self.buffer_gate + 0.4)
+        self.buffer_tap = snap(self.buffer_n + buffer_wn + 0.3)
+        self.height = snap(max(self.height, self.buffer_tap + TAP_WIDTH + 0.3))
 
         # Place the columns and the ring from left to right
         x = EDGE
@@ -353,6 +365,9 @@ class LatchLayout:
             column.x = x
         self.center = snap((self.ring_left + self.ring_right) / 2)
         self.width = snap(2 * self.center)
+        reach = BUFFER_AXIS + BUFFER_PITCH + self.buffer[2] / 2 + DIFF_MARGIN + 0.5
+        if self.ring_left + CLOCK_EDGE + (CLOCK_ROWS - 1) * CLOCK_PITCH + 0.5 > self.center - reach:
+            raise ValueError("no room for the op and on buffers above the input pair")
         if self.width < x + self.right[-1].half_width + 0.5:
             raise ValueError("the right half of the latch block is wider than the left")
 
@@ -551,6 +566,85 @@ class LatchLayout:
         self.pins["xp"] = ("met2", PIN_X)
         self.pins["xn"] = ("met2", snap(self.width - PIN_X))
 
+    def draw_buffers(self):
+        block, center = self.block, self.center
+        wn, wp, l = self.buffer
+        gate_y = self.buffer_gate
+        tap_y = snap(self.buffer_tap + TAP_WIDTH / 2)
+        names = {-1: (("gbp", "op", "opb"), ("gbpd", "opb", "opd")),
+                 1: (("gbn", "on", "onb"), ("gbnd", "onb", "ond"))}
+        for side in (-1, 1):
+            previous = None
+            for index, (name, gate, output) in enumerate(names[side]):
+                x = snap(center + side * (BUFFER_AXIS + index * BUFFER_PITCH))
+                p_device = block.device(name + "p", "pfet_01v8", wp, l, x, self.buffer_p, "top")
+                n_device = block.device(name + "n", "nfet_01v8", wn, l, x, self.buffer_n, "bottom")
+
+                # Join the gate pads to a contact on the source side
+                drain, source = side, -side
+                gate_x = snap(x + source * (l / 2 + 0.225))
+                pad_low, pad_high = p_device.pad[0], n_device.pad[1]
+                block.paint("locali", x - 0.085, pad_low, x + 0.085, pad_high)
+                block.paint("locali", x, gate_y - 0.085, gate_x, gate_y + 0.085)
+                block.mcon(gate_x, gate_y)
+
+                # Tie the sources to the vdd rail and the tap above
+                x_source = p_device.column(source)
+                block.paint("metal1", x_source - 0.115, self.rail_y + 0.2, x_source + 0.115, p_device.top)
+                block.paint("metal1", x_source - 0.115, n_device.bottom, x_source + 0.115, tap_y)
+
+                # Join the drains across the gate row
+                x_drain = p_device.column(drain)
+                block.paint("metal1", x_drain - 0.115, p_device.bottom, x_drain + 0.115, n_device.top)
+                if previous is None:
+                    self.buffer_input(gate, gate_x)
+                else:
+                    block.paint("metal1", previous - 0.115, gate_y - 0.13, gate_x, gate_y + 0.13)
+                previous = x_drain
+            self.buffer_output(output, previous)
+            block.label(output, "metal1", previous, snap((p_device.bottom + p_device.top) / 2))
+
+        # Lay the tap above the n devices and tie it down to the vss shield
+        left = snap(center - BUFFER_AXIS - BUFFER_PITCH - 0.6)
+        right = snap(center + BUFFER_AXIS + BUFFER_PITCH + 0.6)
+        block.tap("psubdiff", "psubdiffcont", left, self.buffer_tap, right, self.buffer_tap + TAP_WIDTH)
+        block.paint("viali", left + 0.2, tap_y - 0.085, right - 0.2, tap_y + 0.085)
+        block.paint("metal1", left, tap_y - 0.2, right, tap_y + 0.2)
+        block.via1(center, tap_y)
+        block.paint("metal2", center - 0.15, self.shield_y, center + 0.15, tap_y)
+        block.via2(center, self.shield_y)
+
+        # Give the p devices a well and an n tap under the vdd rail
+        rail = self.rail_y
+        block.paint("nwell", left, rail - 0.15, right, snap(self.buffer_p + wp + 0.2))
+        block.tap("nsubdiff", "nsubdiffcont", left + 0.2, rail + 0.09, right - 0.2, rail + 0.38)
+        block.paint("viali", left + 0.4, rail + 0.155, right - 0.4, rail + 0.325)
+
+    def buffer_input(self, net, x):
+        # Rise from the lower op or on row on metal4, clear of the crossings at the axis
+        track = self.track_y(net, x)
+        self.block.via2(x, track)
+        self.block.via3(x, track)
+        self.block.paint("metal4", x - 0.17, track - 0.17, x + 0.17, self.buffer_gate + 0.17)
+        self.stack(x, self.buffer_gate)
+        self.track_x.setdefault(net, []).append(x)
+        self.vias.append((x, track))
+
+    def buffer_output(self, net, x):
+        # Run across on metal4 and drop onto the NAND gate row above its contact
+        target = next(column.gate_x for column in self.left + self.right if column.gate == net)
+        track = self.track_y(net, target)
+        y = self.buffer_gate
+        self.stack(x, y)
+        self.block.paint("metal4", min(x, target) - 0.17, y - 0.17, max(x, target) + 0.17, y + 0.17)
+        self.block.paint("metal4", target - 0.17, track - 0.17, target + 0.17, y + 0.17)
+        self.block.via3(target, track)
+
+    def stack(self, x, y):
+        self.block.via1(x, y)
+        self.block.via2(x, y)
+        self.block.via3(x, y)
+
     def input_y(self, net, x):
         left = x < self.center
         return self.xp_y if (net == "xp") == left else self.xn_y
@@ -715,6 +809,7 @@ class LatchLayout:
             self.draw_column(column, previous)
             previous = column
         self.draw_stacks()
+        self.draw_buffers()
         self.draw_pair()
         self.draw_tracks()
         self.draw_clock_routes()
