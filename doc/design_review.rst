@@ -29,7 +29,7 @@ Findings of the first review
      - The probit noise figure scatters more than the margin
      - serious
      - One-sided 95 % upper bound, ramp must cross 5 % and 95 %
-     - not built yet (noise bench), ``auric:review:R3``
+     - ``tests/test_probit.py`` (fit on synthetic ramps of known sigma, a ramp that misses a tail fails); the noise bench itself is not built yet, ``auric:review:R3``
    * - R4
      - The decision bench finds no edge when the SR latch already holds the answer
      - serious
