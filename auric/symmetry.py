@@ -9,7 +9,7 @@ from pathlib import Path
 PAIRS = (("xp", "xn"), ("cip", "cin"), ("crp", "crn"), ("dp", "dn"), ("op", "on"), ("inp", "inn"))
 
 # Nets that trade places when the comparator is mirrored
-MIRROR_EXTRA = (("refn", "refp"), ("q", "qb"), ("qi", "qbi"), ("nq", "nb"))
+MIRROR_EXTRA = (("refn", "refp"), ("q", "qb"), ("qi", "qbi"), ("nq", "nb"), ("opb", "onb"), ("opd", "ond"))
 
 RELATIVE_LIMIT = 0.03
 ABSOLUTE_LIMIT_FF = 0.05

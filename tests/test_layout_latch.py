@@ -118,7 +118,7 @@ def test_pins_end_on_the_top_edge(edits):
 
 MIRRORED = [("mcnp", "mcnn"), ("mcpp", "mcpn"), ("mrop", "mron"), ("mrdp", "mrdn"), ("mtailp", "mtailn"),
             ("mnb1", "mnq1"), ("mnb2", "mnq2"), ("mpb1", "mpq1"), ("mpb2", "mpq2"), ("gqn", "gqbn"),
-            ("gqp", "gqbp")]
+            ("gqp", "gqbp"), ("gbpn", "gbnn"), ("gbpp", "gbnp"), ("gbpdn", "gbndn"), ("gbpdp", "gbndp")]
 
 
 def devices(script):
@@ -214,6 +214,23 @@ def test_driver_sizes_follow_the_output_group():
         assert found[name][2]["w"] == w
 
 
+def test_buffer_sizes_follow_the_buffer_group():
+    found = devices(draw_script(changed(("buffer.wn", 0.84), ("buffer.wp", 2.0))))
+    for name in ("gbpn", "gbpdn", "gbnn", "gbndn"):
+        assert found[name][2]["w"] == "0.84"
+    for name in ("gbpp", "gbpdp", "gbnp", "gbndp"):
+        assert found[name][2]["w"] == "2.0"
+
+
+def test_buffers_sit_beside_their_own_output():
+    x0 = 3.0
+    block = latch.draw([], nominal(), x0, 5.0)
+    found = devices(draw_script(nominal(), x0, 5.0))
+    axis = x0 + block["width"] / 2
+    assert found["mcnp"][0] < found["gbpn"][0] < axis < found["gbnn"][0] < found["mcnn"][0]
+    assert found["gbpdn"][0] < found["gbpn"][0] and found["gbndn"][0] > found["gbnn"][0]
+
+
 @pytest.mark.parametrize("edits", [(), (("latch.input_n.w", 4.0),), (("latch.input_p.w", 4.0),)])
 def test_block_is_no_wider_than_the_array(edits):
     # The array of the nominal sizing is 41.18 um wide. A wider latch block sets the left edge of the
@@ -228,7 +245,7 @@ def test_block_fits_its_budget():
     assert block["height"] <= 16.0
 
 
-@pytest.mark.parametrize("dotted", ["latch.input_n.fingers", "sr.nand_p.w", "clock.first.l", "output.wp"])
+@pytest.mark.parametrize("dotted", ["latch.input_n.fingers", "sr.nand_p.w", "clock.first.l", "output.wp", "buffer.wn"])
 def test_missing_key_is_named(dotted):
     data = copy.deepcopy(nominal())
     *path, key = dotted.split(".")

@@ -334,8 +334,8 @@ class LatchLayout:
         # Stack the buffers above the vdd rail over the ring, p devices first
         buffer_wn, buffer_wp, _ = self.buffer
         self.buffer_p = snap(self.rail_y + 0.7)
-        self.buffer_gate = snap(self.buffer_p + buffer_wp + 0.4)
-        self.buffer_n = snap(self.buffer_gate + 0.4)
+        self.buffer_gate = snap(self.buffer_p + buffer_wp + 0.51)
+        self.buffer_n = snap(self.buffer_p + buffer_wp + 0.975)
         self.buffer_tap = snap(self.buffer_n + buffer_wn + 0.3)
         self.height = snap(max(self.height, self.buffer_tap + TAP_WIDTH + 0.3))
 
@@ -365,9 +365,12 @@ class LatchLayout:
             column.x = x
         self.center = snap((self.ring_left + self.ring_right) / 2)
         self.width = snap(2 * self.center)
-        reach = BUFFER_AXIS + BUFFER_PITCH + self.buffer[2] / 2 + DIFF_MARGIN + 0.5
-        if self.ring_left + CLOCK_EDGE + (CLOCK_ROWS - 1) * CLOCK_PITCH + 0.5 > self.center - reach:
-            raise ValueError("no room for the op and on buffers above the input pair")
+
+        # Move the clock stubs out over the StrongARM when a short input row leaves no room for the buffers
+        reach = BUFFER_AXIS + BUFFER_PITCH + self.buffer[2] / 2 + CONTACT_SHIFT + 0.185
+        self.stub_side = 1
+        if self.ring_left + CLOCK_EDGE + (CLOCK_ROWS - 1) * CLOCK_PITCH + 0.45 > self.center - reach:
+            self.stub_side = -1
         if self.width < x + self.right[-1].half_width + 0.5:
             raise ValueError("the right half of the latch block is wider than the left")
 
@@ -583,8 +586,9 @@ class LatchLayout:
                 # Join the gate pads to a contact on the source side
                 drain, source = side, -side
                 gate_x = snap(x + source * (l / 2 + 0.225))
-                pad_low, pad_high = p_device.pad[0], n_device.pad[1]
-                block.paint("locali", x - 0.085, pad_low, x + 0.085, pad_high)
+                pad_half = max(0.165, l / 2)
+                block.paint("poly", x - pad_half, p_device.pad[1], x + pad_half, n_device.pad[0])
+                block.paint("locali", x - pad_half, p_device.pad[1], x + pad_half, n_device.pad[0])
                 block.paint("locali", x, gate_y - 0.085, gate_x, gate_y + 0.085)
                 block.mcon(gate_x, gate_y)
 
@@ -623,7 +627,6 @@ class LatchLayout:
     def buffer_input(self, net, x):
         # Rise from the lower op or on row on metal4, clear of the crossings at the axis
         track = self.track_y(net, x)
-        self.block.via2(x, track)
         self.block.via3(x, track)
         self.block.paint("metal4", x - 0.17, track - 0.17, x + 0.17, self.buffer_gate + 0.17)
         self.stack(x, self.buffer_gate)
@@ -639,11 +642,13 @@ class LatchLayout:
         self.block.paint("metal4", min(x, target) - 0.17, y - 0.17, max(x, target) + 0.17, y + 0.17)
         self.block.paint("metal4", target - 0.17, track - 0.17, target + 0.17, y + 0.17)
         self.block.via3(target, track)
+        self.block.paint("metal3", target - 0.38, track - 0.165, target + 0.38, track + 0.165)
 
     def stack(self, x, y):
         self.block.via1(x, y)
         self.block.via2(x, y)
         self.block.via3(x, y)
+        self.block.square("metal3", x, y, 0.25)
 
     def input_y(self, net, x):
         left = x < self.center
@@ -690,7 +695,7 @@ class LatchLayout:
             for index, net in enumerate(nets):
                 x, y = self.outputs[net], self.clock_y[index]
                 edge = self.ring_left if side < 0 else self.ring_right
-                stub = snap(edge - side * (CLOCK_EDGE + index * CLOCK_PITCH))
+                stub = snap(edge - self.stub_side * side * (CLOCK_EDGE + index * CLOCK_PITCH))
                 block.via1(x, self.p_top - 0.16)
                 block.paint("metal2", x - half, self.p_top - 0.32, x + half, y + 0.16)
                 block.via2(x, y)
