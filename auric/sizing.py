@@ -23,6 +23,8 @@ SCHEMA = {
     "switch.reference": {"wn": 0.42, "ln": 0.15, "wp": 0.42, "lp": 0.35},
     "switch.input_short": {"wn": 0.42, "ln": 0.15, "wp": 0.42, "lp": 0.35},
     "switch.reference_short": {"wn": 0.42, "ln": 0.15, "wp": 0.42, "lp": 0.35},
+    "common_mode.isolation": {"w": 0.42, "l": 0.15},
+    "common_mode.decoupling": {"w": 0.42, "l": 0.15, "fingers": 1},
     "switch.anchor": {"wn": 0.42, "ln": 0.15, "wp": 0.42, "lp": 0.35},
     "switch.top": {"wn": 0.42, "ln": 0.15, "wp": 0.42, "lp": 0.35},
     "buffer": {"wn": 0.42, "wp": 0.42, "l": 0.15},

@@ -132,10 +132,10 @@ Findings while sizing the first cut
      - Two inverters buffer op and on before the SR latch, and output inverters drive the load
      - ``test_decision_does_not_follow_the_previous_one``, ``test_unbuffered_sr_latch_makes_the_latch_repeat_itself``
    * - D3
-     - The anchors of D1 carry the latch's common-mode charge to the vcm pin while the latch fires
+     - The anchors of D1, on vcm, carried the latch's common-mode charge to the vcm pin (63.0 mV of kickback at tt on the schematic of commit cb136eb), and the plates of the firing cell still held part of that charge when sampling started, because the latch resets only 0.2 ns before clk2 falls
      - serious
-     - not fixed yet; a vcm node inside the cell with its own decoupling and a resistive path to the pin is the candidate
-     - the kickback bench, ``comparator:spec:kickback``
+     - The anchors conduct from the end of sampling to the next one, on the decoupled node vcmb, which reaches vcm through a long channel
+     - the kickback bench in sign-off, ``test_anchored_common_mode_holds_the_input_pair``
    * - D4
      - With equal bottom-plate shorts the Ci plates settle more slowly than the Cr plates, and the extracted cell tripped 38.7 mV above and 42.3 mV below nominal at ss_cold in the sign-off run of commit c67af6e
      - serious

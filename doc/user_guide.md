@@ -30,7 +30,9 @@ Every clock pin enters the cell through two local inverters powered from vdd, wh
 
 Every switch that passes a voltage near mid-supply is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt. This includes the reference switches. The lower comparator has 1.3 V on its refn pin and 0.5 V on its refp pin, so a single nfet_01v8 on refn or pfet_01v8 on refp would stay off at ss_cold. The test `test_single_device_reference_switches_fail_lower_comparator` applies that variant to a copy and shows the lower cell deciding -0.15 V as below its trip point at ss_cold.
 
-The bottom plates of each side are shorted p to n in the redistribution phase, as in the plan, and each bottom plate is also connected to vcm through a small transmission gate (the common-mode anchors, `switch.anchor`). Without the anchors the shorted bottom plates float, so nothing but junction capacitance holds the common mode of xp and xn, and the gate charge of the input pair pulls it down when the tail turns on. In `test_floating_bottom_plates_lose_the_common_mode` (a copy without anchors, schematic at tt) the common mode of xp and xn 0.5 ns after the clkl edge was 0.59 V to 0.64 V, against 0.77 V to 0.79 V with the anchors (`test_anchored_common_mode_holds_the_input_pair`, which also gives 0.71 V to 0.76 V at ss_cold). A low-Vt input pair near 0.6 V at ss_cold has little overdrive left. The differential charge, and so the trip point, is the same as with the short alone, because vcm moves both sides alike.
+The bottom plates of each side are shorted p to n in the redistribution phase, as in the plan, and each bottom plate is also connected through a small transmission gate (the common-mode anchors, `switch.anchor`) to vcmb, a node inside the cell. Without the anchors the shorted bottom plates float, so nothing but junction capacitance holds the common mode of xp and xn, and the gate charge of the input pair pulls it down when the tail turns on. In `test_floating_bottom_plates_lose_the_common_mode` (a copy without anchors, schematic at tt) the common mode of xp and xn 0.5 ns after the clkl edge was 0.62 V to 0.66 V, against 0.73 V to 0.77 V with the anchors (`test_anchored_common_mode_holds_the_input_pair`, which also gives 0.74 V to 0.78 V at ss_cold). A low-Vt input pair near 0.6 V at ss_cold has little overdrive left. The differential charge, and so the trip point, is the same as with the short alone, because the anchors move both sides alike.
+
+The anchors conduct from the end of sampling to the start of the next one (s1b and s1), so the bottom plates, and through them the top plates, are back at the common mode when the latch has reset and sampling starts. vcmb is fed from vcm through a long-channel nfet_01v8_lvt (`common_mode.isolation`, 0.42/4 um, gate on vdd) and held by a MOS capacitor of about 100 um2 of gate (`common_mode.decoupling`). The common-mode charge that the latch throws out when it fires and resets therefore stays on the decoupling capacitor instead of reaching the vcm pin. With the anchors on vcm during clk2 alone, `signoff sim signoff/comparator.toml kickback --corner tt --schematic` at commit cb136eb gave 63.0 mV, nearly all of it at vcm.
 
 The StrongARM latch has an nfet_01v8_lvt input pair, a clocked NMOS tail split into two mirrored halves, cross-coupled inverters and four PMOS reset devices. Its outputs op and on reach the SR latch of two NAND gates through two inverters each (`buffer` in the sizing file). A NAND gate driven straight from op or on loads it with a pull-up whose drain sits on the held output, so the load depends on the previous decision and the latch repeats that decision within about a millivolt. The buffers keep the load on op and on the same whatever the SR latch holds (`test_decision_does_not_follow_the_previous_one`, and `test_unbuffered_sr_latch_makes_the_latch_repeat_itself` on a copy without buffers). Two output inverters (`output`) drive q and qb, so the NAND gates do not drive the 20 fF load.
 
@@ -46,7 +48,9 @@ The sizes live in `designs/comparator/sizing.toml`. The netlist template and the
 | input and top-plate switches | 5 um n and p | about 25 kOhm um for a low-Vt gate at ss_cold gives 5 kOhm each, so the Ci loop settles with a time constant near 0.7 ns, six of them in the 4.4 ns clk1a phase |
 | bottom-plate shorts | 7.5 um (Ci) and 1.2 um (Cr), n and p | Ci settles through a short whose time constant is near 100 ps at ss_cold, against the 0.6 ns before clkl, and the Cr short is scaled so that both plates settle alike |
 | reference switches | 1 um n and p | Cr is one unit, so 25 kOhm settles it within 1 ns |
-| anchors | 1 um n and p | they only hold the common mode |
+| anchors | 2 um n and p | they restore the bottom plates within the 0.6 ns between the latch reset and sampling at ss_cold |
+| common-mode link | 0.42/4 um nfet_01v8_lvt | long enough that the latch charge stays on vcmb |
+| common-mode decoupling | 4 fingers of 10/2.5 um nfet_01v8 | about 0.9 pF, so the latch charge moves vcmb by a few millivolts |
 | input pair | 4 fingers of 2/0.3 um per side | Pelgrom offset of about 5.8 mV um / sqrt(2.4 um2), 3.7 mV at xp or 5.2 mV at the input (Ctot/Ci near 1.4), so three sigma would stay near half of 30 mV; the mismatch study (`runs/mismatch-study.md`) measured 14.8 mV at the input instead, because this short low-Vt pair matches far worse than its area predicts |
 | tail | 2/0.15 um | |
 | cross-coupled pair | 1/0.15 um n and p | |
