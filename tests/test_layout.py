@@ -3,11 +3,12 @@
 import re
 import shutil
 import tomllib
+from types import SimpleNamespace
 
 import pytest
 
 from auric import layout, sizing
-from auric.layout import caps, switches
+from auric.layout import caps, decap, switches
 
 SIZING = sizing.SIZING_PATH
 
@@ -68,6 +69,43 @@ def test_fingers_stay_legal(wn, wp, expected):
     assert switches.fingers(wn, wp) == expected
 
 
+def test_anchors_hold_the_plates_at_vcmb():
+    anchors = [gate for gate in switches.GATES if gate[1] == "anchor"]
+    assert len(anchors) == 4
+    assert all("vcmb" in gate[2:] and "vcm" not in gate[2:] for gate in anchors)
+    assert switches.CLOCKS["anchor"] == ("s1b", "s1")
+    for n_clock, p_clock in switches.CLOCKS.values():
+        assert n_clock in switches.N_BUSES and p_clock in switches.P_BUSES
+
+
+@pytest.mark.parametrize("p_bus, n_bus", [(1.0, 5.0), (5.0, 1.0)])
+def test_riser_reaches_the_higher_bus_in_either_order(p_bus, n_bus):
+    block = SimpleNamespace(p_bus_y={"s1": p_bus}, n_bus_y={"s1": n_bus}, ntap_y=0.2, ptap_y=9.0)
+    block.bus_heights = lambda net: switches.SwitchBlock.bus_heights(block, net)
+    assert switches.SwitchBlock.bus_heights(block, "s1") == sorted([p_bus, n_bus])
+    assert switches.SwitchBlock.riser_reach(block, "s1") == 5.0
+    with pytest.raises(KeyError):
+        switches.SwitchBlock.riser_reach(block, "s9")
+
+
+def test_common_mode_devices_follow_the_sizing():
+    data = sizing.load()
+    wanted = decap.devices(data)
+    assert wanted["link"][1]["l"] == data["common_mode"]["isolation"]["l"]
+    assert wanted["decap"][1]["nf"] == data["common_mode"]["decoupling"]["fingers"]
+    assert wanted["decap"][1]["viasrc"] == wanted["decap"][1]["viagate"] == 0
+
+
+def test_common_mode_devices_refuse_a_missing_key():
+    with pytest.raises(sizing.SizingError, match=r"\[common_mode.isolation\]"):
+        decap.devices({})
+    with pytest.raises(sizing.SizingError, match="common_mode.isolation.l"):
+        decap.devices({"common_mode": {"isolation": {"w": 0.42}}})
+    with pytest.raises(sizing.SizingError, match="common_mode.decoupling.fingers"):
+        decap.devices({"common_mode": {"isolation": {"w": 0.42, "l": 4.0},
+                                       "decoupling": {"w": 10.0, "l": 2.5}}})
+
+
 def test_choose_x_keeps_clearance_in_either_order():
     assert layout.choose_x(1.0, [1.2, 0.1], [], 0.5) == pytest.approx(0.7)
     assert layout.choose_x(1.0, [0.1, 1.2], [], 0.5) == pytest.approx(0.7)
@@ -103,6 +141,8 @@ def test_read_ports_follows_the_index(tmp_path):
     ("cr_units = 1", "cr_units = 1.5", "capacitor.cr_units"),
     ("[switch.top]\nwn = 5.0", "[switch.top]\nwm = 5.0", "switch.top"),
     ("unit_w = 2.8", "unit_w = 1.9", "capacitor.unit_w"),
+    ("[common_mode.decoupling]\nw = 10.0", "[common_mode.decoupling]\nwidth = 10.0",
+     "common_mode.decoupling"),
 ])
 def test_garbled_sizing_names_the_key(tmp_path, capsys, old, new, key):
     path = garbled(tmp_path, old, new)

@@ -200,11 +200,12 @@ def choose_x(target, points, ranges, clearance, mirror=None, step=0.05):
 
 def draw(script, data, workdir, say=print):
     """Append the whole comparator to script and return its outline."""
-    from auric.layout import caps, latch, switches
+    from auric.layout import caps, decap, latch, switches
 
     canvas = Canvas(script)
     caps.counts(data)
     wanted = switches.devices(data)
+    wanted.update(decap.devices(data))
     unit_w, unit_l = data["capacitor"]["unit_w"], data["capacitor"]["unit_l"]
     wanted["unit"] = ("sky130_fd_pr__cap_mim_m3_1", {"w": unit_w, "l": unit_l, "nx": 1, "ny": 1})
     geometry = measure(wanted, workdir)
@@ -214,6 +215,7 @@ def draw(script, data, workdir, say=print):
         script.append(f'if {{$cell ne "{geometry[key]["cell"]}"}} {{error "generator drew $cell for {key}"}}')
     array = caps.CapArray(data, caps.Unit(geometry["unit"]), snap)
     block = switches.SwitchBlock(data, geometry, snap)
+    common = decap.CommonMode(geometry, snap)
 
     # Size the latch block once to learn its outline
     trial = latch.draw([], data, 0.0, 0.0)
@@ -221,13 +223,13 @@ def draw(script, data, workdir, say=print):
 
     # Centre the three blocks on one axis
     array.layout(0.0, 0.0)
-    width = max(array.width, block.row_width + 2.0, latch_width)
+    width = max(array.width, block.row_width + 2 * common.reserve, latch_width)
     centre = snap(width / 2)
     array.layout(snap(centre - array.width / 2), 0.0)
     row_left = snap(centre - block.row_width / 2)
     latch_left = snap(centre - latch_width / 2)
-    left = min(array.x_left, row_left - 1.0, latch_left)
-    right = max(array.x_right, row_left + block.row_width + 1.0, latch_left + latch_width)
+    left = min(array.x_left, row_left - common.reserve, latch_left)
+    right = max(array.x_right, row_left + block.row_width + common.reserve, latch_left + latch_width)
     say(f"layout: array {array.columns} x 4 units, {len(block.fingers)} switch fingers")
 
     # Draw the latch block at the bottom
@@ -241,7 +243,7 @@ def draw(script, data, workdir, say=print):
     top_of_latch = snap(latch_height)
 
     # Place the bottom-plate risers in mirror pairs, clear of the clock risers
-    long_feeds = [pin_x[net] for net in ("s1", "s1a", "s2", "vss")]
+    long_feeds = [pin_x[net] for net in switches.N_BUSES + ("vss",)]
     exits = {}
     for net, image in (("cip", "cin"), ("crp", "crn")):
         low, high = block.span(net)
@@ -259,6 +261,15 @@ def draw(script, data, workdir, say=print):
 
     # Run vcm to both edges to load xp and xn alike
     links["vcm"] = [left, right]
+
+    # Bring vcmb to the link at the left edge and to the capacitor riser in the middle
+    strips = common.place_link(row_left)
+    low, high = common.decap_span(centre)
+    busy = long_feeds + list(exits.values()) + [pin_x[net] for net in switches.P_BUSES]
+    vcmb_x = choose_x(centre, busy, array.blocked_exits(), switches.RISER_CLEAR + 0.3)
+    if not low <= vcmb_x <= high:
+        raise LayoutError(f"no free vcmb riser over the decoupling gate bar near x = {centre:.2f} um")
+    links["vcmb"] = [strips["vcmb"], vcmb_x]
 
     # Stack the switch rows and the array above the channel
     block.layout(row_left, top_of_latch + CHANNEL, links, (left, right))
@@ -286,7 +297,7 @@ def draw(script, data, workdir, say=print):
         canvas.rect("metal4", min(pin, x) - 0.2, channel_y - 0.2, max(pin, x) + 0.2, channel_y + 0.2)
 
     # Raise the clocks and supplies from the latch pins
-    for net in switches.N_BUSES + switches.P_BUSES + ("vdd", "vss"):
+    for net in dict.fromkeys(switches.N_BUSES + switches.P_BUSES + ("vdd", "vss")):
         x = pin_x[net]
         layer = pin_layer[net]
         extend_pin(canvas, layer, x, top_of_latch)
@@ -294,9 +305,19 @@ def draw(script, data, workdir, say=print):
         reach = block.riser_reach(net)
         top = array.bottom_m3 + 0.4 if net == "vss" else reach + 0.2
         canvas.rect("metal3", x - switches.RISER / 2, channel_y - 0.2, x + switches.RISER / 2, top)
-        canvas.via("via2", x, reach)
         if net in ("vdd", "vss"):
+            canvas.via("via2", x, reach)
             canvas.via("via1", x, reach)
+        for bus in block.bus_heights(net):
+            canvas.via("via2", x, bus)
+
+    # Draw the vcm link and the vcmb decoupling capacitor
+    common.draw_link(canvas, script, place, block)
+    via_y = array.y_exit
+    common.draw_decap(canvas, script, place, block, centre, vcmb_x, via_y)
+    gap = block.gap_y[block.track_of["vcmb"]]
+    canvas.via("via2", vcmb_x, gap)
+    canvas.rect("metal3", vcmb_x - switches.RISER / 2, gap - 0.2, vcmb_x + switches.RISER / 2, via_y + 0.2)
 
     # Label the ports
     for name, layer, x1, y1, x2, y2 in labels:

@@ -9,23 +9,23 @@ from auric.sizing import SizingError
 GATES = [
     ("stp", "top", "xp", "vcm"),
     ("sip", "input", "inp", "cip"),
-    ("sacip", "anchor", "cip", "vcm"),
+    ("sacip", "anchor", "cip", "vcmb"),
     ("srp", "reference", "refn", "crp"),
-    ("sacrp", "anchor", "crp", "vcm"),
+    ("sacrp", "anchor", "crp", "vcmb"),
     ("shi", "input_short", "cip", "cin"),
     ("shr", "reference_short", "crp", "crn"),
-    ("sacrn", "anchor", "vcm", "crn"),
+    ("sacrn", "anchor", "vcmb", "crn"),
     ("srn", "reference", "crn", "refp"),
-    ("sacin", "anchor", "vcm", "cin"),
+    ("sacin", "anchor", "vcmb", "cin"),
     ("sin", "input", "cin", "inn"),
     ("stn", "top", "vcm", "xn"),
 ]
 CLOCKS = {"input": ("s1", "s1b"), "reference": ("s1", "s1b"), "top": ("s1a", "s1ab"),
-          "input_short": ("s2", "s2b"), "reference_short": ("s2", "s2b"), "anchor": ("s2", "s2b")}
-N_BUSES = ("s1", "s1a", "s2")
-P_BUSES = ("s1b", "s1ab", "s2b")
+          "input_short": ("s2", "s2b"), "reference_short": ("s2", "s2b"), "anchor": ("s1b", "s1")}
+N_BUSES = ("s1", "s1a", "s2", "s1b")
+P_BUSES = ("s1b", "s1ab", "s2b", "s1")
 GROUPS = ("input", "reference", "input_short", "reference_short", "anchor", "top")
-PAIRS = [("vcm",), ("xp", "xn"), ("inp", "inn"), ("refn", "refp"), ("cip", "cin"), ("crp", "crn")]
+PAIRS = [("vcm",), ("vcmb",), ("xp", "xn"), ("inp", "inn"), ("refn", "refp"), ("cip", "cin"), ("crp", "crn")]
 
 FINGER_MAX = 2.5
 WIDTH_MIN = 0.42
@@ -226,18 +226,18 @@ class SwitchBlock:
             bus = self.n_bus_y[n_clock]
             canvas.rect("metal1", x + pad[0], pad_y + pad[1], x + pad[2], bus + 0.16)
             canvas.via("via1", x, bus)
-            spans.setdefault(n_clock, []).append(x)
+            spans.setdefault(bus, []).append(x)
             pad = info["p"].pad
             pad_y = self.p_diff_top - info["p"].diff[3]
             bus = self.p_bus_y[p_clock]
             canvas.rect("metal1", x + pad[0], bus - 0.16, x + pad[2], pad_y + pad[3])
             canvas.via("via1", x, bus)
-            spans.setdefault(p_clock, []).append(x)
+            spans.setdefault(bus, []).append(x)
         for net, x in feeds.items():
-            if net in spans:
-                spans[net].append(x)
-        for net, xs in spans.items():
-            y = self.n_bus_y.get(net, self.p_bus_y.get(net))
+            for bus in self.bus_heights(net):
+                if bus in spans:
+                    spans[bus].append(x)
+        for y, xs in spans.items():
             canvas.rect("metal2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
 
         # Draw the well and taps
@@ -260,17 +260,20 @@ class SwitchBlock:
             inner = x + 0.5 if side == 0 else x - 0.5
             labels.append((net, "metal2", x, y - TRACK / 2, inner, y + TRACK / 2))
 
+    def bus_heights(self, net):
+        """Heights of the clock buses that net drives, lowest first."""
+        return sorted(buses[net] for buses in (self.p_bus_y, self.n_bus_y) if net in buses)
+
     def riser_reach(self, net):
         """Height where a clock or supply riser from the channel ends."""
-        if net in self.n_bus_y:
-            return self.n_bus_y[net]
-        if net in self.p_bus_y:
-            return self.p_bus_y[net]
         if net == "vdd":
             return self.ntap_y
         if net == "vss":
             return self.ptap_y
-        raise KeyError(net)
+        heights = self.bus_heights(net)
+        if not heights:
+            raise KeyError(net)
+        return heights[-1]
 
 
 def free(span, taken, clearance=0.35):
