@@ -39,7 +39,7 @@ Findings of the first review
      - A kickback window that ends before sampling starts cannot see the latch
      - serious
      - Two cells behind 1 kOhm pins, one with clkl held low, compared up to the next fall of clk1a
-     - ``test_kickback_window_ends_at_clk1a_fall``, ``test_kickback_moves_with_unbalanced_latch``, ``test_kickback_agrees_with_waveforms``
+     - ``test_kickback_window_ends_at_clk1a_fall``, ``test_kickback_agrees_with_waveforms``, and the fault ``input_switch_in_decide``, which fails the kickback row; ``test_kickback_moves_with_unbalanced_latch`` is a listed miss since the decoupled anchor node (D3), because an unbalanced latch no longer moves the figure by 1 mV
    * - R6
      - Noise and threshold rows cannot close inside a 25 fF input capacitance
      - serious
