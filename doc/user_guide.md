@@ -69,7 +69,7 @@ A missing, unknown or garbled key stops the generator with a message that names 
 The floorplan has three parts, from top to bottom.
 
 1. The capacitor array. Ci and Cr of both sides sit in one common-centroid array of two active rows (`Cip Cin Crp Cip Cin` over `Cin Cip Crn Cin Cip` for four Ci units), with a ring of dummy units whose plates are tied to vss. The capm top plates face xp and xn and are collected on metal4 spines of equal length.
-2. The switch rows. Every transmission gate sits directly below the array, mirrored p to n about the centre line, with its clock buses.
+2. The switch rows. Every transmission gate sits directly below the array, mirrored p to n about the centre line, with its clock buses. The common-mode link sits at the end of the n row, and the decoupling capacitor of vcmb is centred below the capacitor array on the substrate tap of the switch rows. It is wired in local interconnect only, so the risers of the array pass over it, and it adds no area.
 3. The latch block. It holds the clock gates, the StrongARM and the SR latch. The input pair is split into fingers in an ABBAABBA pattern with a dummy finger at each end, inside a closed p+ guard ring tied to vss.
 
 `python3 -m auric.rules build/gds/comparator.gds` checks on the GDS that the guard ring is closed and tied to vss and that the gate centroids of the two input devices coincide within 0.01 um. It traces the labels `xp`, `xn` and `vss` through poly, diffusion, li1 and met1 with KLayout. `make signoff` runs it before `signoff`.
@@ -99,13 +99,13 @@ The noise bench is not built yet.
 
 ### Results
 
-The figures of every row at every corner are in `runs/signoff-comparator.md`, from the sign-off run that CI made on two cores at commit b5aa9b3. The verdict was `SIGNOFF OPEN`: DRC, LVS and extraction pass, the area is 1916 um2, and the nominal threshold and range rows pass at every corner. The threshold rows with mismatch, the decision time at ss_hot and ss_cold, the supply current, the kickback and the noise row are open, each with its reason in `signoff/pending`.
+The figures of every row at every corner are in `runs/signoff-comparator.md`, from the sign-off run that CI made on two cores at commit 4e20210. The verdict was `SIGNOFF OPEN`: DRC, LVS and extraction pass, the area is 1980 um2, and the nominal threshold, kickback and range rows pass at every corner. The threshold rows with mismatch, the decision time at ss_cold, the supply current and the noise row are open, each with its reason in `signoff/pending`.
 
 ### Hand checks
 
-The nominal trip point can be checked by hand from the extracted netlist with `python3 -m auric.trip build/signoff/comparator/netlists/comparator.spice`. It adds the coupling of each top plate to its own bottom plates to Ci or Cr and subtracts the coupling to the far side's plates, because those move the opposite way when the plates are shorted. On the netlist of the run above it gives 201.96 mV. The threshold bench at tt gave errors of -0.03 mV (upper) and -2.24 mV (lower), and half their difference is the part that scales with the reference, so the bench's trip point is 201.1 mV. The remaining common part, -1.1 mV, is the latch offset.
+The nominal trip point can be checked by hand from the extracted netlist with `python3 -m auric.trip build/signoff/comparator/netlists/comparator.spice`. It adds the coupling of each top plate to its own bottom plates to Ci or Cr and subtracts the coupling to the far side's plates, because those move the opposite way when the plates are shorted. On the netlist of the run above it gives 201.97 mV. The threshold bench at tt gave errors of +1.04 mV (upper) and -1.98 mV (lower). Half their difference is the part that scales with the reference, so the bench's trip point is 201.51 mV, and the common part, -0.47 mV, is the latch offset.
 
-The input capacitance was summed by hand from the same netlist. The capacitance from inp and the Ci bottom plate to every net that does not move with them is 104.4 fF, of which 74.3 fF is Ci itself. The input switch adds about 22 fF of gate capacitance (2.5 um2 of channel), and its junctions about 9 fF (4.9 um2 and 38.6 um of perimeter), so about 135 fF against the 143.5 fF that the load bench measured at tt.
+The input capacitance was summed by hand from the same netlist. The capacitance from inp and the Ci bottom plate to every net that does not move with them is 106.5 fF, of which 74.3 fF is Ci itself. The input switch adds about 22 fF of gate capacitance (2.5 um2 of channel), and its junctions about 10 fF (5.5 um2 and 42.6 um of perimeter), so about 139 fF against the 150.3 fF that the load bench measured at tt.
 
 ### Deliberate faults
 
@@ -122,24 +122,24 @@ A fault that the design cannot catch yet stays in `signoff/pending` with the fig
 
 ### Run time
 
-The sign-off runs every bench as a separate ngspice run, one thread each, on every core it is given. Loading the sky130 models from `libs.tech/combined/sky130.lib.spice` took 3.5 s to 4.6 s in runs of a deck that holds nothing else. The table gives the elapsed time of one run of each bench on the extracted cell at tt, read from the run logs of the sign-off run of the report, model loading included.
+The sign-off runs every bench as a separate ngspice run, one thread each, on every core it is given. Loading the sky130 models from `libs.tech/combined/sky130.lib.spice` took 3.5 s to 4.6 s in runs of a deck that holds nothing else. The table gives the elapsed time of one run of each bench on the extracted cell at tt, model loading included, read from the logs of the two-core CI run at commit 4e20210, where two runs shared the two cores.
 
 | Bench | Runs in sign-off | One run at tt |
 |---|---|---|
-| threshold, nominal | 5 | 5.5 s |
-| threshold, mismatch | 200 | 5.6 s |
-| decision | 5 | 7.1 s |
-| power | 5 | 2.8 s |
-| kickback | 5 | 2.7 s |
-| range | 5 | 6.2 s |
-| load | 5 | 0.8 s |
+| threshold, nominal | 5 | 10.8 s |
+| threshold, mismatch | 200 | 7.7 s |
+| decision | 5 | 15.2 s |
+| power | 5 | 5.9 s |
+| kickback | 5 | 6.1 s |
+| range | 5 | 13.9 s |
+| load | 5 | 1.9 s |
 
-A whole `signoff run signoff/comparator.toml`, with the four faults, took 3 min 8 s of wall time and 22.6 CPU minutes on 8 cores. `taskset -c 0,1 bash .ci/run` on a clean clone at commit b5aa9b3, with CI=true and an empty HOME, took 14 min 25 s of wall time and 25.1 CPU minutes, within the 60 minutes that CI allows on two cores.
+`taskset -c 0,1 bash .ci/run` on a clean clone at commit 4e20210, with CI=true and an empty HOME, took 23 min 54 s of wall time and 43.4 CPU minutes, within the 60 minutes that CI allows on two cores.
 
 | CI step on two cores | Wall time |
 |---|---|
-| tests (`make test`, 230 tests) | 2 min 24 s |
-| sign-off, spec rows | 10 min 32 s |
-| sign-off, four faults | 1 min 3 s |
+| tests (`make test`, 258 tests) | 3 min 20 s |
+| sign-off, spec rows | 18 min 3 s |
+| sign-off, four faults | 2 min 6 s |
 
-The rest of the run (set-up, netlist, layout, DRC, LVS and extraction) took the remaining 26 s.
+The rest of the run (set-up, netlist, layout, DRC, LVS and extraction) took the remaining 25 s. The noise bench, when it comes, will need the windowed noise sources of the plan to stay inside the hour.
