@@ -40,12 +40,18 @@ class SizingError(ValueError):
     pass
 
 
-def _group(data, dotted):
+def lookup(data, dotted, missing="missing key {}"):
+    """The group or value at a dotted name, or a SizingError that names it."""
     node = data
     for part in dotted.split("."):
         if not isinstance(node, dict) or part not in node:
-            raise SizingError(f"sizing: missing group [{dotted}]")
+            raise SizingError("sizing: " + missing.format(dotted))
         node = node[part]
+    return node
+
+
+def _group(data, dotted):
+    node = lookup(data, dotted, "missing group [{}]")
     if not isinstance(node, dict):
         raise SizingError(f"sizing: [{dotted}] is not a table")
     return node

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from auric.sizing import SizingError
+from auric.sizing import SizingError, lookup
 
 GRID = 0.005
 
@@ -49,12 +49,7 @@ def snap(value):
 
 
 def size(sizing, dotted):
-    node = sizing
-    for part in dotted.split("."):
-        if not isinstance(node, dict) or part not in node:
-            raise SizingError(f"sizing: missing key {dotted}")
-        node = node[part]
-    return node
+    return lookup(sizing, dotted)
 
 
 def finger_pattern(count_p, count_n):
