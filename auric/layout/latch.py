@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from auric.sizing import SizingError, lookup
+from auric.sizing import lookup
 
 GRID = 0.005
 
