@@ -76,7 +76,7 @@ The floorplan has three parts, from top to bottom.
 
 ## Views
 
-`make netlist` also writes the xschem symbol `designs/comparator/comparator.sym` with `python3 -m auric.views`. Its pins follow the port order of the cell, and `tests/test_views.py` netlists a testbench with it in xschem. The LEF view is written by `make layout` to `build/lef/comparator.lef` and is not committed yet.
+`make netlist` also writes the xschem symbol `designs/comparator/comparator.sym` with `python3 -m auric.views`. Its pins follow the port order of the cell, and `tests/test_views.py` netlists a testbench with it in xschem. `make layout` writes the LEF view with Magic to `build/lef/comparator.lef`, and a copy is committed as `designs/comparator/comparator.lef`. The sign-off checks the LEF against the layout and that the committed copy equals the one just built, so after a layout change you copy the new LEF into `designs/comparator/`.
 
 ## Benches
 
