@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/comparator.toml
 
-.PHONY: all setup netlist layout rules signoff test clean
+.PHONY: all setup netlist layout rules signoff datasheet test clean
 
 all: signoff
 
@@ -34,6 +34,11 @@ rules: layout
 # sign off the comparator; only a last line of SIGNOFF PASS is signed off
 signoff: netlist layout rules
 	signoff run $(CONFIG)
+
+# write the datasheet and the report from the last sign-off run
+datasheet: setup
+	$(PY) -m auric.views --datasheet
+	$(PY) -m auric.report
 
 test: netlist layout
 	$(PY) -m pytest -q

@@ -65,3 +65,15 @@ def test_swapped_pins_do_not_follow_the_cell():
     swapped = views.symbol().replace("{name=inp dir=in}", "{name=tmp dir=in}")
     swapped = swapped.replace("{name=inn dir=in}", "{name=inp dir=in}").replace("{name=tmp dir=in}", "{name=inn dir=in}")
     assert symbol_pins(swapped) != cell_ports()
+
+
+def test_datasheet_lists_ports_clocks_and_figures(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nkickback,tt,3.7,mV,layout\nkickback,ff_hot,4.6,mV,layout\n")
+    specs, corners = views.report.limits()
+    text = views.datasheet(views.report.read_values(values), specs, corners, "abc1234", "signoff run")
+    assert "abc1234" in text
+    assert all(f"| {port} |" in text for port in views.PORTS)
+    assert "| clkl | 5.8 ns | 9.6 ns |" in text
+    line = next(row for row in text.splitlines() if row.startswith("| kickback"))
+    assert "3.7" in line and "4.6" in line and "not measured" in line

@@ -76,7 +76,7 @@ The floorplan has three parts, from top to bottom.
 
 ## Views
 
-`make netlist` also writes the xschem symbol `designs/comparator/comparator.sym` with `python3 -m auric.views`. Its pins follow the port order of the cell, and `tests/test_views.py` netlists a testbench with it in xschem. `make layout` writes the LEF view with Magic to `build/lef/comparator.lef`, and a copy is committed as `designs/comparator/comparator.lef`. The sign-off checks the LEF against the layout and that the committed copy equals the one just built, so after a layout change you copy the new LEF into `designs/comparator/`.
+`make netlist` also writes the xschem symbol `designs/comparator/comparator.sym` with `python3 -m auric.views`. Its pins follow the port order of the cell, and `tests/test_views.py` netlists a testbench with it in xschem. After a sign-off run, `make datasheet` (`python3 -m auric.views --datasheet`) writes `doc/comparator_datasheet.md` with the ports, the clocks and every figure of the run, naming the commit. `make layout` writes the LEF view with Magic to `build/lef/comparator.lef`, and a copy is committed as `designs/comparator/comparator.lef`. The sign-off checks the LEF against the layout and that the committed copy equals the one just built, so after a layout change you copy the new LEF into `designs/comparator/`.
 
 ## Benches
 
@@ -99,7 +99,7 @@ The noise bench is not built yet.
 
 ### Results
 
-The figures of every row at every corner are in `runs/signoff-comparator.md`, from the sign-off run that CI made on two cores at commit 4e20210. The verdict was `SIGNOFF OPEN`: DRC, LVS and extraction pass, the area is 1980 um2, and the nominal threshold, kickback and range rows pass at every corner. The threshold rows with mismatch, the decision time at ss_cold, the supply current and the noise row are open, each with its reason in `signoff/pending`.
+The figures of every row at every corner are in `runs/signoff-comparator.md` and in the datasheet `doc/comparator_datasheet.md`, from the sign-off run of CI at commit a3625e0. The two-core CI run at commit 4e20210, on the same cell, gave the same figures, and the hand checks below use its netlist. The verdict was `SIGNOFF OPEN`: DRC, LVS and extraction pass, the area is 1980 um2, and the nominal threshold, kickback and range rows pass at every corner. The threshold rows with mismatch, the decision time at ss_cold, the supply current and the noise row are open, each with its reason in `signoff/pending`.
 
 ### Hand checks
 
