@@ -35,7 +35,7 @@ rules: layout
 signoff: netlist layout rules
 	signoff run $(CONFIG)
 
-# write the datasheet and the report from the last sign-off run
+# write the datasheet, its two plots and the report from the last sign-off run
 datasheet: setup
 	$(PY) -m auric.views --datasheet
 	$(PY) -m auric.report

@@ -2,4 +2,19 @@
 
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+PACKAGE = Path(__file__).resolve().parent
+MARKER = Path("designs") / "comparator" / "sizing.toml"
+
+
+def find_root(start=None):
+    """The checkout that holds the start folder, else the one the package lies in, else the start folder."""
+    here = Path(start or Path.cwd()).resolve()
+    for folder in (here, *here.parents):
+        if (folder / MARKER).is_file():
+            return folder
+    if (PACKAGE.parent / MARKER).is_file():
+        return PACKAGE.parent
+    return here
+
+
+ROOT = find_root()

@@ -2,17 +2,20 @@
 
 import importlib
 import sys
+from pathlib import Path
+
+from auric import ROOT
 
 COMMANDS = {
-    "netlist": ("auric.netlist", "render the cell netlist and the bench decks"),
-    "layout": ("auric.layout", "write the layout with Magic"),
+    "netlist": ("auric.netlist", "render the cell netlist and the bench decks from the sizing file"),
+    "layout": ("auric.layout", "draw the layout with Magic into build/"),
     "rules": ("auric.rules", "check the guard ring and the common centroid on a GDS"),
     "symmetry": ("auric.symmetry", "compare the parasitics of p and n nets in an extracted netlist"),
     "trip": ("auric.trip", "trip point by hand from an extracted netlist"),
-    "mismatch": ("auric.mismatch", "mismatch estimate of the trip points"),
+    "mismatch": ("auric.mismatch", "run a bench on the schematic with mismatch samples"),
     "loading": ("auric.loading", "total-loading model of the pipeline"),
     "report": ("auric.report", "sign-off figures as a short report"),
-    "views": ("auric.views", "write the xschem symbol"),
+    "views": ("auric.views", "write the xschem symbol and, after a sign-off run, the datasheet"),
     "equations": ("auric.equations", "A_VT fit and hand equations"),
 }
 
@@ -20,14 +23,21 @@ COMMANDS = {
 def usage():
     lines = ["usage: auric COMMAND [ARGS]", "", "commands:"]
     lines += [f"  {name:10s}{about}" for name, (_, about) in COMMANDS.items()]
+    lines += ["", "'auric COMMAND --help' lists the options of a command.", checkout()]
     return "\n".join(lines)
+
+
+def checkout():
+    if Path.cwd().resolve().is_relative_to(ROOT):
+        return f"checkout: {ROOT}"
+    return f"checkout: {ROOT} (no checkout holds the current folder)"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] in ("-h", "--help"):
+    if not argv or argv[0] in ("-h", "--help", "help"):
         print(usage())
-        return 0 if argv else 2
+        return 0
     if argv[0] not in COMMANDS:
         print(f"auric: unknown command {argv[0]}\n{usage()}", file=sys.stderr)
         return 2

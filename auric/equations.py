@@ -55,7 +55,7 @@ def regeneration_time_s(integrate_s, tau_s, swing_v, initial_v):
 def fit_deck(model, width, length, current, pairs, seed):
     """One deck with many diode-connected pairs, each device drawing its own mismatch."""
     pfet = model.startswith("pfet")
-    library = simulate.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library = simulate.models()
     lines = [f"* threshold matching of {model} {width}/{length}", f".lib {library} tt_mm",
              f".option seed={seed}", ".temp 27", "vdd vdd 0 1.8"]
     for pair in range(pairs):
@@ -94,7 +94,7 @@ def fit_avt(folder, pairs=40, seed=1):
 def load_fit(path=AVT_FIT):
     path = Path(path)
     if not path.is_file():
-        raise EquationError(f"equations: no A_VT fit at {path}; run python3 -m auric.equations --fit")
+        raise EquationError(f"equations: no A_VT fit at {path}; run auric equations --fit")
     return tomllib.loads(path.read_text())
 
 
@@ -110,9 +110,10 @@ def write_fit(fits, path, pairs, seed):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m auric.equations")
+    parser = argparse.ArgumentParser(prog="auric equations", description="Print the fitted threshold matching.")
     parser.add_argument("--fit", action="store_true", help="fit A_VT from a mismatch run and write runs/avt-fit.toml")
-    parser.add_argument("--folder", default=str(ROOT / "build" / "avt"))
+    parser.add_argument("--folder", default=str(ROOT / "build" / "avt"),
+                        help="run folder of the fit (default build/avt)")
     args = parser.parse_args(argv)
     try:
         if args.fit:

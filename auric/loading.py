@@ -50,7 +50,8 @@ def best(parameters, sar_bits=range(2, 9)):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m auric.loading")
+    parser = argparse.ArgumentParser(prog="auric loading",
+                                     description="Total loading of the pipeline against the SA ADC bits, Eq. (6).")
     parser.add_argument("--subadc-ff", type=float, default=Parameters.subadc_ff,
                         help="input capacitance of the whole sub-ADC of a stage")
     args = parser.parse_args(argv)

@@ -29,7 +29,7 @@ def header(corner, seed):
     if corner not in table:
         raise MismatchError(f"mismatch: no corner {corner}")
     row = table[corner]
-    library = simulate.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library = simulate.models()
     section = f"{row['process']}_mm" if seed else row["process"]
     return "\n".join([
         f".lib {library} {section}",
@@ -102,12 +102,14 @@ def override(data, assignments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m auric.mismatch")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--samples", type=int, default=40, help="0 runs the corner once without mismatch")
-    parser.add_argument("--bench", default="threshold", choices=sorted(BENCH_FIGURES))
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
-    parser.add_argument("--folder", default=str(ROOT / "build" / "mismatch"))
+    parser = argparse.ArgumentParser(prog="auric mismatch",
+                                     description="Run a bench on the schematic with mismatch samples.")
+    parser.add_argument("--corner", default="tt", help="corner of the specification (default tt)")
+    parser.add_argument("--samples", type=int, default=40, help="mismatch samples; 0 runs once without mismatch")
+    parser.add_argument("--bench", default="threshold", choices=sorted(BENCH_FIGURES), help="bench to run")
+    parser.add_argument("--workers", type=int, default=os.cpu_count(), help="ngspice runs at once")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "mismatch"),
+                        help="run folders (default build/mismatch)")
     parser.add_argument("set", nargs="*", help="sizing overrides such as latch.input_p.l=0.6")
     args = parser.parse_args(argv)
     try:

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import jinja2
 
-from auric import ROOT, sizing
+from auric import PACKAGE, ROOT, sizing
 
-TEMPLATES = ROOT / "auric" / "templates"
+TEMPLATES = PACKAGE / "templates"
 CELL_NETLIST = ROOT / "designs" / "comparator" / "comparator.spice"
 BENCHES = ROOT / "benches"
 
@@ -73,9 +73,11 @@ def write_benches(folder=BENCHES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="auric netlist")
-    parser.add_argument("--sizing", default=str(sizing.SIZING_PATH))
-    parser.add_argument("--out", default=str(CELL_NETLIST))
+    parser = argparse.ArgumentParser(prog="auric netlist", description="Render the cell netlist and the benches.")
+    parser.add_argument("--sizing", default=str(sizing.SIZING_PATH),
+                        help="sizing file (default designs/comparator/sizing.toml)")
+    parser.add_argument("--out", default=str(CELL_NETLIST),
+                        help="cell netlist (default designs/comparator/comparator.spice)")
     args = parser.parse_args(argv)
     try:
         data = sizing.load(args.sizing)

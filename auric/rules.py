@@ -273,10 +273,10 @@ def check(path, cell_name="comparator", log=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m auric.rules",
+    parser = argparse.ArgumentParser(prog="auric rules",
                                      description="Guard ring and common-centroid rules on a GDS.")
     parser.add_argument("gds", help="layout, for example build/gds/comparator.gds")
-    parser.add_argument("--cell", default="comparator")
+    parser.add_argument("--cell", default="comparator", help="top cell (default comparator)")
     args = parser.parse_args(argv)
 
     print(f"rules: checking {args.gds}, cell {args.cell}", flush=True)

@@ -1,12 +1,11 @@
 """Batch ngspice runs."""
 
-import os
 import shutil
 import subprocess
 import tomllib
 from pathlib import Path
 
-from auric import ROOT
+from auric import ROOT, pdk
 
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
 PROCESS_SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
@@ -16,11 +15,11 @@ class SimulationError(RuntimeError):
     pass
 
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("simulate: PDK_ROOT is not set")
-    return Path(root)
+def models():
+    try:
+        return pdk.models()
+    except pdk.KitError as error:
+        raise SimulationError(str(error)) from error
 
 
 def corners(path=LIMITS):
@@ -34,8 +33,7 @@ def corner_header(name, path=LIMITS):
     if name not in table:
         raise SimulationError(f"simulate: no corner {name}")
     corner = table[name]
-    library = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    lines = [f".lib {library} {PROCESS_SECTIONS[corner['process']]}"]
+    lines = [f".lib {models()} {PROCESS_SECTIONS[corner['process']]}"]
     lines.append(f".param vdd={corner['vdd']}")
     lines.append(f".temp {corner['temp']}")
     return "\n".join(lines) + "\n"
@@ -47,7 +45,7 @@ def run(deck, folder, timeout=600):
         raise SimulationError("simulate: ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    pdk.write_spiceinit(folder)
     (folder / "deck.sp").write_text(deck)
     try:
         result = subprocess.run(

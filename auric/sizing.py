@@ -75,7 +75,27 @@ def check(data):
         unknown = set(k for k, v in group.items() if not isinstance(v, dict)) - set(keys)
         if unknown:
             raise SizingError(f"sizing: unknown key {dotted}.{sorted(unknown)[0]}")
+    refuse_unknown_groups(data)
     return data
+
+
+def refuse_unknown_groups(node, prefix=""):
+    """Raise SizingError naming the first table or key that no device group owns."""
+    for key, value in node.items():
+        dotted = f"{prefix}{key}"
+        if dotted in SCHEMA:
+            if isinstance(value, dict):
+                extra = sorted(name for name, item in value.items() if isinstance(item, dict))
+                if extra:
+                    raise SizingError(f"sizing: unknown group [{dotted}.{extra[0]}]")
+            continue
+        if not any(name.startswith(dotted + ".") for name in SCHEMA):
+            if isinstance(value, dict):
+                raise SizingError(f"sizing: unknown group [{dotted}]")
+            raise SizingError(f"sizing: unknown key {dotted}")
+        if not isinstance(value, dict):
+            raise SizingError(f"sizing: {dotted} must be a table of device groups")
+        refuse_unknown_groups(value, dotted + ".")
 
 
 def load(path=SIZING_PATH):

@@ -182,7 +182,7 @@ def check(path, say=print):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m auric.symmetry",
+    parser = argparse.ArgumentParser(prog="auric symmetry",
                                      description="Compare the parasitic coupling of the p and n nets.")
     parser.add_argument("netlist", help="extracted SPICE netlist")
     options = parser.parse_args(argv)

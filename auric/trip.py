@@ -66,8 +66,9 @@ def predicted_trip(text, vref=0.8):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m auric.trip")
-    parser.add_argument("netlist")
+    parser = argparse.ArgumentParser(prog="auric trip", description="Trip point by hand from the capacitances.")
+    parser.add_argument("netlist", help="extracted SPICE netlist, for example "
+                        "build/signoff/comparator/netlists/comparator.spice")
     args = parser.parse_args(argv)
     path = Path(args.netlist)
     try:

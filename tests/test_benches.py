@@ -1,17 +1,15 @@
 """Threshold, decision and power benches against a second method."""
 
 import copy
-import os
+import math
 import shutil
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from auric import ROOT, measure, netlist, sizing
+from auric import ROOT, measure, netlist, pdk, sizing
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 VDD = 1.8
 BENCHES = ["threshold", "decision", "power"]
 
@@ -59,16 +57,14 @@ def simulate(folder, text, cell=netlist.CELL_NETLIST, waves=()):
     """Run one deck at tt on the schematic; return its measures and the waveforms asked for."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    if not MODELS.is_file():
-        pytest.fail(f"no models at {MODELS}")
     title, body = text.split("\n", 1)
-    header = [title, f".lib {MODELS} tt", f".include {cell}", f".param vdd={VDD}", ".temp 27"]
+    header = [title, f".lib {pdk.models()} tt", f".include {cell}", f".param vdd={VDD}", ".temp 27"]
     body = body.removesuffix(".end\n")
     # Write waveforms from a control block and run without -b, because batch mode skips the measures when -r is given.
     if waves:
         body += f".control\nset filetype=ascii\nrun\nwrite wave.raw {' '.join(waves)}\nquit\n.endc\n"
     (folder / "deck.sp").write_text("\n".join(header) + "\n" + body + ".end\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    pdk.write_spiceinit(folder)
     command = ["ngspice", "deck.sp"] if waves else ["ngspice", "-b", "deck.sp"]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
@@ -76,6 +72,17 @@ def simulate(folder, text, cell=netlist.CELL_NETLIST, waves=()):
         pytest.fail(f"ngspice exited with {done.returncode}, see {folder / 'ngspice.log'}")
     results = measure.read(done.stdout + "\n" + done.stderr)
     return results, read_raw(folder / "wave.raw") if waves else None
+
+
+def measured(results, name):
+    """One measured, finite figure; a missing one fails the test with no AssertionError, so no listed miss hides it."""
+    try:
+        value = measure.figure(results, name)
+    except measure.MeasureError as error:
+        pytest.fail(str(error))
+    if not math.isfinite(value):
+        pytest.fail(f"measure: {name} = {value} is not finite")
+    return value
 
 
 def crossing(time, values, level, start, stop, rising):
@@ -99,7 +106,8 @@ def offset_search(tmp_path_factory):
     # Raise refp by 10 mV so that each trip point moves 2.5 mV from nominal while the nominal stays.
     print("benches: threshold search with refp at 1.31 V")
     text = render("threshold").replace("vrefp refp 0 1.3\n", "vrefp refp 0 1.31\n")
-    assert "1.31" in text
+    if "vrefp refp 0 1.31\n" not in text:
+        pytest.fail("the threshold bench has no vrefp source at 1.3 V to raise")
     results, _ = simulate(tmp_path_factory.mktemp("search"), text)
     return results
 
@@ -111,8 +119,8 @@ def test_rendered_benches_are_current():
 
 
 def test_threshold_search_finds_hand_trip(offset_search):
-    upper = measure.figure(offset_search, "upper_error_mv")
-    lower = measure.figure(offset_search, "lower_error_mv")
+    upper = measured(offset_search, "upper_error_mv")
+    lower = measured(offset_search, "lower_error_mv")
     print(f"benches: trip errors {upper:.4f} mV and {lower:.4f} mV against 2.5 mV by hand")
     assert upper == pytest.approx(2.5, abs=0.1)
     assert lower == pytest.approx(-2.5, abs=0.1)

@@ -1,16 +1,15 @@
 """Kickback, range and load benches"""
 
-import os
+import math
 import re
 import subprocess
 
 import numpy as np
 import pytest
 
-from auric import ROOT, netlist, sizing
+from auric import ROOT, netlist, pdk, sizing
 
 CELL = ROOT / "designs" / "comparator" / "comparator.spice"
-MODELS = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A/libs.tech/combined/sky130.lib.spice"
 PINS = ["inp", "inn", "refp", "refn", "vcm"]
 RESULT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
@@ -34,12 +33,12 @@ def run(deck, folder, cell_text=None, models=True, raw=None):
     title, body = deck.split("\n", 1)
     lines = [title, ".param vdd=1.8", ".temp 27"]
     if models:
-        lines.append(f".lib {MODELS} tt")
+        lines.append(f".lib {pdk.models()} tt")
     if cell_text is not None:
         (folder / "cell.spice").write_text(cell_text)
         lines.append(".include cell.spice")
     (folder / "deck.sp").write_text("\n".join(lines) + "\n" + body)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    pdk.write_spiceinit(folder)
     command = ["ngspice", "-b", "deck.sp"] + (["-r", raw] if raw else [])
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     figures = {}
@@ -56,6 +55,14 @@ def run(deck, folder, cell_text=None, models=True, raw=None):
 def figure(figures, name):
     value = figures.get(name)
     assert value is not None, f"{name} was not measured"
+    return value
+
+
+def measured(figures, name):
+    """One measured, finite figure; a missing one fails the test with no AssertionError, so no listed miss hides it."""
+    value = figures.get(name)
+    if value is None or not math.isfinite(value):
+        pytest.fail(f"{name} was not measured: {value}")
     return value
 
 
@@ -177,12 +184,16 @@ def test_kickback_agrees_with_waveforms(tmp_path):
 def test_kickback_moves_with_unbalanced_latch(tmp_path):
     cell = CELL.read_text()
     unbalanced = re.sub(r"^(Xmcnp .*) w=1\.0 ", r"\1 w=4.0 ", cell, flags=re.M)
-    assert unbalanced != cell
+    if unbalanced == cell:
+        pytest.fail("the cell has no Xmcnp of w=1.0 to widen")
 
-    _, nominal_figures = run(rendered("kickback"), tmp_path / "nominal", cell)
-    _, unbalanced_figures = run(rendered("kickback"), tmp_path / "unbalanced", unbalanced)
-    nominal = figure(nominal_figures, "kickback_mv")
-    moved = figure(unbalanced_figures, "kickback_mv")
+    figures = {}
+    for label, text in [("nominal", cell), ("unbalanced", unbalanced)]:
+        code, figures[label] = run(rendered("kickback"), tmp_path / label, text)
+        if code != 0:
+            pytest.fail(f"ngspice exited with {code} on the {label} cell, see {tmp_path / label}")
+    nominal = measured(figures["nominal"], "kickback_mv")
+    moved = measured(figures["unbalanced"], "kickback_mv")
     print(f"kickback at tt: {nominal:.3f} mV balanced, {moved:.3f} mV with Xmcnp four times wider")
     assert abs(moved - nominal) > 1.0
 

@@ -1,10 +1,12 @@
 """Mismatch estimate statistics and parsing."""
 
 import math
+import statistics
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from auric import mismatch, sizing
+from auric import equations, mismatch, netlist, simulate, sizing
 
 
 def sample(upper, lower):
@@ -61,3 +63,49 @@ def test_override_is_checked():
 def test_unknown_corner_fails():
     with pytest.raises(mismatch.MismatchError, match="hot_typical"):
         mismatch.header("hot_typical", 1)
+
+
+# four fingers of the input pair, diode-connected at 10 uA, 40 pairs a deck
+FINGERS = 4
+PAIRS = 40
+
+
+def pair_deck(side_lines):
+    lines = ["* multi-finger pair matching", f".lib {simulate.models()} tt_mm", ".option seed=1", ".temp 27",
+             "vdd vdd 0 1.8", "vvss vss 0 0"]
+    for pair in range(PAIRS):
+        for side in "ab":
+            gate = f"g{pair}{side}"
+            lines.append(f"i{pair}{side} vdd {gate} {10e-6 * FINGERS}")
+            lines += side_lines(f"{pair}{side}", gate)
+    lines += [".control", "op"] + [f"print v(g{pair}a)-v(g{pair}b)" for pair in range(PAIRS)]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def pair_sigma_mv(folder, side_lines):
+    output = simulate.run(pair_deck(side_lines), folder)
+    return 1000 * statistics.stdev(equations.parse_differences(output, PAIRS))
+
+
+def rendered(name, gate, strip_mult=False):
+    devices = netlist.environment().get_template("devices.j2").module
+    line = str(devices.nfet(name, gate, gate, "vss", "nfet_01v8_lvt", 2.0, 0.3, FINGERS))
+    return [line.replace(f" mult={FINGERS}", "") if strip_mult else line]
+
+
+def separate(name, gate):
+    return [f"X{name}f{k} {gate} {gate} vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.3" for k in range(FINGERS)]
+
+
+def averages_like_fingers(sigma_mv, fingers_mv):
+    return abs(sigma_mv / fingers_mv - 1) < 0.3
+
+
+def test_rendered_multiple_matches_like_separate_fingers(tmp_path):
+    forms = {"separate": separate, "template": rendered,
+             "bare": lambda name, gate: rendered(name, gate, strip_mult=True)}
+    with ThreadPoolExecutor(3) as pool:
+        fingers, template, bare = pool.map(lambda name: pair_sigma_mv(tmp_path / name, forms[name]), forms)
+    print(f"pair sigma: separate fingers {fingers:.2f} mV, template {template:.2f} mV, m alone {bare:.2f} mV")
+    assert averages_like_fingers(template, fingers)
+    assert not averages_like_fingers(bare, fingers)

@@ -44,7 +44,14 @@ def test_capacitors_multiply_with_m():
     rows = [row for row in devices(netlist.cell(sizing.load())) if row[2] == "cap_mim_m3_1"]
     units = {name: int(params.get("m", 1)) for name, _, _, params in rows}
     assert units == {"XCip": 4, "XCin": 4, "XCrp": 1, "XCrn": 1}
-    assert "mult" not in netlist.cell(sizing.load())
+
+
+def test_every_multiple_draws_mismatch_for_each_finger():
+    rows = devices(netlist.cell(sizing.load()))
+    multiples = [(name, params) for name, _, _, params in rows if int(params.get("m", 1)) > 1]
+    assert {"Xminp", "Xminn", "XCip", "XCin"} <= {name for name, _ in multiples}
+    for name, params in multiples:
+        assert params.get("mult") == params["m"], name
 
 
 def test_capacitor_top_plates_face_latch():
@@ -109,6 +116,26 @@ def test_width_just_below_model_range_is_refused(tmp_path):
 def test_unknown_key_is_refused(tmp_path):
     text = SIZING_TEXT.replace("[latch.tail]\n", "[latch.tail]\nmult = 2\n")
     with pytest.raises(sizing.SizingError, match="latch.tail.mult"):
+        sizing.load(write_sizing(tmp_path, text))
+
+
+@pytest.mark.parametrize("added, named", [
+    ("[foo]\nw = 1.0\n", r"unknown group \[foo\]"),
+    ("[latch.extra]\nw = 1.0\n", r"unknown group \[latch\.extra\]"),
+    ("[switch.anchor.extra]\nwn = 1.0\n", r"unknown group \[switch\.anchor\.extra\]"),
+    ("[sr.nand_n.spare]\n", r"unknown group \[sr\.nand_n\.spare\]"),
+])
+def test_unknown_group_is_refused(tmp_path, added, named):
+    print(f"adding {added.splitlines()[0]}")
+    with pytest.raises(sizing.SizingError, match=named):
+        sizing.load(write_sizing(tmp_path, SIZING_TEXT + "\n" + added))
+
+
+def test_loose_keys_outside_a_group_are_refused(tmp_path):
+    with pytest.raises(sizing.SizingError, match="unknown key spare"):
+        sizing.load(write_sizing(tmp_path, "spare = 1\n" + SIZING_TEXT))
+    text = SIZING_TEXT.replace("# StrongARM latch\n", "[latch]\nspare = 1\n\n")
+    with pytest.raises(sizing.SizingError, match="unknown key latch.spare"):
         sizing.load(write_sizing(tmp_path, text))
 
 

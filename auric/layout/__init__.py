@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from auric import ROOT, sizing
+from auric import ROOT, pdk, sizing
 
 BUILD = ROOT / "build"
 CELL = "comparator"
@@ -81,16 +81,16 @@ class Canvas:
 
 def tool_env():
     env = dict(os.environ)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
     if not env.get("HOME") or not Path(env["HOME"]).is_dir():
         env["HOME"] = tempfile.gettempdir()
     return env
 
 
 def magic_command(script_path):
-    rcfile = Path(tool_env()["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rcfile.is_file():
-        raise LayoutError(f"no Magic startup file at {rcfile}")
+    try:
+        rcfile = pdk.magicrc()
+    except pdk.KitError as error:
+        raise LayoutError(str(error)) from error
     if shutil.which("magic") is None:
         raise LayoutError("magic is not on PATH")
     return ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script_path)]
@@ -416,7 +416,7 @@ def read_ports(mag_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m auric.layout",
+    parser = argparse.ArgumentParser(prog="auric layout",
                                      description="Draw the comparator layout with Magic.")
     parser.add_argument("--sizing", help="sizing file (default designs/comparator/sizing.toml)")
     parser.add_argument("--build", default=str(BUILD), help="output folder (default build/)")

@@ -60,11 +60,32 @@ The sizes live in `designs/comparator/sizing.toml`. The netlist template and the
 | output drivers | 1 and 2 um | they drive the 20 fF output load |
 | clock gates | 0.5 and 1 um, then 1 and 2 um | |
 
-A missing, unknown or garbled key stops the generator with a message that names it.
+A missing, unknown or garbled key stops the generator with a message that names it, and so does a group or sub-table that no device owns (`[foo]`, `[latch.extra]`).
+
+## The auric command
+
+`make setup` installs the package into `.venv`, and `.venv/bin/auric` (or `auric` once you activate the environment) is the main entry to the tool. The Makefile targets call the same commands. `auric` alone prints the list of commands, and `auric COMMAND --help` prints every option of one command with its default.
+
+| Command | What it does | Options |
+|---|---|---|
+| `auric netlist` | renders `designs/comparator/comparator.spice` and every deck in `benches/` from the sizing file | `--sizing FILE`, `--out FILE` |
+| `auric layout` | writes the Magic script, runs Magic and leaves the GDS, the .mag and the LEF in `build/` | `--sizing FILE`, `--build FOLDER` |
+| `auric rules GDS` | checks the guard ring and the common centroid of the input pair | `--cell NAME` |
+| `auric views` | writes the xschem symbol, and with `--datasheet` the datasheet of the last sign-off run | `--symbol FILE`, `--datasheet`, `--run FOLDER` |
+| `auric report` | writes `runs/signoff-comparator.md` from the last sign-off run | `--run FOLDER`, `--out FILE` |
+| `auric trip NETLIST` | computes the nominal trip point by hand from the capacitances of an extracted netlist | |
+| `auric symmetry NETLIST` | compares the parasitic coupling of every p net with that of its n image | |
+| `auric mismatch [GROUP.KEY=VALUE ...]` | runs a bench on the schematic with mismatch samples, with sizing overrides | `--corner`, `--samples`, `--bench`, `--workers`, `--folder` |
+| `auric equations` | prints the fitted A_VT, and with `--fit` fits it again | `--fit`, `--folder FOLDER` |
+| `auric loading` | evaluates the total-loading model of Eq. (6) over the SA ADC bits | `--subadc-ff VALUE` |
+
+Every command works on the checkout that holds the current folder, wherever the package was installed from, and `auric --help` names that checkout. Outside a checkout, the commands fall back to the tree the package lies in, and the help says so.
+
+The commands that simulate or draw need `PDK_ROOT` to point at the folder that holds `sky130A`. When it is unset or holds no kit, they stop with a message that names the variable. Every ngspice run of the tool gets the same start-up settings as the sign-off (`set num_threads=1`, `set ngbehavior=hsa` and the rest of `auric.pdk.SPICEINIT`), because `ngbehavior=hsa` alone moved the decision time at ss_hot from 1.841 ns to 1.886 ns.
 
 ## Layout
 
-`python3 -m auric.layout` (or `make layout`) writes a Magic Tcl script from `sizing.toml` to `build/layout/comparator.tcl`, runs Magic 8.3 in batch, and leaves `build/gds/comparator.gds`, `build/mag/comparator.mag` and `build/lef/comparator.lef`. Every device comes from Magic's sky130 device generators, and no kit cell is copied. The top cell `comparator` is flat apart from the generator cells, so every port is a labelled pin on metal in the top cell.
+`auric layout` (or `make layout`) writes a Magic Tcl script from `sizing.toml` to `build/layout/comparator.tcl`, runs Magic 8.3 in batch, and leaves `build/gds/comparator.gds`, `build/mag/comparator.mag` and `build/lef/comparator.lef`. Every device comes from Magic's sky130 device generators, and no kit cell is copied. The top cell `comparator` is flat apart from the generator cells, so every port is a labelled pin on metal in the top cell.
 
 The floorplan has three parts, from top to bottom.
 
@@ -72,15 +93,15 @@ The floorplan has three parts, from top to bottom.
 2. The switch rows. Every transmission gate sits directly below the array, mirrored p to n about the centre line, with its clock buses. The common-mode link sits at the end of the n row, and the decoupling capacitor of vcmb is centred below the capacitor array on the substrate tap of the switch rows. It is wired in local interconnect only, so the risers of the array pass over it, and it adds no area.
 3. The latch block. It holds the clock gates, the StrongARM and the SR latch. The input pair is split into fingers in an ABBAABBA pattern with a dummy finger at each end, inside a closed p+ guard ring tied to vss.
 
-`python3 -m auric.rules build/gds/comparator.gds` checks on the GDS that the guard ring is closed and tied to vss and that the gate centroids of the two input devices coincide within 0.01 um. It traces the labels `xp`, `xn` and `vss` through poly, diffusion, li1 and met1 with KLayout. `make signoff` runs it before `signoff`.
+`auric rules build/gds/comparator.gds` checks on the GDS that the guard ring is closed and tied to vss and that the gate centroids of the two input devices coincide within 0.01 um. It traces the labels `xp`, `xn` and `vss` through poly, diffusion, li1 and met1 with KLayout. `make signoff` runs it before `signoff`.
 
 ## Views
 
-`make netlist` also writes the xschem symbol `designs/comparator/comparator.sym` with `python3 -m auric.views`. Its pins follow the port order of the cell, and `tests/test_views.py` netlists a testbench with it in xschem. After a sign-off run, `make datasheet` (`python3 -m auric.views --datasheet`) writes `doc/comparator_datasheet.md` with the ports, the clocks and every figure of the run, naming the commit. `make layout` writes the LEF view with Magic to `build/lef/comparator.lef`, and a copy is committed as `designs/comparator/comparator.lef`. The sign-off checks the LEF against the layout and that the committed copy equals the one just built, so after a layout change you copy the new LEF into `designs/comparator/`.
+`make netlist` also writes the xschem symbol `designs/comparator/comparator.sym` with `python3 -m auric.views`. Its pins follow the port order of the cell, and `tests/test_views.py` netlists a testbench with it in xschem. After a sign-off run, `make datasheet` writes the datasheet `doc/comparator_datasheet.md` with `python3 -m auric.views --datasheet`, and the report `runs/signoff-comparator.md` with `python3 -m auric.report`. The datasheet holds the ports, the clocks, the verdict line of the run and a table of its checks. Every figure has three significant digits and its unit, and every row is marked met or open against its limit. An open row is listed with what is missing or outside the limit and with its reason from `signoff/pending`. A stretch row is marked against its own limit but gates nothing. The datasheet also says whether the input files of the run still match the checkout and its commit. Beside the datasheet, `doc/comparator_trip_points.png` shows the trip point error of each mismatch sample at each corner, and `doc/comparator_decision_time.png` the decision time at each corner against the 2 ns limit. Both commands read the run's `build/signoff/comparator/report.json`, its `spec/values.csv` and the log of each bench run. Without a finished run they stop and tell you to run `make signoff` first, and they also stop when an open row has no reason in `signoff/pending`. `make layout` writes the LEF view with Magic to `build/lef/comparator.lef`, and a copy is committed as `designs/comparator/comparator.lef`. The sign-off checks the LEF against the layout and that the committed copy equals the one just built, so after a layout change you copy the new LEF into `designs/comparator/`.
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, rendered by `python3 -m auric.netlist` from `auric/templates/bench_*.sp.j2` and the shared macros of `harness.j2`. Each deck instantiates `comparator` by name, feeds it from `{vdd}`, loads q and qb with 20 fF and prints its figures as `name = value`. `signoff` supplies the models, the corner, the mismatch seed and the extracted cell. The differential input vd is applied as inp = vcm + vd/2 and inn = vcm - vd/2, and every bench runs two settling cycles first.
+Every bench is a plain ngspice deck in `benches/`, rendered by `auric netlist` from `auric/templates/bench_*.sp.j2` and the shared macros of `harness.j2`. Each deck instantiates `comparator` by name, feeds it from `{vdd}`, loads q and qb with 20 fF and prints its figures as `name = value`. `signoff` supplies the models, the corner, the mismatch seed and the extracted cell. The differential input vd is applied as inp = vcm + vd/2 and inn = vcm - vd/2, and every bench runs two settling cycles first.
 
 | Bench | Prints | Method |
 |---|---|---|
@@ -95,7 +116,7 @@ The noise bench is not built yet.
 
 ## Sign-off
 
-`make signoff` (or `signoff run signoff/comparator.toml`) checks DRC in Magic and in the kit's KLayout deck, LVS in netgen, extraction in Magic, and every row of the specification on the extracted netlist at the five corners, 40 mismatch samples for the threshold rows with mismatch. Only a last line of `SIGNOFF PASS` is signed off. While rows are unmet the verdict is `SIGNOFF OPEN`, and every failure is listed in `signoff/pending` with its reason and best figure. After a run, `python3 -m auric.report` writes the figures of every row and corner to `runs/signoff-comparator.md`.
+`make signoff` (or `signoff run signoff/comparator.toml`) checks DRC in Magic and in the kit's KLayout deck, LVS in netgen, extraction in Magic, and every row of the specification on the extracted netlist at the five corners, 40 mismatch samples for the threshold rows with mismatch. Only a last line of `SIGNOFF PASS` is signed off. While rows are unmet the verdict is `SIGNOFF OPEN`, and every failure is listed in `signoff/pending` with its reason and best figure. After a run, `python3 -m auric.report` (or `auric report`) writes the verdict line, the checks and the figures of every row and corner to `runs/signoff-comparator.md`, with the same marks and reasons as the datasheet.
 
 ### Results
 
@@ -103,7 +124,7 @@ The figures of every row at every corner are in `runs/signoff-comparator.md` and
 
 ### Hand checks
 
-The nominal trip point can be checked by hand from the extracted netlist with `python3 -m auric.trip build/signoff/comparator/netlists/comparator.spice`. It adds the coupling of each top plate to its own bottom plates to Ci or Cr and subtracts the coupling to the far side's plates, because those move the opposite way when the plates are shorted. On the netlist of the run above it gives 201.97 mV. The threshold bench at tt gave errors of +1.04 mV (upper) and -1.98 mV (lower). Half their difference is the part that scales with the reference, so the bench's trip point is 201.51 mV, and the common part, -0.47 mV, is the latch offset.
+The nominal trip point can be checked by hand from the extracted netlist with `auric trip build/signoff/comparator/netlists/comparator.spice`. It adds the coupling of each top plate to its own bottom plates to Ci or Cr and subtracts the coupling to the far side's plates, because those move the opposite way when the plates are shorted. On the netlist of the run above it gives 201.97 mV. The threshold bench at tt gave errors of +1.04 mV (upper) and -1.98 mV (lower). Half their difference is the part that scales with the reference, so the bench's trip point is 201.51 mV, and the common part, -0.47 mV, is the latch offset.
 
 The input capacitance was summed by hand from the same netlist. The capacitance from inp and the Ci bottom plate to every net that does not move with them is 106.5 fF, of which 74.3 fF is Ci itself. The input switch adds about 22 fF of gate capacitance (2.5 um2 of channel), and its junctions about 10 fF (5.5 um2 and 42.6 um of perimeter), so about 139 fF against the 150.3 fF that the load bench measured at tt.
 
