@@ -10,6 +10,7 @@ COMMANDS = {
     "netlist": ("auric.netlist", "render the cell netlist and the bench decks from the sizing file"),
     "layout": ("auric.layout", "draw the layout with Magic into build/"),
     "rules": ("auric.rules", "check the guard ring and the common centroid on a GDS"),
+    "parasitics": ("auric.parasitics", "wiring capacitance, p/n balance and layout targets of an extracted netlist"),
     "symmetry": ("auric.symmetry", "compare the parasitics of p and n nets in an extracted netlist"),
     "trip": ("auric.trip", "trip point by hand from an extracted netlist"),
     "mismatch": ("auric.mismatch", "run a bench on the schematic with mismatch samples"),
