@@ -40,7 +40,7 @@ The bottom-plate short of Ci is about six times as wide as that of Cr. The latch
 
 ### First-cut sizing
 
-The sizes live in `designs/comparator/sizing.toml`. The netlist template and the layout generator both read it, so a change there moves schematic and layout together. The first cut was sized by hand as follows.
+The sizes live in `designs/comparator/sizing.toml`. The netlist template and the layout generator both read it, so a change there moves schematic and layout together. A device of several fingers or units is written with `mult` equal to `m`, because the sky130 models scale their mismatch with `mult`, and `m` alone would give all fingers one sample with the spread of a single finger (`test_rendered_multiple_matches_like_separate_fingers` shows 5.75 mV for the rendered 4 x 2/0.3 um pair against 5.36 mV for four separate instances and 11.5 mV with `m` alone). The first cut was sized by hand as follows.
 
 | Group | Size | Reason |
 |---|---|---|
@@ -51,7 +51,7 @@ The sizes live in `designs/comparator/sizing.toml`. The netlist template and the
 | anchors | 2 um n and p | they restore the bottom plates within the 0.6 ns between the latch reset and sampling at ss_cold |
 | common-mode link | 0.42/4 um nfet_01v8_lvt | long enough that the latch charge stays on vcmb |
 | common-mode decoupling | 4 fingers of 10/2.5 um nfet_01v8 | about 0.9 pF, so the latch charge moves vcmb by a few millivolts |
-| input pair | 4 fingers of 2/0.3 um per side | Pelgrom offset of about 5.8 mV um / sqrt(2.4 um2), 3.7 mV at xp or 5.2 mV at the input (Ctot/Ci near 1.4), so three sigma would stay near half of 30 mV; the mismatch study (`runs/mismatch-study.md`) measured 14.8 mV at the input instead, because this short low-Vt pair matches far worse than its area predicts |
+| input pair | 4 fingers of 2/0.3 um per side | Pelgrom offset of 7.21 mV um / sqrt(2.4 um2), 4.65 mV at xp or about 7.5 mV at the input with Ctot/Ci near 1.6 on the schematic; the mismatch study (`runs/mismatch-study.md`) measured 8.72 mV (upper) and 6.72 mV (lower) at tt on the schematic, so three sigma stays under 30 mV there, while the first extracted layout reached 13.8 mV through its wiring at xp and xn |
 | tail | 2/0.15 um | |
 | cross-coupled pair | 1/0.15 um n and p | |
 | reset devices | 0.5/0.15 um | |
@@ -97,7 +97,7 @@ The floorplan has three parts, from top to bottom.
 
 ## Views
 
-`make netlist` also writes the xschem symbol `designs/comparator/comparator.sym` with `python3 -m auric.views`. Its pins follow the port order of the cell, and `tests/test_views.py` netlists a testbench with it in xschem. After a sign-off run, `make datasheet` writes the datasheet `doc/comparator_datasheet.md` with `python3 -m auric.views --datasheet`, and the report `runs/signoff-comparator.md` with `python3 -m auric.report`. The datasheet holds the ports, the clocks, the verdict line of the run and a table of its checks. Every figure has three significant digits and its unit, and every row is marked met or open against its limit. An open row is listed with what is missing or outside the limit and with its reason from `signoff/pending`. A stretch row is marked against its own limit but gates nothing. The datasheet also says whether the input files of the run still match the checkout and its commit. Beside the datasheet, `doc/comparator_trip_points.png` shows the trip point error of each mismatch sample at each corner, and `doc/comparator_decision_time.png` the decision time at each corner against the 2 ns limit. Both commands read the run's `build/signoff/comparator/report.json`, its `spec/values.csv` and the log of each bench run. Without a finished run they stop and tell you to run `make signoff` first, and they also stop when an open row has no reason in `signoff/pending`. `make layout` writes the LEF view with Magic to `build/lef/comparator.lef`, and a copy is committed as `designs/comparator/comparator.lef`. The sign-off checks the LEF against the layout and that the committed copy equals the one just built, so after a layout change you copy the new LEF into `designs/comparator/`.
+`make netlist` also writes the xschem symbol `designs/comparator/comparator.sym` with `auric views`. Its pins follow the port order of the cell, and `tests/test_views.py` netlists a testbench with it in xschem. After a sign-off run, `make datasheet` writes the datasheet `doc/comparator_datasheet.md` with `auric views --datasheet`, and the report `runs/signoff-comparator.md` with `auric report`. The datasheet holds the ports, the clocks, the verdict line of the run and a table of its checks. Every figure has three significant digits and its unit, and every row is marked met or open against its limit. An open row is listed with what is missing or outside the limit and with its reason from `signoff/pending`. A stretch row is marked against its own limit but gates nothing. The datasheet also says whether the input files of the run still match the checkout and its commit. Beside the datasheet, `doc/comparator_trip_points.png` shows the trip point error of each mismatch sample at each corner, and `doc/comparator_decision_time.png` the decision time at each corner against the 2 ns limit. Both commands read the run's `build/signoff/comparator/report.json`, its `spec/values.csv` and the log of each bench run. Without a finished run they stop and tell you to run `make signoff` first, and they also stop when an open row has no reason in `signoff/pending`. `make layout` writes the LEF view with Magic to `build/lef/comparator.lef`, and a copy is committed as `designs/comparator/comparator.lef`. The sign-off checks the LEF against the layout and that the committed copy equals the one just built, so after a layout change you copy the new LEF into `designs/comparator/`.
 
 ## Benches
 
@@ -116,7 +116,7 @@ The noise bench is not built yet.
 
 ## Sign-off
 
-`make signoff` (or `signoff run signoff/comparator.toml`) checks DRC in Magic and in the kit's KLayout deck, LVS in netgen, extraction in Magic, and every row of the specification on the extracted netlist at the five corners, 40 mismatch samples for the threshold rows with mismatch. Only a last line of `SIGNOFF PASS` is signed off. While rows are unmet the verdict is `SIGNOFF OPEN`, and every failure is listed in `signoff/pending` with its reason and best figure. After a run, `python3 -m auric.report` (or `auric report`) writes the verdict line, the checks and the figures of every row and corner to `runs/signoff-comparator.md`, with the same marks and reasons as the datasheet.
+`make signoff` (or `signoff run signoff/comparator.toml`) checks DRC in Magic and in the kit's KLayout deck, LVS in netgen, extraction in Magic, and every row of the specification on the extracted netlist at the five corners, 40 mismatch samples for the threshold rows with mismatch. Only a last line of `SIGNOFF PASS` is signed off. While rows are unmet the verdict is `SIGNOFF OPEN`, and every failure is listed in `signoff/pending` with its reason and best figure. After a run, `auric report` writes the verdict line, the checks and the figures of every row and corner to `runs/signoff-comparator.md`, with the same marks and reasons as the datasheet.
 
 ### Results
 
