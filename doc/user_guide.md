@@ -122,6 +122,20 @@ The noise bench is not built yet.
 
 The figures of every row at every corner are in `runs/signoff-comparator.md` and in the datasheet `doc/comparator_datasheet.md`, from the sign-off run of CI at commit a3625e0. The two-core CI run at commit 4e20210, on the same cell, gave the same figures, and the hand checks below use its netlist. The verdict was `SIGNOFF OPEN`: DRC, LVS and extraction pass, the area is 1980 um2, and the nominal threshold, kickback and range rows pass at every corner. The threshold rows with mismatch, the decision time at ss_cold, the supply current and the noise row are open, each with its reason in `signoff/pending`.
 
+### Parasitics
+
+`auric parasitics NETLIST` reads an extracted netlist (the one that the sign-off simulates is `build/signoff/comparator/netlists/comparator.spice`, and `signoff extract signoff/comparator.toml` writes the same netlist to `build/extracted/comparator.spice` in seconds). It prints the wiring capacitance of every net, to vss and to every other net from 0.05 fF up, the wiring of each p net against its n image, the input-referral gain Ctot/Ci of each top plate from the capacitors of the netlist, and the layout targets below. Net pieces of an rc extraction (`xp__label2xt2`) are added to their net. With `--check` the command exits 1 when a target is missed. CI prints the report after the sign-off.
+
+| Target | Limit |
+|---|---|
+| wiring on each of xp and xn | at most 15 fF |
+| coupling from xp to xn | at most 1 fF |
+| wiring on all switch clock nets together (s1, s1b, s1a, s1ab, s2, s2b, sl, slb) | at most 40 fF |
+| wiring on each of op, on, dp and dn | at most 3 fF |
+| total wiring of each p net against its n image | within 5 % |
+
+The coupling from xp to xn is counted twice in Ctot, because a differential signal moves the two plates apart. Ctot/Ci leaves out the gate of the input pair and the junctions of the top-plate switches, which the netlist holds as device parameters and not as capacitors. `tests/test_layout_targets.py` extracts the built layout and checks each target, and `tests/test_parasitics.py` checks the report on a hand-written netlist whose sums are known.
+
 ### Hand checks
 
 The nominal trip point can be checked by hand from the extracted netlist with `auric trip build/signoff/comparator/netlists/comparator.spice`. It adds the coupling of each top plate to its own bottom plates to Ci or Cr and subtracts the coupling to the far side's plates, because those move the opposite way when the plates are shorted. On the netlist of the run above it gives 201.97 mV. The threshold bench at tt gave errors of +1.04 mV (upper) and -1.98 mV (lower). Half their difference is the part that scales with the reference, so the bench's trip point is 201.51 mV, and the common part, -0.47 mV, is the latch offset.
