@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import pytest
 
 from auric import layout, sizing
-from auric.layout import caps, decap, switches
+from auric.layout import caps, clocks, decap, switches
 
 SIZING = sizing.SIZING_PATH
 
@@ -74,18 +74,22 @@ def test_anchors_hold_the_plates_at_vcmb():
     assert len(anchors) == 4
     assert all("vcmb" in gate[2:] and "vcm" not in gate[2:] for gate in anchors)
     assert switches.CLOCKS["anchor"] == ("s1b", "s1")
+    driven = {net for _, first, second in clocks.CHAINS for net in (first, second)}
     for n_clock, p_clock in switches.CLOCKS.values():
-        assert n_clock in switches.N_BUSES and p_clock in switches.P_BUSES
+        assert n_clock in driven and p_clock in driven
 
 
-@pytest.mark.parametrize("p_bus, n_bus", [(1.0, 5.0), (5.0, 1.0)])
-def test_riser_reaches_the_higher_bus_in_either_order(p_bus, n_bus):
-    block = SimpleNamespace(p_bus_y={"s1": p_bus}, n_bus_y={"s1": n_bus}, ntap_y=0.2, ptap_y=9.0)
-    block.bus_heights = lambda net: switches.SwitchBlock.bus_heights(block, net)
-    assert switches.SwitchBlock.bus_heights(block, "s1") == sorted([p_bus, n_bus])
-    assert switches.SwitchBlock.riser_reach(block, "s1") == 5.0
+def test_every_clock_pin_has_its_gate_pair():
+    assert sorted(clock for clock, _, _ in clocks.CHAINS) == ["clk1", "clk1a", "clk2"]
+    assert set(clocks.devices(sizing.load())) == {"gate_first_n", "gate_first_p", "gate_second_n", "gate_second_p"}
+
+
+def test_supply_risers_reach_their_taps():
+    block = SimpleNamespace(ntap_y=0.2, ptap_y=9.0)
+    assert switches.SwitchBlock.riser_reach(block, "vdd") == 0.2
+    assert switches.SwitchBlock.riser_reach(block, "vss") == 9.0
     with pytest.raises(KeyError):
-        switches.SwitchBlock.riser_reach(block, "s9")
+        switches.SwitchBlock.riser_reach(block, "s1")
 
 
 def test_common_mode_devices_follow_the_sizing():

@@ -8,7 +8,7 @@ import pytest
 from auric import sizing
 from auric.layout import latch
 
-PORTS = ("clk1", "clk1a", "clk2", "clkl", "q", "qb")
+PORTS = ("clkl", "q", "qb")
 BOX = re.compile(r"box values (\S+)um (\S+)um (\S+)um (\S+)um")
 
 

@@ -17,7 +17,8 @@ GRID = 0.005
 PORTS = ("inp", "inn", "refp", "refn", "vcm", "clk1", "clk1a", "clk2", "clkl",
          "q", "qb", "vdd", "vss")
 MAGIC_TIMEOUT = 600
-CHANNEL = 1.6
+GATE_SPACE = 0.4
+CLOCK_TURN = 0.8
 PIN_REACH = 0.5
 
 # via cut areas as Magic draws them, and the metal pad around each
@@ -200,12 +201,13 @@ def choose_x(target, points, ranges, clearance, mirror=None, step=0.05):
 
 def draw(script, data, workdir, say=print):
     """Append the whole comparator to script and return its outline."""
-    from auric.layout import caps, decap, latch, switches
+    from auric.layout import caps, clocks, decap, latch, switches
 
     canvas = Canvas(script)
     caps.counts(data)
     wanted = switches.devices(data)
     wanted.update(decap.devices(data))
+    wanted.update(clocks.devices(data))
     unit_w, unit_l = data["capacitor"]["unit_w"], data["capacitor"]["unit_l"]
     wanted["unit"] = ("sky130_fd_pr__cap_mim_m3_1", {"w": unit_w, "l": unit_l, "nx": 1, "ny": 1})
     geometry = measure(wanted, workdir)
@@ -216,6 +218,7 @@ def draw(script, data, workdir, say=print):
     array = caps.CapArray(data, caps.Unit(geometry["unit"]), snap)
     block = switches.SwitchBlock(data, geometry, snap)
     common = decap.CommonMode(geometry, snap)
+    gates = clocks.ClockGates(geometry, snap)
 
     # Size the latch block once to learn its outline
     trial = latch.draw([], data, 0.0, 0.0)
@@ -234,16 +237,23 @@ def draw(script, data, workdir, say=print):
 
     # Draw the latch block at the bottom
     pins = latch.draw(script, data, latch_left, 0.0)["pins"]
-    missing = [net for net in ("xp", "xn", "s1", "s1b", "s1a", "s1ab", "s2", "s2b", "vdd", "vss")
-               if net not in pins]
+    missing = [net for net in ("xp", "xn", "vdd", "vss") if net not in pins]
     if missing:
         raise LayoutError(f"latch block gives no pin for {', '.join(missing)}")
     pin_x = {net: snap(pins[net][1]) for net in pins}
     pin_layer = {net: metal(pins[net][0]) for net in pins}
     top_of_latch = snap(latch_height)
 
+    # Put the clock gates under the middle of the switch rows
+    gates_y = snap(top_of_latch + GATE_SPACE)
+    outputs = gates.layout(centre, gates_y)
+    n_clocks, p_clocks = (set(found) for found in zip(*switches.CLOCKS.values()))
+    sides = {net: [side for side, found in (("n", n_clocks), ("p", p_clocks)) if net in found] for net in outputs}
+    feeds = [(side, net, x) for net, x in outputs.items() for side in sides[net]]
+    crossing = [x for net, x in outputs.items() if "n" in sides[net]]
+
     # Place the bottom-plate risers in mirror pairs, clear of the clock risers
-    long_feeds = [pin_x[net] for net in switches.N_BUSES + ("vss",)]
+    long_feeds = crossing + [pin_x["vss"]]
     exits = {}
     for net, image in (("cip", "cin"), ("crp", "crn")):
         low, high = block.span(net)
@@ -265,20 +275,19 @@ def draw(script, data, workdir, say=print):
     # Bring vcmb to the link at the left edge and to the capacitor riser in the middle
     strips = common.place_link(row_left)
     low, high = common.decap_span(centre)
-    busy = long_feeds + list(exits.values()) + [pin_x[net] for net in switches.P_BUSES]
+    busy = long_feeds + list(exits.values())
     vcmb_x = choose_x(centre, busy, array.blocked_exits(), switches.RISER_CLEAR + 0.3)
     if not low <= vcmb_x <= high:
         raise LayoutError(f"no free vcmb riser over the decoupling gate bar near x = {centre:.2f} um")
     links["vcmb"] = [strips["vcmb"], vcmb_x]
 
     # Stack the switch rows and the array above the channel
-    block.layout(row_left, top_of_latch + CHANNEL, links, (left, right))
+    block.layout(row_left, gates_y + gates.height, links, (left, right), feeds)
     array.layout(array.x_left, block.y_top)
     channel_y = snap(top_of_latch + 0.3)
     labels = []
     array.draw(canvas, script, exits, channel_y - 0.2, place)
-    feeds = {net: pin_x[net] for net in switches.N_BUSES + switches.P_BUSES + ("vdd", "vss")}
-    block.draw(canvas, script, place, feeds, (left, right), labels)
+    block.draw(canvas, script, place, {net: pin_x[net] for net in ("vdd", "vss")}, (left, right), labels)
 
     # Raise the bottom plates to the array exits
     for net, x in exits.items():
@@ -296,8 +305,8 @@ def draw(script, data, workdir, say=print):
         canvas.stack(pin_layer[net], "metal4", pin, channel_y)
         canvas.rect("metal4", min(pin, x) - 0.2, channel_y - 0.2, max(pin, x) + 0.2, channel_y + 0.2)
 
-    # Raise the clocks and supplies from the latch pins
-    for net in dict.fromkeys(switches.N_BUSES + switches.P_BUSES + ("vdd", "vss")):
+    # Raise the supplies from the latch pins
+    for net in ("vdd", "vss"):
         x = pin_x[net]
         layer = pin_layer[net]
         extend_pin(canvas, layer, x, top_of_latch)
@@ -305,11 +314,44 @@ def draw(script, data, workdir, say=print):
         reach = block.riser_reach(net)
         top = array.bottom_m3 + 0.4 if net == "vss" else reach + 0.2
         canvas.rect("metal3", x - switches.RISER / 2, channel_y - 0.2, x + switches.RISER / 2, top)
-        if net in ("vdd", "vss"):
-            canvas.via("via2", x, reach)
-            canvas.via("via1", x, reach)
-        for bus in block.bus_heights(net):
-            canvas.via("via2", x, bus)
+        canvas.via("via2", x, reach)
+        canvas.via("via1", x, reach)
+
+    # Draw the clock gates and lift each output to its lines
+    gates.draw(canvas, script, place, block.turn_y, block.ntap_y)
+    for net, x in outputs.items():
+        heights = {side: block.landing(side, net, x) for side in sides[net]}
+        canvas.via("via2", x, block.turn_y)
+        wide = max(block.turn_y, heights.get("p", block.turn_y))
+        canvas.square("metal3", x, block.turn_y, 0.49)
+        canvas.rect("metal3", x - 0.245, block.turn_y, x + 0.245, wide + 0.245)
+        if "n" in heights:
+            canvas.via("via3", x, wide)
+            canvas.rect("metal4", x - 0.15, wide, x + 0.15, heights["n"] + 0.2)
+            canvas.via("via3", x, heights["n"])
+        for y in heights.values():
+            canvas.via("via2", x, y)
+
+    # Tie the gate tap to the vss riser
+    vss_x = pin_x["vss"]
+    canvas.rect("metal1", vss_x - 0.2, gates.tap_y - 0.145, gates.span[0] + 0.3, gates.tap_y + 0.145)
+    canvas.via("via1", vss_x, gates.tap_y)
+    canvas.rect("metal2", vss_x - 0.16, channel_y, vss_x + 0.16, gates.tap_y)
+
+    # Bring each clock pin in from the nearer edge, under the supply riser on metal2
+    turned = {left: 0, right: 0}
+    for clock, (y, x) in gates.draw_inputs(canvas).items():
+        edge = left if x < centre else right
+        turned[edge] += 1
+        if edge == left:
+            turn = pin_x["vss"] + turned[edge] * CLOCK_TURN
+        else:
+            turn = pin_x["vdd"] - turned[edge] * CLOCK_TURN
+        canvas.rect("metal3", min(x, turn) - 0.15, y - 0.15, max(x, turn) + 0.15, y + 0.15)
+        canvas.via("via2", turn, y)
+        canvas.rect("metal2", min(edge, turn), y - 0.15, max(edge, turn), y + 0.15)
+        inner = edge + 0.5 if edge == left else edge - 0.5
+        labels.append((clock, "metal2", edge, y - 0.15, inner, y + 0.15))
 
     # Draw the vcm link and the vcmb decoupling capacitor
     common.draw_link(canvas, script, place, block)

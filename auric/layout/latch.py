@@ -32,7 +32,7 @@ SUPPLY_X = 1.95
 BUFFER_AXIS = 1.5
 BUFFER_PITCH = 1.08
 
-PINS_UP = ("xp", "xn", "s1", "s1b", "s1a", "s1ab", "s2", "s2b", "vdd", "vss")
+PINS_UP = ("xp", "xn", "vdd", "vss")
 OUTPUTS = ("q", "qb")
 NFET_MIN_W = 0.42
 
@@ -50,6 +50,10 @@ def snap(value):
 
 def size(sizing, dotted):
     return lookup(sizing, dotted)
+
+
+def span(columns):
+    return sum(2 * column.half_width for column in columns) + COLUMN_SPACE * (len(columns) - 1)
 
 
 def finger_pattern(count_p, count_n):
@@ -267,7 +271,7 @@ class LatchLayout:
                           p=("pfet_01v8", driver_wp, driver_l, "vdd", output))
 
         # Mirror the StrongARM and the SR latch about the input pair
-        left = gate_pair("clk1", "s1b", "s1") + gate_pair("clk1a", "s1ab", "s1a") + [
+        left = [
             driver("gq", "qbi", "q", -1),
             Column("mnb1", "qi", -1, n=("nfet_01v8", nand_nw, nand_nl, "nb", "qbi"),
                    p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qbi"), p_name="mpb2"),
@@ -290,7 +294,7 @@ class LatchLayout:
             Column("mnq1", "qbi", 1, n=("nfet_01v8", nand_nw, nand_nl, "nq", "qi"),
                    p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qi"), p_name="mpq2"),
             driver("gqb", "qi", "qb", 1),
-        ] + gate_pair("clk2", "s2b", "s2") + gate_pair("clkl", "slb", "sl")
+        ] + gate_pair("clkl", "slb", "sl")
         return left, right
 
     def plan(self):
@@ -334,8 +338,8 @@ class LatchLayout:
         self.buffer_tap = snap(self.buffer_n + buffer_wn + 0.3)
         self.height = snap(max(self.height, self.buffer_tap + TAP_WIDTH + 0.3))
 
-        # Place the columns and the ring from left to right
-        x = EDGE
+        # Place the columns and the ring from left to right, the shorter half starting further in
+        x = snap(EDGE + max(0.0, span(self.right) - span(self.left)))
         for index, column in enumerate(self.left):
             if index:
                 x = snap(x + self.left[index - 1].half_width + column.half_width + COLUMN_SPACE)
@@ -673,32 +677,6 @@ class LatchLayout:
                         max(left_y, right_y) + 0.15)
             block.paint(bridge_layer, start - 0.15, right_y - 0.15, end + 0.15, right_y + 0.15)
 
-    def draw_clock_routes(self):
-        """Bring the clock-gate outputs to stubs above the ring.
-
-        The risers above the block then stay clear of the xp and xn switches at the ends of the
-        switch row, which would otherwise take unequal kicks from the clocks of one side. The
-        stubs sit at the ring edges to keep the clock wiring short, because the delay of s2
-        eats into the time the bottom plates have to settle before the latch fires.
-        """
-        block, half = self.block, STUB_WIDTH / 2
-        for side in (-1, 1):
-            nets = sorted((net for net, x in self.outputs.items() if (x > self.center) == (side > 0)),
-                          key=lambda net: -abs(self.outputs[net] - self.center))
-            if len(nets) > CLOCK_ROWS:
-                raise ValueError(f"{len(nets)} clock outputs on one side, only {CLOCK_ROWS} rows")
-            for index, net in enumerate(nets):
-                x, y = self.outputs[net], self.clock_y[index]
-                edge = self.ring_left if side < 0 else self.ring_right
-                stub = snap(edge - self.stub_side * side * (CLOCK_EDGE + index * CLOCK_PITCH))
-                block.via1(x, self.p_top - 0.16)
-                block.paint("metal2", x - half, self.p_top - 0.32, x + half, y + 0.16)
-                block.via2(x, y)
-                block.paint("metal3", min(x, stub) - 0.165, y - 0.165, max(x, stub) + 0.165, y + 0.165)
-                block.via2(stub, y)
-                block.paint("metal2", stub - half, y - 0.16, stub + half, self.height)
-                self.pins[net] = ("met2", stub)
-
     def draw_rails(self):
         block = self.block
         width, rail = self.width, self.rail_y
@@ -812,7 +790,6 @@ class LatchLayout:
         self.draw_buffers()
         self.draw_pair()
         self.draw_tracks()
-        self.draw_clock_routes()
         pins = {net: (layer, snap(self.block.x0 + x)) for net, (layer, x) in self.pins.items()}
         return {"width": self.width, "height": self.height, "pins": pins}
 

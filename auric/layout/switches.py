@@ -2,28 +2,29 @@
 
 import math
 
+from auric.layout import LayoutError
 from auric.layout.caps import bbox, groups
 from auric.sizing import SizingError
 
-# left to right, with the terminal nets on the left and right strips of a finger
+# Left to right, with the terminal nets on the left and right strips of a finger. The row mirrors
+# about the reference short, and the input short splits its fingers around it.
 GATES = [
-    ("stp", "top", "xp", "vcm"),
     ("sip", "input", "inp", "cip"),
-    ("sacip", "anchor", "cip", "vcmb"),
     ("srp", "reference", "refn", "crp"),
+    ("sacip", "anchor", "cip", "vcmb"),
     ("sacrp", "anchor", "crp", "vcmb"),
+    ("stp", "top", "xp", "vcm"),
     ("shi", "input_short", "cip", "cin"),
     ("shr", "reference_short", "crp", "crn"),
-    ("sacrn", "anchor", "vcmb", "crn"),
-    ("srn", "reference", "crn", "refp"),
-    ("sacin", "anchor", "vcmb", "cin"),
-    ("sin", "input", "cin", "inn"),
+    ("shi", "input_short", "cip", "cin"),
     ("stn", "top", "vcm", "xn"),
+    ("sacrn", "anchor", "vcmb", "crn"),
+    ("sacin", "anchor", "vcmb", "cin"),
+    ("srn", "reference", "crn", "refp"),
+    ("sin", "input", "cin", "inn"),
 ]
 CLOCKS = {"input": ("s1", "s1b"), "reference": ("s1", "s1b"), "top": ("s1a", "s1ab"),
           "input_short": ("s2", "s2b"), "reference_short": ("s2", "s2b"), "anchor": ("s1b", "s1")}
-N_BUSES = ("s1", "s1a", "s2", "s1b")
-P_BUSES = ("s1b", "s1ab", "s2b", "s1")
 GROUPS = ("input", "reference", "input_short", "reference_short", "anchor", "top")
 PAIRS = [("vcm",), ("vcmb",), ("xp", "xn"), ("inp", "inn"), ("refn", "refp"), ("cip", "cin"), ("crp", "crn")]
 
@@ -31,6 +32,8 @@ FINGER_MAX = 2.5
 WIDTH_MIN = 0.42
 TRACK = 0.37
 TRACK_PITCH = 0.52
+LINE_PITCH = 0.8
+LINE_FLOOR = 0.75
 DIFF_SPACE = 0.34
 SWITCH_SPACE = 0.5
 RISER = 0.34
@@ -101,20 +104,29 @@ class SwitchBlock:
             self.groups[group] = {"count": count, "n": n, "p": p,
                                   "pitch": snap(width + DIFF_SPACE)}
 
-        # Lay out the finger centres
+        # Lay out the finger centres, a switch named twice taking the smaller half first
+        named = [name for name, _, _, _ in GATES]
+        placed = set()
+        middle = len(GATES) // 2
         self.fingers = []
         x = 0.0
         for index, (name, group, left, right) in enumerate(GATES):
             info = self.groups[group]
-            if index:
+            count = info["count"]
+            if named.count(name) > 1:
+                count = count // 2 if name not in placed else count - count // 2
+                placed.add(name)
+            if not count:
+                continue
+            if self.fingers:
                 x += SWITCH_SPACE
-            for finger in range(info["count"]):
+            for finger in range(count):
                 if finger:
                     x += info["pitch"]
                 else:
                     x += info["pitch"] / 2
                 # Count fingers from the outer end on the right half to mirror the left half
-                order = info["count"] - 1 - finger if 2 * index >= len(GATES) else finger
+                order = count - 1 - finger if index > middle else finger
                 nets = (left, right) if order % 2 == 0 else (right, left)
                 self.fingers.append({"switch": name, "group": group, "x": x, "nets": nets})
             x += info["pitch"] / 2
@@ -136,7 +148,70 @@ class SwitchBlock:
         xs = [x for name, x, _, _ in self.terminals() if name == net]
         return min(xs), max(xs)
 
-    def layout(self, x_left, y_bottom, links, edges):
+    def runs(self, side):
+        """Neighbouring fingers whose gates on one side share a clock, as lists of x per clock."""
+        found = {}
+        previous = None
+        for finger in self.fingers:
+            n_clock, p_clock = CLOCKS[finger["group"]]
+            net = n_clock if side == "n" else p_clock
+            if net != previous:
+                found.setdefault(net, []).append([])
+            found[net][-1].append(finger["x"])
+            previous = net
+        return found
+
+    def plan_lines(self, feeds):
+        """Give each run of gates a line next to its pads and join the runs of one clock further out.
+
+        feeds lists (side, net, x) points where a clock gate output lands on its lines.
+        """
+        self.lines = {}
+        for side in ("n", "p"):
+            lines = []
+            joins = []
+            for net, groups_of_x in self.runs(side).items():
+                for xs in groups_of_x:
+                    lines.append([net, self.x0 + min(xs), self.x0 + max(xs), 0])
+                for first, second in zip(groups_of_x, groups_of_x[1:]):
+                    joins.append((net, self.x0 + max(first), self.x0 + min(second)))
+
+            # Stack the joins outwards, the shortest nearest the gates
+            tracks = [[]]
+            for net, low, high in sorted(joins, key=lambda join: join[2] - join[1]):
+                index = next((index for index in range(1, len(tracks))
+                              if free((low, high), tracks[index], 0.8)), len(tracks))
+                if index == len(tracks):
+                    tracks.append([])
+                tracks[index].append((low, high))
+                lines.append([net, low, high, index])
+            for line in lines:
+                if line[3]:
+                    for x in line[1:3]:
+                        crossed = [other for other in lines if 0 < other[3] < line[3]
+                                   and other[1] - 0.8 < x < other[2] + 0.8]
+                        if crossed:
+                            raise LayoutError(f"the {side} join of {line[0]} would cross the line of {crossed[0][0]}")
+            self.lines[side] = lines
+
+        # Reach every landing from the nearest line of its clock
+        for side, net, x in feeds:
+            candidates = [line for line in self.lines[side] if line[0] == net]
+            if not candidates:
+                raise LayoutError(f"no {side} line of {net} for its clock gate")
+            line = min(candidates, key=lambda line: (max(line[1] - x, x - line[2], 0), line[3]))
+            line[1], line[2] = min(line[1], x), max(line[2], x)
+        self.line_count = {side: 1 + max(line[3] for line in lines) for side, lines in self.lines.items()}
+
+    def landing(self, side, net, x):
+        """Height of the line of net that covers x on one side."""
+        heights = self.n_line_y if side == "n" else self.p_line_y
+        for name, low, high, track in self.lines[side]:
+            if name == net and low - 1e-6 <= x <= high + 1e-6:
+                return heights[track]
+        raise LayoutError(f"no {side} line of {net} at x = {x:.2f} um")
+
+    def layout(self, x_left, y_bottom, links, edges, feeds=()):
         """Fix every height from the bottom up.
 
         links maps each gap net to the x positions where it leaves the block.
@@ -145,6 +220,7 @@ class SwitchBlock:
         self.x0 = snap(x_left)
         self.y_bottom = snap(y_bottom)
         self.links = links
+        self.plan_lines(feeds)
 
         # Collect the gap nets and their spans
         intervals = {}
@@ -172,11 +248,13 @@ class SwitchBlock:
                     self.track_of[net] = index
         self.track_count = len(tracks)
 
-        # Stack the heights from the bottom
+        # Stack the heights from the bottom, leaving room under the p lines for the gate outputs to turn
         self.ntap_y = snap(self.y_bottom + 0.18 + 0.205)
-        self.p_bus_y = {net: snap(self.ntap_y + 0.145 + 0.3 + TRACK / 2 + index * TRACK_PITCH)
-                        for index, net in enumerate(P_BUSES)}
-        clear = max(self.p_bus_y.values()) + TRACK / 2 + 0.34
+        count = self.line_count["p"]
+        lowest = self.ntap_y + 0.145 + LINE_FLOOR + TRACK / 2
+        self.p_line_y = [snap(lowest + (count - 1 - index) * LINE_PITCH) for index in range(count)]
+        self.turn_y = snap(self.ntap_y + 0.145 + LINE_FLOOR / 2)
+        clear = self.p_line_y[0] + TRACK / 2 + 0.34
         below = max(info["p"].diff[3] - info["p"].pad[1] for info in self.groups.values())
         self.p_diff_top = snap(clear + below)
         first = self.p_diff_top + 0.3 + TRACK / 2
@@ -186,14 +264,14 @@ class SwitchBlock:
         self.n_diff_bottom = snap(max(self.gap_y[-1] + TRACK / 2 + 0.3, self.nwell_top + 0.34))
         above = max(info["n"].pad[3] - info["n"].diff[1] for info in self.groups.values())
         pad_top = self.n_diff_bottom + above
-        self.n_bus_y = {net: snap(pad_top + 0.34 + TRACK / 2 + index * TRACK_PITCH)
-                        for index, net in enumerate(N_BUSES)}
-        self.ptap_y = snap(max(self.n_bus_y.values()) + TRACK / 2 + 0.3 + 0.145)
+        self.n_line_y = [snap(pad_top + 0.34 + TRACK / 2 + index * LINE_PITCH)
+                         for index in range(self.line_count["n"])]
+        self.ptap_y = snap(self.n_line_y[-1] + TRACK / 2 + 0.3 + 0.145)
         self.y_top = snap(self.ptap_y + 0.145 + 0.2)
         self.height = snap(self.y_top - self.y_bottom)
 
-    def draw(self, canvas, script, place, feeds, edges, labels):
-        """feeds maps a clock or supply net to the x of its riser from the channel."""
+    def draw(self, canvas, script, place, supplies, edges, labels):
+        """supplies maps vdd and vss to the x of their risers."""
         snap = self.snap
         x0 = self.x0
 
@@ -215,30 +293,30 @@ class SwitchBlock:
             y = self.gap_y[self.track_of[net]]
             canvas.rect("metal2", low, y - TRACK / 2, high, y + TRACK / 2)
 
-        # Connect the gates to the clock buses
-        spans = {}
-        for index, finger in enumerate(self.fingers):
+        # Connect every gate to the line beside its pads
+        for finger in self.fingers:
             info = self.groups[finger["group"]]
-            n_clock, p_clock = CLOCKS[finger["group"]]
             x = snap(x0 + finger["x"])
             pad = info["n"].pad
             pad_y = self.n_diff_bottom - info["n"].diff[1]
-            bus = self.n_bus_y[n_clock]
-            canvas.rect("metal1", x + pad[0], pad_y + pad[1], x + pad[2], bus + 0.16)
-            canvas.via("via1", x, bus)
-            spans.setdefault(bus, []).append(x)
+            line = self.n_line_y[0]
+            canvas.rect("metal1", x + pad[0], pad_y + pad[1], x + pad[2], line + 0.16)
+            canvas.via("via1", x, line)
             pad = info["p"].pad
             pad_y = self.p_diff_top - info["p"].diff[3]
-            bus = self.p_bus_y[p_clock]
-            canvas.rect("metal1", x + pad[0], bus - 0.16, x + pad[2], pad_y + pad[3])
-            canvas.via("via1", x, bus)
-            spans.setdefault(bus, []).append(x)
-        for net, x in feeds.items():
-            for bus in self.bus_heights(net):
-                if bus in spans:
-                    spans[bus].append(x)
-        for y, xs in spans.items():
-            canvas.rect("metal2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+            line = self.p_line_y[0]
+            canvas.rect("metal1", x + pad[0], line - 0.16, x + pad[2], pad_y + pad[3])
+            canvas.via("via1", x, line)
+
+        # Draw the lines and drop each join to the runs it links
+        for side, heights in (("n", self.n_line_y), ("p", self.p_line_y)):
+            for net, low, high, track in self.lines[side]:
+                y = heights[track]
+                canvas.rect("metal2", low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
+                if track:
+                    for x in (low, high):
+                        canvas.rect("metal2", x - TRACK / 2, min(y, heights[0]) - TRACK / 2,
+                                    x + TRACK / 2, max(y, heights[0]) + TRACK / 2)
 
         # Draw the well and taps
         first, last = x0 - 0.2, x0 + self.row_width + 0.2
@@ -248,7 +326,7 @@ class SwitchBlock:
 
         # Carry each tap rail over to its supply riser
         for net, y in (("vdd", self.ntap_y), ("vss", self.ptap_y)):
-            x = feeds[net]
+            x = supplies[net]
             canvas.rect("metal1", min(x - 0.2, first + 0.2), y - 0.145, max(x + 0.2, last - 0.2), y + 0.145)
         labels.append(("vdd", "metal1", first + 0.3, self.ntap_y - 0.1, first + 0.6, self.ntap_y + 0.1))
         labels.append(("vss", "metal1", first + 0.3, self.ptap_y - 0.1, first + 0.6, self.ptap_y + 0.1))
@@ -260,20 +338,13 @@ class SwitchBlock:
             inner = x + 0.5 if side == 0 else x - 0.5
             labels.append((net, "metal2", x, y - TRACK / 2, inner, y + TRACK / 2))
 
-    def bus_heights(self, net):
-        """Heights of the clock buses that net drives, lowest first."""
-        return sorted(buses[net] for buses in (self.p_bus_y, self.n_bus_y) if net in buses)
-
     def riser_reach(self, net):
-        """Height where a clock or supply riser from the channel ends."""
+        """Height where a supply riser from the channel ends."""
         if net == "vdd":
             return self.ntap_y
         if net == "vss":
             return self.ptap_y
-        heights = self.bus_heights(net)
-        if not heights:
-            raise KeyError(net)
-        return heights[-1]
+        raise KeyError(net)
 
 
 def free(span, taken, clearance=0.35):
