@@ -19,6 +19,8 @@ PORTS = ("inp", "inn", "refp", "refn", "vcm", "clk1", "clk1a", "clk2", "clkl",
 MAGIC_TIMEOUT = 600
 GATE_SPACE = 0.4
 CLOCK_TURN = 0.8
+# the exit vias carry 0.5 um pads
+EXIT_CLEAR = 0.82
 PIN_REACH = 0.5
 
 # via cut areas as Magic draws them, and the metal pad around each
@@ -224,15 +226,16 @@ def draw(script, data, workdir, say=print):
     trial = latch.draw([], data, 0.0, 0.0)
     latch_width, latch_height = trial["width"], trial["height"]
 
-    # Centre the three blocks on one axis
+    # Centre the three blocks on one axis, the top-plate switches of the row on it
     array.layout(0.0, 0.0)
-    width = max(array.width, block.row_width + 2 * common.reserve, latch_width)
+    reach = max(block.axis, block.row_width - block.axis) + common.reserve
+    width = max(array.width, 2 * reach, latch_width)
     centre = snap(width / 2)
     array.layout(snap(centre - array.width / 2), 0.0)
-    row_left = snap(centre - block.row_width / 2)
+    row_left = snap(centre - block.axis)
     latch_left = snap(centre - latch_width / 2)
-    left = min(array.x_left, row_left - common.reserve, latch_left)
-    right = max(array.x_right, row_left + block.row_width + common.reserve, latch_left + latch_width)
+    left = min(array.x_left, centre - reach, latch_left)
+    right = max(array.x_right, centre + reach, latch_left + latch_width)
     say(f"layout: array {array.columns} x 4 units, {len(block.fingers)} switch fingers")
 
     # Draw the latch block at the bottom
@@ -244,9 +247,11 @@ def draw(script, data, workdir, say=print):
     pin_layer = {net: metal(pins[net][0]) for net in pins}
     top_of_latch = snap(latch_height)
 
-    # Put the clock gates under the middle of the switch rows
+    # Put each clock's gates under the switches it drives
     gates_y = snap(top_of_latch + GATE_SPACE)
-    outputs = gates.layout(centre, gates_y)
+    places = {clock: row_left + (block.place_of([first])[1] + block.place_of([second])[0]) / 2
+              for clock, (first, second) in clocks.PLACES.items()}
+    outputs = gates.layout(places, gates_y)
     n_clocks, p_clocks = (set(found) for found in zip(*switches.CLOCKS.values()))
     sides = {net: [side for side, found in (("n", n_clocks), ("p", p_clocks)) if net in found] for net in outputs}
     feeds = [(side, net, x) for net, x in outputs.items() for side in sides[net]]
@@ -259,7 +264,7 @@ def draw(script, data, workdir, say=print):
         low, high = block.span(net)
         target = row_left + (low + high) / 2
         exits[net] = choose_x(target, long_feeds + list(exits.values()), array.blocked_exits(),
-                              switches.RISER_CLEAR, mirror=centre)
+                              EXIT_CLEAR, mirror=centre)
         exits[image] = snap(2 * centre - exits[net])
     links = {net: [x] for net, x in exits.items()}
     links["xp"] = [sum(array.spine_left) / 2]

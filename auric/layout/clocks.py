@@ -1,12 +1,15 @@
 """Local clock gates"""
 
 from auric.layout.caps import bbox, groups
+from auric.layout.switches import AXIS
 from auric.sizing import SizingError
 
-# Each clock pin drives two inverters side by side, the first output feeding the second. The
-# clock that drives the shorts sits in the middle, under the shorts.
+# Each clock pin drives two inverters side by side under the switches they serve, the first
+# output feeding the second.
 CHAINS = (("clk1", "s1b", "s1"), ("clk2", "s2b", "s2"), ("clk1a", "s1ab", "s1a"))
 STAGES = ("first", "second")
+# each pair sits halfway between the last finger of the first switch and the first of the second
+PLACES = {"clk1": ("sip", "sip"), "clk1a": AXIS, "clk2": ("shi", "shi")}
 
 PITCH = 1.1
 TAP_HEIGHT = 0.41
@@ -75,20 +78,19 @@ class ClockGates:
         self.p_top = snap(self.n_top + PAD_CLEAR + p_height)
         self.height = snap(self.p_top + TOP_SPACE)
 
-    def layout(self, centre, y_bottom):
-        """Place the columns about centre and return the x of every output."""
+    def layout(self, places, y_bottom):
+        """Centre each clock's pair on its place and return the x of every output."""
         snap = self.snap
         self.y0 = snap(y_bottom)
         self.columns = []
-        count = 2 * len(CHAINS)
-        for index in range(count):
-            clock, middle, output = CHAINS[index // 2]
-            stage = STAGES[index % 2]
-            x = snap(centre + (index - (count - 1) / 2) * PITCH)
-            n, p = self.stages[stage]
-            self.columns.append({"x": x, "stage": stage, "input": clock if stage == "first" else middle,
-                                 "output": middle if stage == "first" else output,
-                                 "drain": snap(x + p.column(1)), "gate": snap(x + n.column(-1) - 0.08)})
+        for clock, middle, output in CHAINS:
+            for index, stage in enumerate(STAGES):
+                x = snap(places[clock] + (index - 0.5) * PITCH)
+                n, p = self.stages[stage]
+                self.columns.append({"x": x, "stage": stage, "input": clock if stage == "first" else middle,
+                                     "output": middle if stage == "first" else output,
+                                     "drain": snap(x + p.column(1)), "gate": snap(x + n.column(-1) - 0.08)})
+        self.columns.sort(key=lambda column: column["x"])
         self.outputs = {column["output"]: column["drain"] for column in self.columns}
         self.inputs = {column["input"]: column["gate"] for column in self.columns if column["stage"] == "first"}
         return self.outputs

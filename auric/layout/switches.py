@@ -6,23 +6,24 @@ from auric.layout import LayoutError
 from auric.layout.caps import bbox, groups
 from auric.sizing import SizingError
 
-# Left to right, with the terminal nets on the left and right strips of a finger. The row mirrors
-# about the reference short, and the input short splits its fingers around it.
+# Left to right, with the nets on the left and right strips of the first finger; further fingers
+# alternate. The switches of one clock sit together so its lines stay short: the anchors, the
+# sampling switches split around the top-plate switches on the axis, and the shorts.
 GATES = [
-    ("sip", "input", "inp", "cip"),
-    ("srp", "reference", "refn", "crp"),
     ("sacip", "anchor", "cip", "vcmb"),
     ("sacrp", "anchor", "crp", "vcmb"),
-    ("stp", "top", "xp", "vcm"),
-    ("shi", "input_short", "cip", "cin"),
-    ("shr", "reference_short", "crp", "crn"),
-    ("shi", "input_short", "cip", "cin"),
-    ("stn", "top", "vcm", "xn"),
     ("sacrn", "anchor", "vcmb", "crn"),
     ("sacin", "anchor", "vcmb", "cin"),
+    ("sip", "input", "inp", "cip"),
+    ("srp", "reference", "refn", "crp"),
+    ("stp", "top", "vcm", "xp"),
+    ("stn", "top", "vcm", "xn"),
     ("srn", "reference", "crn", "refp"),
-    ("sin", "input", "cin", "inn"),
+    ("sin", "input", "inn", "cin"),
+    ("shr", "reference_short", "crp", "crn"),
+    ("shi", "input_short", "cip", "cin"),
 ]
+AXIS = ("stp", "stn")
 CLOCKS = {"input": ("s1", "s1b"), "reference": ("s1", "s1b"), "top": ("s1a", "s1ab"),
           "input_short": ("s2", "s2b"), "reference_short": ("s2", "s2b"), "anchor": ("s1b", "s1")}
 GROUPS = ("input", "reference", "input_short", "reference_short", "anchor", "top")
@@ -34,6 +35,8 @@ TRACK = 0.37
 TRACK_PITCH = 0.52
 LINE_PITCH = 0.8
 LINE_FLOOR = 0.75
+LINE_CLEAR = 0.56
+LINE_TRACKS = 6
 DIFF_SPACE = 0.34
 SWITCH_SPACE = 0.5
 RISER = 0.34
@@ -104,33 +107,23 @@ class SwitchBlock:
             self.groups[group] = {"count": count, "n": n, "p": p,
                                   "pitch": snap(width + DIFF_SPACE)}
 
-        # Lay out the finger centres, a switch named twice taking the smaller half first
-        named = [name for name, _, _, _ in GATES]
-        placed = set()
-        middle = len(GATES) // 2
+        # Lay out the finger centres
         self.fingers = []
         x = 0.0
-        for index, (name, group, left, right) in enumerate(GATES):
+        for name, group, left, right in GATES:
             info = self.groups[group]
-            count = info["count"]
-            if named.count(name) > 1:
-                count = count // 2 if name not in placed else count - count // 2
-                placed.add(name)
-            if not count:
-                continue
             if self.fingers:
                 x += SWITCH_SPACE
-            for finger in range(count):
+            for finger in range(info["count"]):
                 if finger:
                     x += info["pitch"]
                 else:
                     x += info["pitch"] / 2
-                # Count fingers from the outer end on the right half to mirror the left half
-                order = count - 1 - finger if index > middle else finger
-                nets = (left, right) if order % 2 == 0 else (right, left)
+                nets = (left, right) if finger % 2 == 0 else (right, left)
                 self.fingers.append({"switch": name, "group": group, "x": x, "nets": nets})
             x += info["pitch"] / 2
         self.row_width = snap(x)
+        self.axis = snap(sum(self.place_of(AXIS)) / 2)
 
     def terminals(self):
         """Strip bridges as (net, x centre) in row coordinates."""
@@ -161,47 +154,60 @@ class SwitchBlock:
             previous = net
         return found
 
-    def plan_lines(self, feeds):
-        """Give each run of gates a line next to its pads and join the runs of one clock further out.
+    def place_of(self, names):
+        """Outer ends of the fingers of the named switches, in row coordinates."""
+        xs = [finger["x"] for finger in self.fingers if finger["switch"] in names]
+        return min(xs), max(xs)
 
-        feeds lists (side, net, x) points where a clock gate output lands on its lines.
+    def plan_lines(self, feeds):
+        """Give each run of gates a line beside its pads, and link runs and clock gate outputs.
+
+        feeds lists (side, net, x) points where a clock gate output lands. A link stays on the line
+        beside the pads while no other clock is in the way, and moves one track further out otherwise.
         """
         self.lines = {}
+        self.drops = {}
         for side in ("n", "p"):
-            lines = []
-            joins = []
-            for net, groups_of_x in self.runs(side).items():
-                for xs in groups_of_x:
-                    lines.append([net, self.x0 + min(xs), self.x0 + max(xs), 0])
-                for first, second in zip(groups_of_x, groups_of_x[1:]):
-                    joins.append((net, self.x0 + max(first), self.x0 + min(second)))
-
-            # Stack the joins outwards, the shortest nearest the gates
-            tracks = [[]]
-            for net, low, high in sorted(joins, key=lambda join: join[2] - join[1]):
-                index = next((index for index in range(1, len(tracks))
-                              if free((low, high), tracks[index], 0.8)), len(tracks))
-                if index == len(tracks):
-                    tracks.append([])
-                tracks[index].append((low, high))
-                lines.append([net, low, high, index])
-            for line in lines:
-                if line[3]:
-                    for x in line[1:3]:
-                        crossed = [other for other in lines if 0 < other[3] < line[3]
-                                   and other[1] - 0.8 < x < other[2] + 0.8]
-                        if crossed:
-                            raise LayoutError(f"the {side} join of {line[0]} would cross the line of {crossed[0][0]}")
+            runs = {net: sorted([self.x0 + min(xs), self.x0 + max(xs)] for xs in groups_of_x)
+                    for net, groups_of_x in self.runs(side).items()}
+            lines = [[net, low, high, 0] for net, spans in runs.items() for low, high in spans]
+            links = []
+            for net, spans in runs.items():
+                for first, second in zip(spans, spans[1:]):
+                    links.append((second[0] - first[1], net, first[1], second[0], (first[1], second[0])))
+            for feed_side, net, x in feeds:
+                if feed_side != side:
+                    continue
+                if net not in runs:
+                    raise LayoutError(f"no {side} line of {net} for its clock gate")
+                low, high = min(runs[net], key=lambda span: max(span[0] - x, x - span[1], 0))
+                if low <= x <= high:
+                    continue
+                end = low if x < low else high
+                links.append((abs(x - end), net, min(x, end), max(x, end), (end,)))
+            drops = []
+            for _, net, low, high, ends in sorted(links):
+                track = next((track for track in range(LINE_TRACKS)
+                              if self.track_free(lines, drops, net, low, high, ends, track)), None)
+                if track is None:
+                    raise LayoutError(f"no free {side} track to link {net} from {low:.2f} to {high:.2f} um")
+                lines.append([net, low, high, track])
+                drops.extend((x, track) for x in ends if track)
             self.lines[side] = lines
-
-        # Reach every landing from the nearest line of its clock
-        for side, net, x in feeds:
-            candidates = [line for line in self.lines[side] if line[0] == net]
-            if not candidates:
-                raise LayoutError(f"no {side} line of {net} for its clock gate")
-            line = min(candidates, key=lambda line: (max(line[1] - x, x - line[2], 0), line[3]))
-            line[1], line[2] = min(line[1], x), max(line[2], x)
+            self.drops[side] = drops
         self.line_count = {side: 1 + max(line[3] for line in lines) for side, lines in self.lines.items()}
+
+    @staticmethod
+    def track_free(lines, drops, net, low, high, ends, track):
+        """Whether a link may run on track without touching another clock or its drops."""
+        for other, other_low, other_high, other_track in lines:
+            if other != net and other_track == track and \
+                    low - LINE_CLEAR < other_high and other_low < high + LINE_CLEAR:
+                return False
+            if other != net and 0 < other_track < track and \
+                    any(other_low - LINE_CLEAR < x < other_high + LINE_CLEAR for x in ends):
+                return False
+        return all(not (0 < track < depth and low - LINE_CLEAR < x < high + LINE_CLEAR) for x, depth in drops)
 
     def landing(self, side, net, x):
         """Height of the line of net that covers x on one side."""
@@ -308,15 +314,14 @@ class SwitchBlock:
             canvas.rect("metal1", x + pad[0], line - 0.16, x + pad[2], pad_y + pad[3])
             canvas.via("via1", x, line)
 
-        # Draw the lines and drop each join to the runs it links
+        # Draw the lines and drop each link to the runs it joins
         for side, heights in (("n", self.n_line_y), ("p", self.p_line_y)):
             for net, low, high, track in self.lines[side]:
                 y = heights[track]
                 canvas.rect("metal2", low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
-                if track:
-                    for x in (low, high):
-                        canvas.rect("metal2", x - TRACK / 2, min(y, heights[0]) - TRACK / 2,
-                                    x + TRACK / 2, max(y, heights[0]) + TRACK / 2)
+            for x, track in self.drops[side]:
+                canvas.rect("metal2", x - TRACK / 2, min(heights[track], heights[0]) - TRACK / 2,
+                            x + TRACK / 2, max(heights[track], heights[0]) + TRACK / 2)
 
         # Draw the well and taps
         first, last = x0 - 0.2, x0 + self.row_width + 0.2
