@@ -172,8 +172,7 @@ def test_pins_mirror_about_the_block_axis():
     pins = {net: x for net, (_, x) in block["pins"].items()}
     for left, right in (("xp", "xn"), ("vss", "vdd")):
         assert pins[left] + pins[right] == pytest.approx(block["width"], abs=0.006)
-    assert pins["xp"] < min(x for net, x in pins.items() if net != "xp")
-    assert pins["xn"] > max(x for net, x in pins.items() if net != "xn")
+    assert pins["vss"] < pins["xp"] < pins["xn"] < pins["vdd"]
 
 
 def test_ports_are_labelled():
@@ -233,8 +232,7 @@ def test_buffers_sit_beside_their_own_output():
 
 @pytest.mark.parametrize("edits", [(), (("latch.input_n.w", 4.0),), (("latch.input_p.w", 4.0),)])
 def test_block_is_no_wider_than_the_array(edits):
-    # The array of the nominal sizing is 41.18 um wide. A wider latch block sets the left edge of the
-    # cell, which brings the vss riser within metal3 spacing of the xp spine.
+    # A latch block wider than the 41.18 um of the first array would set the width of the cell.
     block = latch.draw([], changed(*edits), 0.0, 0.0)
     assert block["width"] <= 41.18
 

@@ -22,6 +22,10 @@ CLOCK_TURN = 0.8
 # the exit vias carry 0.5 um pads
 EXIT_CLEAR = 0.82
 PIN_REACH = 0.5
+# height of the trunk jogs above the array exits, and the room kept between a trunk and a clock riser
+JOG = 0.75
+TRUNK_CLEAR = 1.5
+TRUNK_APART = 8.0
 
 # via cut areas as Magic draws them, and the metal pad around each
 VIAS = {
@@ -257,8 +261,13 @@ def draw(script, data, workdir, say=print):
     feeds = [(side, net, x) for net, x in outputs.items() for side in sides[net]]
     crossing = [x for net, x in outputs.items() if "n" in sides[net]]
 
-    # Place the bottom-plate risers in mirror pairs, clear of the clock risers
-    long_feeds = crossing + [pin_x["vss"]]
+    # Place the bottom-plate risers in mirror pairs, clear of the clock risers and the top-plate trunks
+    # Keep the trunks apart and clear of the clock risers, as near the reset switches as that allows
+    strips = [x for net, x, _, _ in block.terminals() if net == "xp"]
+    target = min(row_left + sum(strips) / len(strips), centre - TRUNK_APART / 2)
+    step = choose_x(target, crossing, [], TRUNK_CLEAR, mirror=centre)
+    trunks = {"xp": step, "xn": snap(2 * centre - step)}
+    long_feeds = crossing + [pin_x["vss"]] + list(trunks.values())
     exits = {}
     for net, image in (("cip", "cin"), ("crp", "crn")):
         low, high = block.span(net)
@@ -267,8 +276,8 @@ def draw(script, data, workdir, say=print):
                               EXIT_CLEAR, mirror=centre)
         exits[image] = snap(2 * centre - exits[net])
     links = {net: [x] for net, x in exits.items()}
-    links["xp"] = [sum(array.spine_left) / 2]
-    links["xn"] = [sum(array.spine_right) / 2]
+    for net, x in trunks.items():
+        links[net] = [x]
     for net in ("inp", "refn"):
         links[net] = [left]
     for net in ("inn", "refp"):
@@ -290,8 +299,10 @@ def draw(script, data, workdir, say=print):
     block.layout(row_left, gates_y + gates.height, links, (left, right), feeds)
     array.layout(array.x_left, block.y_top)
     channel_y = snap(top_of_latch + 0.3)
+    jog_y = snap(array.y_exit + JOG)
+    spines = array.plan_top_plates(trunks)
     labels = []
-    array.draw(canvas, script, exits, channel_y - 0.2, place)
+    array.draw(canvas, script, exits, jog_y, place)
     block.draw(canvas, script, place, {net: pin_x[net] for net in ("vdd", "vss")}, (left, right), labels)
 
     # Raise the bottom plates to the array exits
@@ -300,15 +311,15 @@ def draw(script, data, workdir, say=print):
         canvas.via("via2", x, y)
         canvas.rect("metal3", x - switches.RISER / 2, y - 0.2, x + switches.RISER / 2, array.y_exit)
 
-    # Join the top-plate spines to the reset switches and latch inputs
-    for net, spine in (("xp", array.spine_left), ("xn", array.spine_right)):
-        x = snap(sum(spine) / 2)
-        y = block.gap_y[block.track_of[net]]
-        canvas.stack("metal2", "metal4", x, y)
+    # Run each top-plate trunk from the latch input up past its reset switch to the array
+    for net, x in trunks.items():
         pin = pin_x[net]
         extend_pin(canvas, pin_layer[net], pin, top_of_latch)
         canvas.stack(pin_layer[net], "metal4", pin, channel_y)
-        canvas.rect("metal4", min(pin, x) - 0.2, channel_y - 0.2, max(pin, x) + 0.2, channel_y + 0.2)
+        canvas.rect("metal4", min(pin, x) - 0.245, channel_y - 0.245, max(pin, x) + 0.245, channel_y + 0.245)
+        canvas.rect("metal4", x - 0.15, channel_y, x + 0.15, jog_y + 0.15)
+        canvas.stack("metal2", "metal4", x, block.gap_y[block.track_of[net]])
+        canvas.rect("metal4", min(x, spines[net]) - 0.15, jog_y - 0.15, max(x, spines[net]) + 0.15, jog_y + 0.15)
 
     # Raise the supplies from the latch pins
     for net in ("vdd", "vss"):

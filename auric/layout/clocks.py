@@ -9,7 +9,7 @@ from auric.sizing import SizingError
 CHAINS = (("clk1", "s1b", "s1"), ("clk2", "s2b", "s2"), ("clk1a", "s1ab", "s1a"))
 STAGES = ("first", "second")
 # each pair sits halfway between the last finger of the first switch and the first of the second
-PLACES = {"clk1": ("sip", "sip"), "clk1a": AXIS, "clk2": ("shi", "shi")}
+PLACES = {"clk1": ("sacin", "sip"), "clk1a": AXIS, "clk2": ("shi", "shi")}
 
 PITCH = 1.1
 TAP_HEIGHT = 0.41

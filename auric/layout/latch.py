@@ -554,19 +554,10 @@ class LatchLayout:
             rows = {net: (self.input_y(net, -1e9), self.input_y(net, 1e9)) for net in ("xp", "xn")}
             self.twist("metal2", "metal3", self.block.via2, 0.16, rows, spans, owner)
 
-        # Run the inputs out to the block ends on twisted rows that every stub crosses
-        low, high = self.outer_y
-        for x in (x_p, x_n):
-            block.paint("metal2", x - half, self.xp_y - 0.16, x + half, low)
-            block.via2(x, low)
-        ends = (PIN_X - 0.165, self.width - PIN_X + 0.165)
-        self.cross(("xp", "xn"), "metal3", 0.165, self.outer_y, (ends, ends), (self.block.via3, "metal4"),
-                   (self.block.via2, "metal2"), [], 0.5, copy=(self.block.via2, "metal2"))
-        for x in (PIN_X, self.width - PIN_X):
-            block.via2(x, low)
-            block.paint("metal2", x - half, low - 0.16, x + half, self.height)
-        self.pins["xp"] = ("met2", PIN_X)
-        self.pins["xn"] = ("met2", snap(self.width - PIN_X))
+        # Lift the inputs straight up from the ring edges to the top of the block
+        for net, x in (("xp", x_p), ("xn", x_n)):
+            block.paint("metal2", x - half, self.xp_y - 0.16, x + half, self.height)
+            self.pins[net] = ("met2", x)
 
     def draw_buffers(self):
         block, center = self.block, self.center
