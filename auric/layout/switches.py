@@ -11,8 +11,8 @@ from auric.sizing import SizingError
 # sampling switches split around the top-plate switches on the axis, and the shorts.
 GATES = [
     ("sacip", "anchor", "cip", "vcmb"),
-    ("sacrp", "anchor", "crp", "vcmb"),
     ("sacrn", "anchor", "vcmb", "crn"),
+    ("sacrp", "anchor", "crp", "vcmb"),
     ("sacin", "anchor", "vcmb", "cin"),
     ("sip", "input", "inp", "cip"),
     ("srp", "reference", "refn", "crp"),
@@ -27,7 +27,10 @@ AXIS = ("stp", "stn")
 CLOCKS = {"input": ("s1", "s1b"), "reference": ("s1", "s1b"), "top": ("s1a", "s1ab"),
           "input_short": ("s2", "s2b"), "reference_short": ("s2", "s2b"), "anchor": ("s1b", "s1")}
 GROUPS = ("input", "reference", "input_short", "reference_short", "anchor", "top")
-PAIRS = [("vcm",), ("vcmb",), ("xp", "xn"), ("inp", "inn"), ("refn", "refp"), ("cip", "cin"), ("crp", "crn")]
+# Gap tracks from the p row up, one track each. A pair shares a track where its nets lie apart, and
+# the bottom-plate pairs nest so that each net sees its image's neighbours.
+STACK = [("vcm",), ("refn", "refp"), ("inp", "inn"), ("xp", "xn"), ("cip",), ("crn",), ("crp",), ("cin",),
+         ("vcmb",)]
 
 FINGER_MAX = 2.5
 WIDTH_MIN = 0.42
@@ -237,22 +240,14 @@ class SwitchBlock:
         self.intervals = {net: (max(min(xs) - 0.2, edges[0]), min(max(xs) + 0.2, edges[1]))
                           for net, xs in intervals.items()}
 
-        # Give both nets of a pair one track so the gap stays mirror-symmetric
-        tracks = []
+        # Stack the gap tracks in a fixed order
         self.track_of = {}
-        for pair in PAIRS:
-            spans = [self.intervals[net] for net in pair]
-            together = len(pair) == 1 or free(spans[0], spans[1:])
-            for nets in [pair] if together else [(net,) for net in pair]:
-                spans = [self.intervals[net] for net in nets]
-                index = next((index for index, taken in enumerate(tracks)
-                              if all(free(span, taken) for span in spans)), len(tracks))
-                if index == len(tracks):
-                    tracks.append([])
-                tracks[index].extend(spans)
-                for net in nets:
-                    self.track_of[net] = index
-        self.track_count = len(tracks)
+        for index, nets in enumerate(STACK):
+            spans = [self.intervals[net] for net in nets]
+            if not free(spans[0], spans[1:]):
+                raise LayoutError(f"the gap spans of {' and '.join(nets)} overlap")
+            self.track_of.update(dict.fromkeys(nets, index))
+        self.track_count = len(STACK)
 
         # Stack the heights from the bottom, leaving room under the p lines for the gate outputs to turn
         self.ntap_y = snap(self.y_bottom + 0.18 + 0.205)
