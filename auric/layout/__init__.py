@@ -339,8 +339,10 @@ def draw(script, data, workdir, say=print):
         heights = {side: block.landing(side, net, x) for side in sides[net]}
         canvas.via("via2", x, block.turn_y)
         wide = max(block.turn_y, heights.get("p", block.turn_y))
-        canvas.square("metal3", x, block.turn_y, 0.49)
-        canvas.rect("metal3", x - 0.245, block.turn_y, x + 0.245, wide + 0.245)
+        # Fill between via pads that sit too close for the notch between them
+        if wide > block.turn_y:
+            half = 0.245 if wide - block.turn_y < 0.8 else switches.RISER / 2
+            canvas.rect("metal3", x - half, block.turn_y, x + half, wide)
         if "n" in heights:
             canvas.via("via3", x, wide)
             canvas.rect("metal4", x - 0.15, wide, x + 0.15, heights["n"] + 0.2)

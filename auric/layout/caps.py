@@ -14,6 +14,8 @@ LINE_SPACE = 0.32
 PLATE_SPACE = 1.16
 # the metal4 space kept between the top-plate lines of xp and xn in one channel
 NET_SPACE = 1.2
+# extra row pitch that keeps the top-plate lines further from the plates they pass
+CHANNEL_ROOM = 0.6
 # weight of a plate of the other net passed by a line, in um of wire
 PASSING = 1.0
 EXIT_CHOICES = 3
@@ -118,7 +120,7 @@ class CapArray:
         self.pitch_x = snap(m3[2] - m3[0] + PLATE_SPACE)
         reach = max(unit.strip[3], -unit.strip[1], unit.top[3], -unit.top[1])
         plates = m3[3] - m3[1] + PLATE_SPACE
-        one = snap(max(2 * reach + 2 * LINE_SPACE + LINE, plates))
+        one = snap(max(2 * reach + 2 * LINE_SPACE + LINE, plates) + CHANNEL_ROOM)
         self.stub_x = min(max(0.0, unit.top[0] + 0.3), unit.top[2] - 0.3)
         # Space the rows (dummy, A, B, dummy) from the top down
         self.row_offsets = [0.0, one, snap(2 * one), snap(3 * one)]
