@@ -230,7 +230,7 @@ def draw(script, data, workdir, say=print):
     trial = latch.draw([], data, 0.0, 0.0)
     latch_width, latch_height = trial["width"], trial["height"]
 
-    # Centre the three blocks on one axis, the top-plate switches of the row on it
+    # Centre the blocks on one axis, the top-plate switches of the row on it
     array.layout(0.0, 0.0)
     reach = max(block.axis, block.row_width - block.axis) + common.reserve
     width = max(array.width, 2 * reach, latch_width)
@@ -261,12 +261,13 @@ def draw(script, data, workdir, say=print):
     feeds = [(side, net, x) for net, x in outputs.items() for side in sides[net]]
     crossing = [x for net, x in outputs.items() if "n" in sides[net]]
 
-    # Place the bottom-plate risers in mirror pairs, clear of the clock risers and the top-plate trunks
-    # Keep the trunks apart and clear of the clock risers, as near the reset switches as that allows
-    strips = [x for net, x, _, _ in block.terminals() if net == "xp"]
-    target = min(row_left + sum(strips) / len(strips), centre - TRUNK_APART / 2)
+    # Keep the top-plate trunks apart and clear of the clock risers, as near the reset switches as that allows
+    resets = [x for net, x, _, _ in block.terminals() if net == "xp"]
+    target = min(row_left + sum(resets) / len(resets), centre - TRUNK_APART / 2)
     step = choose_x(target, crossing, [], TRUNK_CLEAR, mirror=centre)
     trunks = {"xp": step, "xn": snap(2 * centre - step)}
+
+    # Place the bottom-plate risers in mirror pairs, clear of the clock risers and the trunks
     long_feeds = crossing + [pin_x["vss"]] + list(trunks.values())
     exits = {}
     for net, image in (("cip", "cin"), ("crp", "crn")):
@@ -295,7 +296,7 @@ def draw(script, data, workdir, say=print):
         raise LayoutError(f"no free vcmb riser over the decoupling gate bar near x = {centre:.2f} um")
     links["vcmb"] = [strips["vcmb"], vcmb_x]
 
-    # Stack the switch rows and the array above the channel
+    # Stack the switch rows and the array above the clock gates
     block.layout(row_left, gates_y + gates.height, links, (left, right), feeds)
     array.layout(array.x_left, block.y_top)
     channel_y = snap(top_of_latch + 0.3)

@@ -144,9 +144,8 @@ class CapArray:
         self.height = snap(self.top_edge - y_bottom)
         self.bottom_m3 = bottom_m3
 
-        # Find the top-plate channel lines
+        # Put one channel of top-plate lines above row A, one between the rows and one under row B
         y_top, y_a, y_b, y_bottom_row = self.row_y
-        # One channel of top-plate lines above row A, one between the rows and one under row B
         self.channel_y = [snap((y_top + y_a) / 2), snap((y_a + y_b) / 2), snap((y_b + y_bottom_row) / 2)]
 
         # Find the bottom-plate risers and collection tracks

@@ -19,6 +19,8 @@ PAD_CLEAR = 1.35
 TOP_SPACE = 0.3
 CLOCK_ROWS = (0.9, 1.65)
 STRIP = 0.23
+# the gate contact sits this far outside the source strip, in the gap where the strip does not reach
+CONTACT_SHIFT = 0.08
 
 
 def size(data, stage):
@@ -51,7 +53,6 @@ class Gate:
         self.cell = measured["cell"]
         self.diff = bbox(layers["ndiff" if kind == "n" else "pdiff"])
         self.contact = bbox(layers["polycont"])
-        self.poly = bbox(layers["poly"])
         self.nwell = bbox(layers["nwell"]) if "nwell" in layers else None
         strips = sorted(groups(layers["metal1"]), key=lambda box: box[0])
         if len(strips) != 2:
@@ -89,7 +90,7 @@ class ClockGates:
                 n, p = self.stages[stage]
                 self.columns.append({"x": x, "stage": stage, "input": clock if stage == "first" else middle,
                                      "output": middle if stage == "first" else output,
-                                     "drain": snap(x + p.column(1)), "gate": snap(x + n.column(-1) - 0.08)})
+                                     "drain": snap(x + p.column(1)), "gate": snap(x + n.column(-1) - CONTACT_SHIFT)})
         self.columns.sort(key=lambda column: column["x"])
         self.outputs = {column["output"]: column["drain"] for column in self.columns}
         self.inputs = {column["input"]: column["gate"] for column in self.columns if column["stage"] == "first"}
@@ -104,7 +105,7 @@ class ClockGates:
         p_top = y0 + self.p_top
         contact = y0 + self.contact
         previous = None
-        for index, column in enumerate(self.columns):
+        for column in self.columns:
             x = column["x"]
             n, p = self.stages[column["stage"]]
             place(script, n.cell, f"g{column['output']}n", x, snap(n_bottom - n.diff[1]))
