@@ -258,6 +258,7 @@ class SwitchBlock:
         clear = self.p_line_y[0] + TRACK / 2 + 0.34
         below = max(info["p"].diff[3] - info["p"].pad[1] for info in self.groups.values())
         self.p_diff_top = snap(clear + below)
+        self.p_pad_bottom = snap(clear)
         first = self.p_diff_top + 0.3 + TRACK / 2
         self.gap_y = [snap(first + index * TRACK_PITCH) for index in range(self.track_count)]
         nwell_top = max(info["p"].nwell[3] - info["p"].diff[3] for info in self.groups.values())
@@ -265,6 +266,7 @@ class SwitchBlock:
         self.n_diff_bottom = snap(max(self.gap_y[-1] + TRACK / 2 + 0.3, self.nwell_top + 0.34))
         above = max(info["n"].pad[3] - info["n"].diff[1] for info in self.groups.values())
         pad_top = self.n_diff_bottom + above
+        self.n_pad_top = snap(pad_top)
         self.n_line_y = [snap(pad_top + 0.34 + TRACK / 2 + index * LINE_PITCH)
                          for index in range(self.line_count["n"])]
         self.ptap_y = snap(self.n_line_y[-1] + TRACK / 2 + 0.3 + 0.145)
@@ -276,20 +278,26 @@ class SwitchBlock:
         snap = self.snap
         x0 = self.x0
 
-        # Place the fingers
+        # Place the fingers with every gate pad at one height, next to the clock lines
+        origins = []
         for index, finger in enumerate(self.fingers):
             info = self.groups[finger["group"]]
             x = snap(x0 + finger["x"])
             n, p = info["n"], info["p"]
-            place(script, n.cell, f"{finger['switch']}n_{index}", x, snap(self.n_diff_bottom - n.diff[1]))
-            place(script, p.cell, f"{finger['switch']}p_{index}", x, snap(self.p_diff_top - p.diff[3]))
+            origin = (snap(self.n_pad_top - n.pad[3]), snap(self.p_pad_bottom - p.pad[1]))
+            place(script, n.cell, f"{finger['switch']}n_{index}", x, origin[0])
+            place(script, p.cell, f"{finger['switch']}p_{index}", x, origin[1])
+            origins.append(origin)
 
         # Bridge n and p strips across the gap and tap them onto their tracks
-        n_low = self.n_diff_bottom
-        p_high = self.p_diff_top
-        for net, x, low, high in self.terminals():
-            canvas.rect("metal1", x0 + low, p_high - 0.2, x0 + high, n_low + 0.2)
-            canvas.via("via1", x0 + x, self.gap_y[self.track_of[net]])
+        terminals = iter(self.terminals())
+        for finger, (n_origin, p_origin) in zip(self.fingers, origins):
+            info = self.groups[finger["group"]]
+            bottom = p_origin + info["p"].diff[3] - 0.2
+            top = n_origin + info["n"].diff[1] + 0.2
+            for net, x, low, high in (next(terminals), next(terminals)):
+                canvas.rect("metal1", x0 + low, bottom, x0 + high, top)
+                canvas.via("via1", x0 + x, self.gap_y[self.track_of[net]])
         for net, (low, high) in self.intervals.items():
             y = self.gap_y[self.track_of[net]]
             canvas.rect("metal2", low, y - TRACK / 2, high, y + TRACK / 2)
@@ -299,12 +307,12 @@ class SwitchBlock:
             info = self.groups[finger["group"]]
             x = snap(x0 + finger["x"])
             pad = info["n"].pad
-            pad_y = self.n_diff_bottom - info["n"].diff[1]
+            pad_y = self.n_pad_top - pad[3]
             line = self.n_line_y[0]
             canvas.rect("metal1", x + pad[0], pad_y + pad[1], x + pad[2], line + 0.16)
             canvas.via("via1", x, line)
             pad = info["p"].pad
-            pad_y = self.p_diff_top - info["p"].diff[3]
+            pad_y = self.p_pad_bottom - pad[1]
             line = self.p_line_y[0]
             canvas.rect("metal1", x + pad[0], line - 0.16, x + pad[2], pad_y + pad[3])
             canvas.via("via1", x, line)
