@@ -25,7 +25,7 @@ PIN_REACH = 0.5
 # height of the trunk jogs above the array exits, and the room kept between a trunk and a clock riser
 JOG = 0.75
 TRUNK_CLEAR = 1.5
-TRUNK_APART = 8.0
+TRUNK_APART = 6.0
 
 # via cut areas as Magic draws them, and the metal pad around each
 VIAS = {
@@ -366,7 +366,12 @@ def draw(script, data, workdir, say=print):
             turn = pin_x["vss"] + turned[edge] * CLOCK_TURN
         else:
             turn = pin_x["vdd"] - turned[edge] * CLOCK_TURN
-        canvas.rect("metal3", min(x, turn) - 0.15, y - 0.15, max(x, turn) + 0.15, y + 0.15)
+        low, high = min(x, turn), max(x, turn)
+        # A clock that passes a top-plate trunk runs on to the mirror image of its far end, so its edges
+        # move xp and xn alike
+        if any(low < trunk < high for trunk in trunks.values()):
+            low, high = min(low, snap(2 * centre - high)), max(high, snap(2 * centre - low))
+        canvas.rect("metal3", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
         canvas.via("via2", turn, y)
         canvas.rect("metal2", min(edge, turn), y - 0.15, max(edge, turn), y + 0.15)
         inner = edge + 0.5 if edge == left else edge - 0.5

@@ -8,8 +8,10 @@ from auric.sizing import SizingError
 # output feeding the second.
 CHAINS = (("clk1", "s1b", "s1"), ("clk2", "s2b", "s2"), ("clk1a", "s1ab", "s1a"))
 STAGES = ("first", "second")
-# each pair sits halfway between the last finger of the first switch and the first of the second
-PLACES = {"clk1": ("sacin", "sip"), "clk1a": AXIS, "clk2": ("shi", "shi")}
+# The output of each pair sits halfway between the last finger of the first switch and the first of
+# the second: s1a on the axis, s1 and s2 in the middle of the anchors and the shorts, far from the
+# top-plate trunks, so that a clock edge after sampling moves xp and xn alike.
+PLACES = {"clk1": ("sacrn", "sacrp"), "clk1a": AXIS, "clk2": ("shi", "shi")}
 
 PITCH = 1.1
 TAP_HEIGHT = 0.41
@@ -80,14 +82,14 @@ class ClockGates:
         self.height = snap(self.p_top + TOP_SPACE)
 
     def layout(self, places, y_bottom):
-        """Centre each clock's pair on its place and return the x of every output."""
+        """Put the output of each clock's pair on its place and return the x of every output."""
         snap = self.snap
         self.y0 = snap(y_bottom)
         self.columns = []
         for clock, middle, output in CHAINS:
             for index, stage in enumerate(STAGES):
-                x = snap(places[clock] + (index - 0.5) * PITCH)
                 n, p = self.stages[stage]
+                x = snap(places[clock] - self.stages["second"][1].column(1) + (index - 1) * PITCH)
                 self.columns.append({"x": x, "stage": stage, "input": clock if stage == "first" else middle,
                                      "output": middle if stage == "first" else output,
                                      "drain": snap(x + p.column(1)), "gate": snap(x + n.column(-1) - CONTACT_SHIFT)})
