@@ -146,14 +146,20 @@ def test_strongarm_and_sr_latch_mirror_about_the_block_axis(edits):
         assert params_left == params_right
 
 
-@pytest.mark.parametrize("edits", [(("latch.input_n.w", 4.0),),
+@pytest.mark.parametrize("edits", [(), (("latch.input_n.w", 4.0),),
                                    (("latch.input_p.fingers", 2), ("latch.input_n.fingers", 2),
                                     ("latch.input_p.w", 4.0))])
-def test_narrow_fingers_leave_room_for_the_dp_dn_crossing(edits):
-    live = [finger for finger in input_fingers(draw_script(changed(*edits))) if not finger[0].startswith("mdummy")]
-    left, right = live[len(live) // 2 - 1], live[len(live) // 2]
-    gap = (right[1] - right[4] / 2) - (left[1] + left[4] / 2) - 2 * latch.CONTACT_SHIFT
-    assert gap >= 2 * (latch.CROSS_HALF + 0.5)
+def test_drain_exits_pass_one_riser_of_each_input(edits):
+    # dp and dn leave the pair through mirrored gaps, each between an xp and an xn finger
+    layout = latch.LatchLayout(latch.Block([], 0.0, 0.0), changed(*edits))
+    layout.draw()
+    live = layout.fingers[1:-1]
+    for side in (-1, 1):
+        gap = side * layout.exit_x
+        left = max((finger for finger in live if finger.offset < gap), key=lambda finger: finger.offset)
+        right = min((finger for finger in live if finger.offset > gap), key=lambda finger: finger.offset)
+        assert {left.letter, right.letter} == {"A", "B"}
+        assert gap == pytest.approx((left.offset + right.offset) / 2)
 
 
 @pytest.mark.parametrize("tail_w, half", [(2.0, "1.0"), (1.0, "0.5")])
@@ -222,13 +228,13 @@ def test_buffer_sizes_follow_the_buffer_group():
         assert found[name][2]["w"] == "2.0"
 
 
-def test_buffers_sit_beside_their_own_output():
+def test_buffers_sit_over_their_own_half():
     x0 = 3.0
     block = latch.draw([], nominal(), x0, 5.0)
     found = devices(draw_script(nominal(), x0, 5.0))
     axis = x0 + block["width"] / 2
-    assert found["mcnp"][0] < found["gbpn"][0] < axis < found["gbnn"][0] < found["mcnn"][0]
-    assert found["gbpdn"][0] < found["gbpn"][0] and found["gbndn"][0] > found["gbnn"][0]
+    assert found["gbpdn"][0] < found["gbpn"][0] < axis < found["gbnn"][0] < found["gbndn"][0]
+    assert found["gbpp"][1] > found["mcpp"][1] and found["gbnp"][1] > found["mcpn"][1]
 
 
 @pytest.mark.parametrize("edits", [(), (("latch.input_n.w", 4.0),), (("latch.input_p.w", 4.0),)])

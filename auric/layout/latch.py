@@ -13,14 +13,12 @@ PAD_HEIGHT = 0.17
 CONTACT_SHIFT = 0.145
 DIFF_MARGIN = 0.29
 
-# rows, tracks and spacings (um)
+# side columns, rails and pins (um)
 N_BOTTOM = 0.8
 COLUMN_SPACE = 0.35
-FINGER_SPACE = 0.35
 TAP_WIDTH = 0.29
 TAP_CLEARANCE = 0.35
 TRACK_PITCH = 0.65
-INPUT_PITCH = 0.6
 STUB_WIDTH = 0.3
 EDGE = 2.7
 OUTER_X = 0.35
@@ -29,19 +27,20 @@ CLOCK_ROWS = 4
 CLOCK_PITCH = 0.8
 CLOCK_EDGE = 0.8
 SUPPLY_X = 1.95
-BUFFER_AXIS = 1.5
-BUFFER_PITCH = 1.08
+
+# input pair and StrongARM core (um)
+FINGER_SPACE = 0.27
+PAIR_BOTTOM = 1.2
+INPUT_PITCH = 1.0
+DEVICE_SPACE = 0.27
+CROSS_PITCH = 0.9
+ROW_WIDTH = 0.26
+SPINE_CLEAR = 0.5
+QUAD_PITCH = 0.33
 
 PINS_UP = ("xp", "xn", "s1", "s1b", "s1a", "s1ab", "s2", "s2b", "vdd", "vss")
 OUTPUTS = ("q", "qb")
 NFET_MIN_W = 0.42
-
-# Each pair trades rows at the block axis, the p net lying on the lower row left of it
-TWINS = (("dp", "dn"), ("qbi", "qi"), ("op", "on"))
-CROSS_GAP = 0.65
-CROSS_HALF = 0.4
-CENTER_SPACE = 0.8
-BRIDGE_HALF = {"metal1": 0.16, "metal2": 0.185, "metal3": 0.165, "metal4": 0.17}
 
 
 def snap(value):
@@ -92,10 +91,15 @@ class Device:
             return snap(self.top + gap), snap(self.top + gap + PAD_HEIGHT)
         return snap(self.bottom - gap - PAD_HEIGHT), snap(self.bottom - gap)
 
+    @property
+    def pad_y(self):
+        low, high = self.pad
+        return snap((low + high) / 2)
+
 
 @dataclass
 class Column:
-    """An n device under a p device, sharing one gate."""
+    """An n device and a p device sharing one gate."""
     name: str
     gate: str
     drain: int
@@ -127,6 +131,27 @@ class Column:
         return snap(self.x - self.drain * (self.length / 2 + 0.225))
 
 
+@dataclass
+class Finger:
+    letter: str
+    name: str
+    w: float
+    l: float
+    offset: float
+    drain: int
+
+    @property
+    def net(self):
+        return {"A": "xp", "B": "xn"}.get(self.letter, "vss")
+
+    @property
+    def drain_net(self):
+        return {"A": "dp", "B": "dn"}.get(self.letter, "vss")
+
+    def strip(self, side):
+        return snap(self.offset + side * (self.l / 2 + CONTACT_SHIFT))
+
+
 class Block:
     """Magic commands for shapes given relative to the block corner."""
 
@@ -154,21 +179,22 @@ class Block:
         if port:
             self.script.append("port make")
 
-    def device(self, name, model, w, l, x, bottom, gate):
+    def device(self, name, model, w, l, x, bottom, gate, strips=True):
         kind = "pfet" if model.startswith("pfet") else "nfet"
         offset = GATE_OFFSET[kind] if gate == "top" else -GATE_OFFSET[kind]
         origin = snap(bottom + w / 2 + offset)
         top_contact, bottom_contact = (1, 0) if gate == "top" else (0, 1)
+        vias = "" if strips else " viasrc 0 viadrn 0"
         self.script.append(
             f"latch_device {name} sky130_fd_pr__{model} {snap(self.x0 + x)} {snap(self.y0 + origin)} "
             f"{{w {w} l {l} nf 1 guard 0 topc {top_contact} botc {bottom_contact} "
-            f"full_metal 1 viagate 0}}")
+            f"full_metal 1 viagate 0{vias}}}")
         return Device(x, bottom, snap(bottom + w), l, kind, gate)
 
-    def mcon(self, x, y):
+    def mcon(self, x, y, half_x=0.16, half_y=0.16):
         self.square("locali", x, y, 0.085)
         self.square("viali", x, y, 0.085)
-        self.square("metal1", x, y, 0.16)
+        self.paint("metal1", x - half_x, y - half_y, x + half_x, y + half_y)
 
     def via1(self, x, y):
         self.square("metal1", x, y, 0.16)
@@ -193,6 +219,13 @@ class Block:
             self.paint(contact, x1 + 0.06, y1 + 0.12, x2 - 0.06, y2 - 0.12)
         self.paint("locali", x1, y1, x2, y2)
 
+    def wire(self, layer, x1, y1, x2, y2, half):
+        """A straight wire between two points on one axis."""
+        if abs(y1 - y2) < 1e-9:
+            self.paint(layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+        else:
+            self.paint(layer, x1 - half, min(y1, y2), x1 + half, max(y1, y2))
+
 
 def tcl_procedures(script):
     # Generate each device size once, then place copies by the device origin
@@ -214,6 +247,15 @@ def tcl_procedures(script):
     ])
 
 
+# Names of the two halves of the core, p side on the left
+SIDES = {
+    -1: {"drain": "dp", "out": "op", "cross": "mcnp", "cross_p": "mcpp", "reset": "mrop", "reset_d": "mrdp",
+         "tail": "mtailp"},
+    1: {"drain": "dn", "out": "on", "cross": "mcnn", "cross_p": "mcpn", "reset": "mron", "reset_d": "mrdn",
+        "tail": "mtailn"},
+}
+
+
 class LatchLayout:
     def __init__(self, block, sizing):
         self.block = block
@@ -232,21 +274,11 @@ class LatchLayout:
         self.buffer = (get("buffer.wn"), get("buffer.wp"), get("buffer.l"))
         self.pattern = finger_pattern(self.input_p[2], self.input_n[2])
         self.pins = {}
-        self.track_x = {}
-        self.riser_x = {}
-        self.vias = []
         self.outputs = {}
 
     def columns(self):
         first_wn, first_wp, first_l = self.first
         second_wn, second_wp, second_l = self.second
-        tail_w, tail_l = self.tail
-        cross_nw, cross_nl = self.cross_n
-        cross_pw, cross_pl = self.cross_p
-        reset_w, reset_l = self.reset
-        nand_nw, nand_nl = self.nand_n
-        nand_pw, nand_pl = self.nand_p
-        driver_wn, driver_wp, driver_l = self.driver
 
         def gate_pair(clock, middle, output):
             return [
@@ -256,153 +288,478 @@ class LatchLayout:
                        p=("pfet_01v8", second_wp, second_l, "vdd", output)),
             ]
 
-        # Split the tail so that each half of the StrongARM carries one
-        tail_half = snap(tail_w / 2)
-        if tail_half < NFET_MIN_W:
-            raise ValueError(f"latch.tail.w = {tail_w} cannot be split into two legal halves")
-
-        # Drive each output from the side of the NAND gate that feeds it
-        def driver(name, gate, output, drain):
-            return Column(name, gate, drain, n=("nfet_01v8", driver_wn, driver_l, "vss", output),
-                          p=("pfet_01v8", driver_wp, driver_l, "vdd", output))
-
-        # Mirror the StrongARM and the SR latch about the input pair
-        left = gate_pair("clk1", "s1b", "s1") + gate_pair("clk1a", "s1ab", "s1a") + [
-            driver("gq", "qbi", "q", -1),
-            Column("mnb1", "qi", -1, n=("nfet_01v8", nand_nw, nand_nl, "nb", "qbi"),
-                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qbi"), p_name="mpb2"),
-            Column("mnb2", "opd", -1, n=("nfet_01v8", nand_nw, nand_nl, "vss", "nb"),
-                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qbi"), p_name="mpb1"),
-            Column("mrdp", "sl", 1, p=("pfet_01v8", reset_w, reset_l, "vdd", "dp")),
-            Column("mtailp", "sl", 1, n=("nfet_01v8", tail_half, tail_l, "vss", "tail"),
-                   p=("pfet_01v8", reset_w, reset_l, "vdd", "op"), p_name="mrop"),
-            Column("mcnp", "on", 1, n=("nfet_01v8", cross_nw, cross_nl, "dp", "op"),
-                   p=("pfet_01v8", cross_pw, cross_pl, "vdd", "op"), p_name="mcpp"),
-        ]
-        right = [
-            Column("mcnn", "op", -1, n=("nfet_01v8", cross_nw, cross_nl, "dn", "on"),
-                   p=("pfet_01v8", cross_pw, cross_pl, "vdd", "on"), p_name="mcpn"),
-            Column("mtailn", "sl", -1, n=("nfet_01v8", tail_half, tail_l, "vss", "tail"),
-                   p=("pfet_01v8", reset_w, reset_l, "vdd", "on"), p_name="mron"),
-            Column("mrdn", "sl", -1, p=("pfet_01v8", reset_w, reset_l, "vdd", "dn")),
-            Column("mnq2", "ond", 1, n=("nfet_01v8", nand_nw, nand_nl, "vss", "nq"),
-                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qi"), p_name="mpq1"),
-            Column("mnq1", "qbi", 1, n=("nfet_01v8", nand_nw, nand_nl, "nq", "qi"),
-                   p=("pfet_01v8", nand_pw, nand_pl, "vdd", "qi"), p_name="mpq2"),
-            driver("gqb", "qi", "qb", 1),
-        ] + gate_pair("clk2", "s2b", "s2") + gate_pair("clkl", "slb", "sl")
+        # The clock gates stand in columns on either side of the core, left list outward in
+        left = gate_pair("clk1", "s1b", "s1") + gate_pair("clk1a", "s1ab", "s1a")
+        right = gate_pair("clk2", "s2b", "s2") + gate_pair("clkl", "slb", "sl")
         return left, right
+
+    def logic(self):
+        """Buffers, SR latch and output drivers of each side, from the axis outward."""
+        buffer_wn, buffer_wp, buffer_l = self.buffer
+        nand_nw, nand_nl = self.nand_n
+        nand_pw, nand_pl = self.nand_p
+        driver_wn, driver_wp, driver_l = self.driver
+
+        def inverter(name, gate, output, wn, wp, l, side):
+            return Column(name, gate, side, n=("nfet_01v8", wn, l, "vss", output),
+                          p=("pfet_01v8", wp, l, "vdd", output))
+
+        cells = {}
+        for side, (out, buffered, delayed, first, second, latch, node, other, driver, port) in (
+                (-1, ("op", "opb", "opd", "mnb2", "mnb1", "qbi", "nb", "qi", "gq", "q")),
+                (1, ("on", "onb", "ond", "mnq2", "mnq1", "qi", "nq", "qbi", "gqb", "qb"))):
+            p_first, p_second = ("mpb1", "mpb2") if side < 0 else ("mpq1", "mpq2")
+            name = "gb" + out[1]
+            cells[side] = [
+                inverter(name, out, buffered, buffer_wn, buffer_wp, buffer_l, side),
+                inverter(name + "d", buffered, delayed, buffer_wn, buffer_wp, buffer_l, side),
+                Column(first, delayed, side, n=("nfet_01v8", nand_nw, nand_nl, "vss", node),
+                       p=("pfet_01v8", nand_pw, nand_pl, "vdd", latch), p_name=p_first),
+                Column(second, other, side, n=("nfet_01v8", nand_nw, nand_nl, node, latch),
+                       p=("pfet_01v8", nand_pw, nand_pl, "vdd", latch), p_name=p_second),
+                inverter(driver, latch, port, driver_wn, driver_wp, driver_l, side),
+            ]
+        return cells
+
+    # Plan
 
     def plan(self):
         self.left, self.right = self.columns()
-        columns = self.left + self.right
-        finger_l = max(self.input_p[1], self.input_n[1])
-        finger_w = max(self.input_p[0], self.input_n[0])
+        self.cells = self.logic()
+        self.plan_pair()
+        self.plan_core()
+        self.plan_logic()
+        self.plan_sides()
 
-        # Stack the rows and the metal3 tracks from the vss rail up
-        self.n_top = snap(N_BOTTOM + max(column.n[1] for column in columns if column.n))
-        low = [snap(N_BOTTOM + 0.25 + index * TRACK_PITCH) for index in range(3)]
-        start = max(self.n_top + 0.65, low[-1] + TRACK_PITCH)
-        high = [snap(start + index * TRACK_PITCH) for index in range(5)]
-        self.tracks = {"tail": (low[0], low[0]), "dp": (low[1], low[2]), "dn": (low[2], low[1]),
-                       "qbi": (high[0], high[1]), "qi": (high[1], high[0]), "sl": (high[2], high[2]),
-                       "op": (high[3], high[4]), "on": (high[4], high[3]),
-                       "opd": (high[3], high[3]), "ond": (high[3], high[3])}
-        self.jog_y = high[2]
-        self.p_bottom = snap(high[-1] + 0.7)
-        self.p_top = snap(self.p_bottom + max(column.p[1] for column in columns if column.p))
+    def plan_pair(self):
+        sizes = {"A": self.input_p, "B": self.input_n}
+        letters = "D" + self.pattern + "D"
+        counts = {"A": 0, "B": 0, "D": 0}
+        fingers = []
+        x = 0.0
+        for index, letter in enumerate(letters):
+            w, l, _ = sizes[letter if letter != "D" else self.pattern[0]]
+            if fingers:
+                x = snap(x + fingers[-1].l / 2 + DIFF_MARGIN + FINGER_SPACE + l / 2 + DIFF_MARGIN)
+            counts[letter] += 1
+            name = {"A": "minp", "B": "minn", "D": "mdummy"}[letter] + f"_{counts[letter]}"
 
-        # Keep the input tracks above the gap tracks so op and on couple alike to xp and xn
-        self.finger_center = snap(N_BOTTOM + finger_w / 2)
-        self.riser_y = snap(N_BOTTOM + finger_w + PAD_GAP["nfet"] + PAD_HEIGHT + 0.3)
-        self.ring_top = snap(self.riser_y + 0.335)
-        self.xn_y = snap(max(self.ring_top + TAP_WIDTH + 0.4, high[-1] + 0.65))
-        self.xp_y = snap(self.xn_y + INPUT_PITCH)
-        self.rail_y = snap(max(self.p_top + 0.3, self.xp_y + 0.46))
+            # Turn the fingers so that the end drains face out and the others face a drain of their own side
+            fingers.append(Finger(letter, name, w, l, x, -1 if index % 2 else 1))
+        middle = snap((fingers[0].offset + fingers[-1].offset) / 2)
+        for finger in fingers:
+            finger.offset = snap(finger.offset - middle)
+        self.fingers = fingers
+        live = fingers[1:-1]
 
-        # Carry the inputs to the block ends above the clock-gate outputs, and the clocks above them
+        # Centre the fingers on one line so both centroids share it
+        widths = [finger.w for finger in live]
+        self.finger_center = snap(PAIR_BOTTOM + max(widths) / 2)
+        self.tail_y = snap(PAIR_BOTTOM - 0.335)
+        low = snap(self.finger_center - min(widths) / 2)
+        high = snap(self.finger_center + min(widths) / 2)
+        self.exit_y = snap(high - 0.16)
+        self.drain_y = {"dp": snap(self.exit_y - 0.42)}
+        self.drain_y["dn"] = snap(max(min(low + 0.35, self.drain_y["dp"] - 0.45), low + 0.005))
+        if self.drain_y["dp"] - self.drain_y["dn"] < 0.4:
+            raise ValueError("the input fingers are too narrow for the dp and dn rows, widen latch.input_p.w "
+                             "or latch.input_n.w")
+        top = snap(self.finger_center + max(finger.w for finger in fingers) / 2)
+
+        # Close the ring over the gate pads, and run the input rows above it
+        self.ring_top = snap(top + 0.6)
+        self.input_rows = (snap(top + 0.6), snap(top + 0.6 + INPUT_PITCH))
+        edge = fingers[-1].offset + fingers[-1].l / 2 + DIFF_MARGIN
+        self.ring_half = snap(edge + TAP_CLEARANCE + TAP_WIDTH)
+
+        # Cross the input rows between the two middle fingers
+        offsets = [finger.offset for finger in live]
+        right = min(offset for offset in offsets if offset > 1e-6)
+        left = max(offset for offset in offsets if offset < right - 1e-6)
+        self.input_cross = snap((left + right) / 2)
+
+    def plan_core(self):
+        cross_nw, cross_nl = self.cross_n
+        cross_pw, cross_pl = self.cross_p
+        reset_w, reset_l = self.reset
+        reset_half = reset_l / 2 + DIFF_MARGIN
+        cross_half = cross_pl / 2 + DIFF_MARGIN
+
+        # dp and dn leave the pair through the two gaps next to the middle one, past one xp and one xn
+        # riser each, and rise into the outer contacts of the n cross pair
+        live = self.fingers[1:-1]
+        gaps = sorted(snap((a.offset + b.offset) / 2) for a, b in zip(live, live[1:]))
+        self.exit_x = min(gap for gap in gaps if gap > 1.0)
+        strips = {net: [finger.strip(finger.drain) for finger in live if finger.drain_net == net]
+                  for net in ("dp", "dn")}
+        self.exits = {"dp": min(strips["dp"], key=lambda x: (abs(x + self.exit_x), -x)),
+                      "dn": min(strips["dn"], key=lambda x: (abs(x - self.exit_x), x))}
+        self.cross_x = snap(self.exit_x - cross_nl / 2 - CONTACT_SHIFT)
+        self.spine_x = snap(self.cross_x - cross_nl / 2 - CONTACT_SHIFT)
+
+        # Output resets between the spines, p cross pair and drain resets outward
+        self.reset_x = snap(max(DEVICE_SPACE / 2 + reset_half, self.spine_x - reset_l / 2 - CONTACT_SHIFT))
+        self.cross_p_x = snap(self.reset_x + reset_half + DEVICE_SPACE + cross_half)
+        self.reset_d_x = snap(self.cross_p_x + cross_half + DEVICE_SPACE + reset_half)
+
+        # Stack the n row, the crossing rows and the p row over the input rows
+        self.n_bottom = snap(self.input_rows[1] + 0.4)
+        self.n_top = snap(self.n_bottom + self.cross_n[0])
+        self.cross_rows = {"op": snap(self.n_top + 0.41), "on": snap(self.n_top + 0.41 + CROSS_PITCH)}
+        self.p_bottom = snap(self.cross_rows["on"] + 0.335)
+        self.p_top = snap(self.p_bottom + max(cross_pw, reset_w))
+        self.cross_contact = snap(self.spine_x - 0.4)
+        self.sl_row = (snap(self.p_top + 0.25), snap(self.p_top + 0.42))
+        self.sl_x = snap(self.reset_d_x + reset_l / 2 + CONTACT_SHIFT + 0.115 + 0.14 + 0.16)
+        self.sl_y = snap(self.p_top - 0.25)
+        self.rail_y = snap(self.p_top + 0.55)
+
+        # The tail halves stand outside the ring on the vss rail
+        tail_half = snap(self.tail[0] / 2)
+        if tail_half < NFET_MIN_W:
+            raise ValueError(f"latch.tail.w = {self.tail[0]} cannot be split into two legal halves")
+        self.tail_half = tail_half
+        self.tail_x = snap(self.ring_half + TAP_CLEARANCE + self.tail[1] / 2 + DIFF_MARGIN)
+        self.core_half = snap(max(self.tail_x + self.tail[1] / 2 + DIFF_MARGIN, self.sl_x + 0.5))
+
+    def plan_logic(self):
+        wp = max(column.p[1] for cells in self.cells.values() for column in cells)
+        wn = max(column.n[1] for cells in self.cells.values() for column in cells)
+        self.logic_p = snap(self.rail_y + 0.7)
+        self.gate_y = snap(self.logic_p + wp + 0.51)
+        self.logic_n = snap(self.logic_p + wp + 0.975)
+        self.logic_tap = snap(self.logic_n + wn + 0.3)
+        self.quad_rows = (snap(self.gate_y - 0.45), snap(self.gate_y - 0.45 - 2 * QUAD_PITCH))
+
+        # Start beside the op and on risers and run outward
+        for side, cells in self.cells.items():
+            x = None
+            for cell in cells:
+                half = cell.half_width
+                if x is None:
+                    x = snap(self.spine_x + SPINE_CLEAR + cell.length / 2 + CONTACT_SHIFT)
+                else:
+                    x = snap(x + previous + COLUMN_SPACE + half)
+                cell.x = snap(side * x)
+                previous = half
+        self.logic_half = snap(x + previous + 0.5)
+
+    def plan_sides(self):
+        # Keep the clock stubs beside the ring clear of the side columns
+        self.stub_side = -1
+        inner = max(self.core_half, self.logic_half)
+        if any(column.p[4] in PINS_UP for column in self.left + self.right):
+            inner = max(inner, self.ring_half + CLOCK_EDGE + (CLOCK_ROWS - 1) * CLOCK_PITCH + 0.5)
+        reach = []
+        for columns, side in ((self.left[::-1], -1), (self.right, 1)):
+            x = inner + COLUMN_SPACE
+            previous = 0.0
+            for index, column in enumerate(columns):
+                x = snap(x + previous + (COLUMN_SPACE if index else 0.0) + column.half_width)
+                column.x = snap(side * x)
+                previous = column.half_width
+            reach.append(x)
+        half = snap(max(max(reach) + EDGE, inner + EDGE))
+        self.center = half
+        self.width = snap(2 * half)
+        for column in self.left + self.right:
+            column.x = snap(self.center + column.x)
+        for cells in self.cells.values():
+            for cell in cells:
+                cell.x = snap(self.center + cell.x)
+        self.ring_left = snap(self.center - self.ring_half)
+        self.ring_right = snap(self.center + self.ring_half)
+
+        # Side columns: n devices on the vss rail, p devices under the vdd rail
+        self.side_n_top = snap(N_BOTTOM + max((column.n[1] for column in self.left + self.right), default=1.0))
+        self.jog_y = snap(self.side_n_top + 0.8)
+        self.sl_track = snap(self.jog_y + 0.5)
+
+        # Clock rows over the vdd rail
         self.outer_y = (snap(self.p_top + 0.05), snap(self.p_top + 0.05 + TRACK_PITCH))
         self.shield_y = snap(self.outer_y[1] + TRACK_PITCH)
         self.clock_y = [snap(self.shield_y + (index + 1) * TRACK_PITCH) for index in range(CLOCK_ROWS)]
-        self.height = snap(max(self.rail_y + 0.6, self.clock_y[-1] + 0.465))
+        self.vss_y = snap(self.logic_tap + TAP_WIDTH / 2)
+        self.height = snap(max(self.clock_y[-1] + 0.465, self.logic_tap + TAP_WIDTH + 0.3))
 
-        # Stack the buffers above the vdd rail over the ring, p devices first
-        buffer_wn, buffer_wp, _ = self.buffer
-        self.buffer_p = snap(self.rail_y + 0.7)
-        self.buffer_gate = snap(self.buffer_p + buffer_wp + 0.51)
-        self.buffer_n = snap(self.buffer_p + buffer_wp + 0.975)
-        self.buffer_tap = snap(self.buffer_n + buffer_wn + 0.3)
-        self.height = snap(max(self.height, self.buffer_tap + TAP_WIDTH + 0.3))
+    # Input pair
 
-        # Place the columns and the ring from left to right
-        x = EDGE
-        for index, column in enumerate(self.left):
-            if index:
-                x = snap(x + self.left[index - 1].half_width + column.half_width + COLUMN_SPACE)
-            column.x = x
-        self.ring_left = snap(x + self.left[-1].half_width + 0.18 + TAP_CLEARANCE)
-        finger_half = finger_l / 2 + DIFF_MARGIN
-        pitch = snap(2 * finger_half + FINGER_SPACE)
-        first = snap(self.ring_left + TAP_WIDTH + TAP_CLEARANCE + finger_half)
-        self.finger_x = [snap(first + index * pitch) for index in range(len(self.pattern) + 2)]
+    def draw_pair(self):
+        block, center = self.block, self.center
+        half = ROW_WIDTH / 2
+        rows = {}
+        tails = []
+        for finger in self.fingers:
+            x = snap(center + finger.offset)
+            bottom = snap(self.finger_center - finger.w / 2)
+            device = block.device(finger.name, "nfet_01v8_lvt", finger.w, finger.l, x, bottom, "top", strips=False)
 
-        # Open the middle of an even row so the input tracks can cross clear of the gate risers
-        self.split = len(self.pattern) % 2 == 0
-        if self.split:
-            middle = len(self.pattern) // 2 + 1
-            space = self.center_space(middle - 1, pitch)
-            self.finger_x[middle:] = [snap(x + space) for x in self.finger_x[middle:]]
-        self.ring_right = snap(self.finger_x[-1] + finger_half + TAP_CLEARANCE + TAP_WIDTH)
-        x = snap(self.ring_right + TAP_CLEARANCE + 0.18)
-        for index, column in enumerate(self.right):
-            step = self.right[index - 1].half_width + COLUMN_SPACE if index else 0
-            x = snap(x + step + column.half_width)
-            column.x = x
-        self.center = snap((self.ring_left + self.ring_right) / 2)
-        self.width = snap(2 * self.center)
+            # Tie every dummy terminal to the ring and the rail
+            if finger.letter == "D":
+                block.paint("locali", x - 0.085, device.pad[0], x + 0.085, self.ring_top + 0.1)
+                for side in (-1, 1):
+                    column = device.column(side)
+                    block.paint("locali", column - 0.085, 0.3, column + 0.085, device.bottom)
+                continue
 
-        # Move the clock stubs out over the StrongARM when a short input row leaves no room for the buffers
-        reach = BUFFER_AXIS + BUFFER_PITCH + self.buffer[2] / 2 + CONTACT_SHIFT + 0.185
-        self.stub_side = 1
-        if self.ring_left + CLOCK_EDGE + (CLOCK_ROWS - 1) * CLOCK_PITCH + 0.45 > self.center - reach:
-            self.stub_side = -1
-        if self.width < x + self.right[-1].half_width + 0.5:
-            raise ValueError("the right half of the latch block is wider than the left")
+            # Raise the gate to its input row
+            y = self.input_y(finger.net, x)
+            block.mcon(x, device.pad_y, 0.13, 0.145)
+            block.paint("metal1", x - 0.13, device.pad_y, x + 0.13, y)
+            block.via1(x, y)
+            block.label(finger.net, "metal1", x, device.pad_y)
 
-    def center_space(self, index, pitch):
-        """Gap added at the middle of an even input row.
+            # Contact the drain on its row and drop the source to the tail row
+            drain = snap(center + finger.strip(finger.drain))
+            rows.setdefault(finger.drain_net, []).append(drain)
+            block.mcon(drain, self.drain_y[finger.drain_net], 0.115, half)
+            source = snap(center + finger.strip(-finger.drain))
+            block.paint("locali", source - 0.085, self.tail_y - 0.085, source + 0.085, device.bottom)
+            tails.append(source)
 
-        Widen the gap when a middle finger is too narrow to reach the tail row, because its via
-        then lands between the dp and dn rows and would push their crossing past a finger, which
-        joins that finger to the wrong row.
+        # Drain rows, tail row and the tail's way out under the fingers
+        for net, xs in rows.items():
+            y = self.drain_y[net]
+            block.paint("metal1", min(xs) - 0.145, y - half, max(xs) + 0.145, y + half)
+        block.paint("locali", min(tails) - 0.085, self.tail_y - 0.085, max(tails) + 0.085, self.tail_y + 0.085)
+        self.tail_ends = {-1: min(tails), 1: max(tails)}
+        for x in self.tail_ends.values():
+            block.mcon(x, self.tail_y, 0.145, 0.115)
+
+        # Close the guard ring on the tap under the vss rail
+        left, right = self.ring_left, self.ring_right
+        for x in (left, right - TAP_WIDTH):
+            block.tap("psubdiff", "psubdiffcont", x, 0.15, x + TAP_WIDTH, self.ring_top)
+        block.tap("psubdiff", "psubdiffcont", left, self.ring_top, right, self.ring_top + TAP_WIDTH)
+        block.label("vss", "locali", (left + right) / 2, self.ring_top + TAP_WIDTH / 2)
+
+        # Take dp and dn from the top of a contact to their gaps and up to the cross pair
+        for net, side in (("dp", -1), ("dn", 1)):
+            contact = snap(center + self.exits[net])
+            x = snap(center + side * self.exit_x)
+            block.mcon(contact, self.exit_y, 0.115, 0.145)
+            block.paint("metal1", min(contact, x) - 0.115, self.exit_y - 0.145, max(contact, x) + 0.115,
+                        self.exit_y + 0.145)
+            block.paint("metal1", x - 0.115, self.exit_y, x + 0.115, self.n_bottom)
+
+    def input_y(self, net, x):
+        left = x < self.center + self.input_cross
+        low, high = self.input_rows
+        return low if (net == "xp") == left else high
+
+    def draw_inputs(self):
+        """Join the gate risers on two rows that trade places between the middle fingers.
+
+        xp runs on the lower row left of the crossing and xn on the lower row right of it, so each
+        net has two risers to either row. xn bridges over xp on metal3 at the crossing.
         """
-        w, l, _ = self.input_p if self.pattern[index - 1] == "A" else self.input_n
-        net = "tail" if index % 2 == 0 else "dp"
-        bottom = self.finger_center - w / 2
-        via = min(max(self.tracks[net][0], bottom + 0.16), bottom + w - 0.16)
-        rows = self.tracks["dp"]
-        if not min(rows) - 0.4 < via < max(rows) + 0.4:
-            return CENTER_SPACE
-        inner = pitch - l - 2 * CONTACT_SHIFT
-        return max(CENTER_SPACE, snap(2 * (CROSS_HALF + 0.5) + 0.05 - inner))
+        block = self.block
+        low, high = self.input_rows
+        middle = snap((low + high) / 2)
+        cross = snap(self.center + self.input_cross)
+        risers = {}
+        for finger in self.fingers[1:-1]:
+            x = snap(self.center + finger.offset)
+            risers.setdefault(finger.net, []).append(x)
 
-    def track_y(self, net, x):
-        left, right = self.tracks[net]
-        return left if x < self.center else right
+        # xp: lower row on the left, up at the crossing, upper row on the right
+        exit_p = snap(self.ring_left - 0.15)
+        exit_n = snap(self.ring_right + 0.15)
+        turn = snap(cross)
+        block.paint("metal2", exit_p - 0.15, low - 0.15, turn + 0.15, low + 0.15)
+        block.paint("metal2", turn - 0.15, low - 0.15, turn + 0.15, high + 0.15)
+        block.paint("metal2", turn - 0.15, high - 0.15, max(risers["xp"]) + 0.15, high + 0.15)
 
-    def connect(self, net, x, low, high):
-        # Drop from the terminal on metal2 when the track lies outside it
-        if net not in self.tracks:
-            return
-        track = self.track_y(net, x)
-        via = min(max(track, low + 0.16), high - 0.16)
-        self.block.via1(x, via)
-        if abs(via - track) > 1e-6:
-            self.block.paint("metal2", x - 0.14, via, x + 0.14, track)
-            self.vias.append((x, via))
-        self.block.via2(x, track)
-        self.track_x.setdefault(net, []).append(x)
-        self.vias.append((x, track))
+        # xn: upper row on the left, down past the crossing, lower row on the right
+        start, end = snap(cross - 0.5), snap(cross + 0.5)
+        block.paint("metal2", min(risers["xn"]) - 0.15, high - 0.15, start + 0.15, high + 0.15)
+        block.paint("metal2", start - 0.15, middle, start + 0.15, high)
+        block.via2(start, middle)
+        block.paint("metal3", start - 0.15, middle - 0.15, end + 0.15, middle + 0.15)
+        block.via2(end, middle)
+        block.paint("metal2", end - 0.15, low, end + 0.15, middle)
+        block.paint("metal2", end - 0.15, low - 0.15, exit_n + 0.15, low + 0.15)
+
+        # Out past the ring on metal3 to the pins at the block ends
+        for x, pin in ((exit_p, PIN_X), (exit_n, snap(self.width - PIN_X))):
+            block.via2(x, low)
+            block.paint("metal3", min(x, pin) - 0.165, low - 0.165, max(x, pin) + 0.165, low + 0.165)
+            block.via2(pin, low)
+            block.paint("metal2", pin - 0.15, low - 0.16, pin + 0.15, self.height)
+        self.pins["xp"] = ("met2", PIN_X)
+        self.pins["xn"] = ("met2", snap(self.width - PIN_X))
+
+    # StrongARM core
+
+    def draw_core(self):
+        block, center = self.block, self.center
+        cross_nw, cross_nl = self.cross_n
+        cross_pw, cross_pl = self.cross_p
+        reset_w, reset_l = self.reset
+        reset_bottom = snap(self.p_top - reset_w)
+        for side, names in SIDES.items():
+            other = SIDES[-side]
+            at = lambda offset: snap(center + side * offset)
+            n_device = block.device(names["cross"], "nfet_01v8", cross_nw, cross_nl, at(self.cross_x), self.n_bottom,
+                                    "top")
+            p_device = block.device(names["cross_p"], "pfet_01v8", cross_pw, cross_pl, at(self.cross_p_x),
+                                    self.p_bottom, "bottom")
+            reset = block.device(names["reset"], "pfet_01v8", reset_w, reset_l, at(self.reset_x), reset_bottom, "top")
+            reset_d = block.device(names["reset_d"], "pfet_01v8", reset_w, reset_l, at(self.reset_d_x), reset_bottom,
+                                   "top")
+
+            # The drain spine runs from the n cross device into the output reset beside it
+            spine = at(self.spine_x)
+            block.paint("metal1", spine - 0.115, n_device.top, spine + 0.115, reset.bottom)
+            jumper = snap((reset.bottom + reset.top) / 2)
+            block.paint("metal1", min(p_device.column(-side), reset.column(side)) - 0.115, jumper - 0.115,
+                        max(p_device.column(-side), reset.column(side)) + 0.115, jumper + 0.115)
+
+            # The gate turns along the crossing row of its net, under its own spine to a contact
+            y = self.cross_rows[other["out"]]
+            contact = at(self.cross_contact)
+            block.paint("locali", n_device.x - 0.085, n_device.pad[0], n_device.x + 0.085, y + 0.085)
+            block.paint("locali", p_device.x - 0.085, y - 0.085, p_device.x + 0.085, p_device.pad[1])
+            block.paint("locali", min(p_device.x, contact) - 0.085, y - 0.085, max(p_device.x, contact) + 0.085,
+                        y + 0.085)
+            block.mcon(contact, y, 0.115, 0.145)
+            far = snap(center - side * self.spine_x)
+            block.paint("metal1", min(contact, far) - 0.115, y - 0.115, max(contact, far) + 0.115, y + 0.115)
+
+            # The drain node runs out to its reset
+            link = snap(n_device.top - 0.2)
+            source, node = n_device.column(side), reset_d.column(-side)
+            block.paint("metal1", min(source, node) - 0.115, link - 0.115, max(source, node) + 0.115, link + 0.115)
+            block.paint("metal1", node - 0.115, link, node + 0.115, reset_d.bottom)
+
+            # Tie the p sources up to the vdd rail
+            for device, strip in ((p_device, side), (reset, -side), (reset_d, side)):
+                x = device.column(strip)
+                block.paint("metal1", x - 0.115, device.top, x + 0.115, self.rail_y + 0.2)
+
+            # Tail half beside the ring, fed from the tail row under the fingers
+            tail_x = at(self.tail_x)
+            tail = block.device(names["tail"], "nfet_01v8", self.tail_half, self.tail[1], tail_x, N_BOTTOM, "top")
+            drain, source = tail.column(-side), tail.column(side)
+            block.paint("metal1", source - 0.115, 0.3, source + 0.115, tail.bottom)
+            row_end = self.tail_ends[side]
+            block.paint("metal1", min(row_end, drain) - 0.115, self.tail_y - 0.115, max(row_end, drain) + 0.115,
+                        self.tail_y + 0.115)
+
+            # sl reaches the tail gate from the end of the reset row
+            contact = snap(tail.top + 0.4)
+            block.paint("locali", tail_x - 0.085, tail.pad[0], tail_x + 0.085, contact + 0.085)
+            block.mcon(tail_x, contact, 0.16, 0.16)
+            block.via1(tail_x, contact)
+            block.paint("metal2", tail_x - 0.15, contact, tail_x + 0.15, self.sl_y + 0.15)
+            end = at(self.sl_x)
+            block.paint("metal2", min(end, tail_x) - 0.15, self.sl_y - 0.15, max(end, tail_x) + 0.15,
+                        self.sl_y + 0.15)
+            block.paint("locali", end - 0.085, self.sl_y, end + 0.085, self.sl_row[1])
+            block.mcon(end, self.sl_y, 0.16, 0.16)
+            block.via1(end, self.sl_y)
+
+        # One sl row over the reset gates
+        block.paint("locali", center - self.sl_x - 0.085, self.sl_row[0], center + self.sl_x + 0.085, self.sl_row[1])
+
+    def draw_sl_feed(self, column):
+        # Carry sl from its clock gate to the riser over the n-side tail
+        x, target = column.output, snap(self.center + self.tail_x)
+        y = self.sl_track
+        self.block.via1(x, y)
+        self.block.paint("metal2", min(x, target) - 0.15, y - 0.15, max(x, target) + 0.15, y + 0.15)
+
+    # Buffers, SR latch and drivers over the vdd rail
+
+    def draw_logic(self):
+        block = self.block
+        outputs = {}
+        for side, cells in self.cells.items():
+            previous = None
+            for cell in cells:
+                n_name, p_name = cell.names
+                _, wn, ln, n_source, n_drain = cell.n
+                _, wp, lp, p_source, p_drain = cell.p
+                p_device = block.device(p_name, "pfet_01v8", wp, lp, cell.x, self.logic_p, "top")
+                n_device = block.device(n_name, "nfet_01v8", wn, ln, cell.x, self.logic_n, "bottom")
+                cell.devices = (n_device, p_device)
+                pad_half = max(0.165, ln / 2, lp / 2)
+                for layer in ("poly", "locali"):
+                    block.paint(layer, cell.x - pad_half, p_device.pad[0], cell.x + pad_half, n_device.pad[1])
+
+                # Sources to the rails
+                x_p, x_n = p_device.column(-cell.drain), n_device.column(-cell.drain)
+                block.paint("metal1", x_p - 0.115, self.rail_y + 0.2, x_p + 0.115, p_device.bottom)
+                if n_source == "vss":
+                    block.paint("metal1", x_n - 0.115, n_device.top, x_n + 0.115, self.vss_y)
+
+                # Drains joined across the gate row
+                x_d = p_device.column(cell.drain)
+                if n_drain == p_drain:
+                    block.paint("metal1", x_d - 0.115, p_device.top, x_d + 0.115, n_device.bottom)
+                    outputs[n_drain] = x_d
+                    cell.output = x_d
+                    if n_drain in OUTPUTS:
+                        block.label(n_drain, "metal1", x_d, self.gate_y, port=True)
+
+                # Gate contact on the source side
+                gate_x = cell.gate_x
+                if previous is None:
+                    gate_x = snap(self.center + side * self.spine_x)
+                block.paint("locali", min(cell.x, gate_x) - 0.085, self.gate_y - 0.085,
+                            max(cell.x, gate_x) + 0.085, self.gate_y + 0.085)
+                block.mcon(gate_x, self.gate_y, 0.13, 0.145)
+                if previous is not None and previous.output and cell.gate in (previous.n[4], previous.p[4]):
+                    block.paint("metal1", min(previous.output, gate_x) - 0.13, self.gate_y - 0.13,
+                                max(previous.output, gate_x) + 0.13, self.gate_y + 0.13)
+                previous = cell
+
+            # Series node of the NAND and its p drain on the latch node
+            first, second = cells[2], cells[3]
+            n_first, p_first = first.devices
+            n_second, _ = second.devices
+            a, b = n_first.column(first.drain), n_second.column(-second.drain)
+            y = snap((n_first.bottom + min(n_first.top, n_second.top)) / 2)
+            block.paint("metal1", min(a, b) - 0.115, y - 0.115, max(a, b) + 0.115, y + 0.115)
+            a = p_first.column(first.drain)
+            y = snap((p_first.bottom + p_first.top) / 2)
+            block.via1(a, y)
+            block.via1(second.output, y)
+            block.paint("metal2", min(a, second.output) - 0.15, y - 0.15, max(a, second.output) + 0.15, y + 0.15)
+
+            # Raise op and on from the spines to the first buffer gate
+            spine = snap(self.center + side * self.spine_x)
+            block.paint("metal1", spine - 0.115, snap(self.p_top - 0.1), spine + 0.115, self.gate_y)
+
+        # Each latch node crosses to the far NAND gate on its own metal3 row
+        for side, row in ((-1, 0), (1, 1)):
+            source = self.cells[side][3].output
+            target = self.cells[-side][3].gate_x
+            y = self.quad_rows[row]
+            for x in (source, target):
+                block.via1(x, y)
+                block.via2(x, y)
+            block.paint("metal3", min(source, target) - 0.165, y - 0.165, max(source, target) + 0.165, y + 0.165)
+            block.paint("metal1", target - 0.13, min(y, self.gate_y), target + 0.13, max(y, self.gate_y))
+            block.label(self.cells[side][3].p[4], "metal1", source, self.gate_y)
+
+        # Tap over the n devices, tied to the vss riser on metal3
+        left = min(cell.x for cells in self.cells.values() for cell in cells) - 0.6
+        right = max(cell.x for cells in self.cells.values() for cell in cells) + 0.6
+        tap = self.logic_tap
+        block.tap("psubdiff", "psubdiffcont", left, tap, right, tap + TAP_WIDTH)
+        block.paint("metal1", left, self.vss_y - 0.2, right, self.vss_y + 0.2)
+        block.via1(self.center, self.vss_y)
+        block.via2(self.center, self.vss_y)
+        block.paint("metal3", SUPPLY_X - 0.165, self.vss_y - 0.165, self.width - SUPPLY_X + 0.165,
+                    self.vss_y + 0.165)
+        block.via2(SUPPLY_X, self.vss_y)
+
+        # Well over the p devices
+        block.paint("nwell", left, self.rail_y - 0.15, right,
+                    snap(self.logic_p + max(cell.p[1] for cells in self.cells.values() for cell in cells) + 0.2))
+
+    # Clock gates beside the core
 
     def gate_contact(self, column, y):
         self.block.paint("locali", column.x, y - 0.085, column.gate_x, y + 0.085)
@@ -424,254 +781,39 @@ class LatchLayout:
         pads = [device.pad for device in column.devices if device]
         low = min(pad[0] for pad in pads)
         high = max(pad[1] for pad in pads)
-        contact_y = self.track_y(column.gate, column.x) if column.gate in self.tracks else self.jog_y
+        contact_y = self.jog_y
         block.paint("locali", column.x - 0.085, min(low, contact_y - 0.085), column.x + 0.085, high)
 
-        # Tie sources to the rails or their tracks
+        # Tie sources to the rails
         if n_device:
-            net, x = column.n[3], n_device.column(-column.drain)
-            if net == "vss":
-                block.paint("metal1", x - 0.115, 0.3, x + 0.115, n_device.bottom)
-            else:
-                self.connect(net, x, n_device.bottom, n_device.top)
+            x = n_device.column(-column.drain)
+            block.paint("metal1", x - 0.115, 0.3, x + 0.115, n_device.bottom)
         if p_device:
-            net, x = column.p[3], p_device.column(-column.drain)
-            if net == "vdd":
-                block.paint("metal1", x - 0.115, p_device.top, x + 0.115, self.rail_y + 0.2)
-            else:
-                self.connect(net, x, p_device.bottom, p_device.top)
+            x = p_device.column(-column.drain)
+            block.paint("metal1", x - 0.115, p_device.top, x + 0.115, self.rail_y + 0.2)
 
-        # Join the drains through the gap when they share a net
-        n_net = column.n[4] if column.n else None
-        p_net = column.p[4] if column.p else None
-        if n_net and n_net == p_net:
-            x_n, x_p = n_device.column(column.drain), p_device.column(column.drain)
-            joint = snap(self.n_top + 0.2)
-            block.paint("metal1", x_n - 0.115, n_device.top, x_n + 0.115, joint + 0.115)
-            block.paint("metal1", x_n - 0.115, joint - 0.115, x_p + 0.115, joint + 0.115)
-            block.paint("metal1", x_p - 0.115, joint - 0.115, x_p + 0.115, p_device.bottom)
-            if n_net in self.tracks and self.track_y(n_net, x_n) < joint:
-                self.connect(n_net, x_n, n_device.bottom, joint)
-            else:
-                self.connect(n_net, x_p, joint, p_device.bottom)
-            column.output = x_p
-            if n_net in OUTPUTS:
-                block.label(n_net, "metal1", x_n, joint, port=True)
-        else:
-            if n_device:
-                self.connect(n_net, n_device.column(column.drain), n_device.bottom, n_device.top)
-            if p_device:
-                column.output = p_device.column(column.drain)
-                self.connect(p_net, column.output, p_device.bottom, p_device.top)
+        # Join the drains through the gap
+        p_net = column.p[4]
+        x_n, x_p = n_device.column(column.drain), p_device.column(column.drain)
+        joint = snap(self.side_n_top + 0.2)
+        block.paint("metal1", x_n - 0.115, n_device.top, x_n + 0.115, joint + 0.115)
+        block.paint("metal1", x_n - 0.115, joint - 0.115, x_p + 0.115, joint + 0.115)
+        block.paint("metal1", x_p - 0.115, joint - 0.115, x_p + 0.115, p_device.bottom)
+        column.output = x_p
 
         # Keep clock-gate outputs for routing
         if p_net in PINS_UP:
             self.outputs[p_net] = column.output
 
-        # Feed the gate from its track, its clock pin or the stage before
+        # Feed the gate from its clock pin or the stage before
         self.gate_contact(column, contact_y)
-        if column.gate in self.tracks:
-            self.connect(column.gate, column.gate_x, contact_y - 0.16, contact_y + 0.16)
-        elif column.gate.startswith("clk"):
+        if column.gate.startswith("clk"):
             x = column.gate_x
             block.via1(x, contact_y)
             block.paint("metal2", x - STUB_WIDTH / 2, 0, x + STUB_WIDTH / 2, contact_y)
             block.label(column.gate, "metal2", x, 0.3, port=True)
         else:
             block.paint("metal1", previous.output - 0.115, contact_y - 0.13, column.gate_x, contact_y + 0.13)
-
-    def draw_stacks(self):
-        # Join the series nodes of the two NAND gates
-        columns = {column.name: column for column in self.left + self.right}
-        for left, right in (("mnb1", "mnb2"), ("mnq2", "mnq1")):
-            device_a, device_b = columns[left].devices[0], columns[right].devices[0]
-            x_a, x_b = device_a.column(1), device_b.column(-1)
-            y = snap((N_BOTTOM + min(device_a.top, device_b.top)) / 2)
-            self.block.paint("metal1", x_a - 0.115, y - 0.115, x_b + 0.115, y + 0.115)
-
-    def draw_pair(self):
-        block = self.block
-        letters = "D" + self.pattern + "D"
-        sizes = {"A": self.input_p, "B": self.input_n}
-        counts = {"A": 0, "B": 0, "D": 0}
-        for index, letter in enumerate(letters):
-            kind = letter if letter != "D" else self.pattern[0]
-            w, l, _ = sizes[kind]
-            x = self.finger_x[index]
-            counts[letter] += 1
-            name = {"A": "minp", "B": "minn", "D": "mdummy"}[letter] + f"_{counts[letter]}"
-            device = block.device(name, "nfet_01v8_lvt", w, l, x, snap(self.finger_center - w / 2), "top")
-            pad_low, _ = device.pad
-
-            # Tie every dummy terminal to the ring and the rail
-            if letter == "D":
-                block.paint("locali", x - 0.085, pad_low, x + 0.085, self.ring_top + 0.1)
-                for side in (-1, 1):
-                    column = device.column(side)
-                    block.paint("locali", column - 0.085, 0.3, column + 0.085, device.bottom)
-                continue
-
-            # Raise the gate to its input track
-            net = "xp" if letter == "A" else "xn"
-            track = self.input_y(net, x)
-            block.paint("locali", x - 0.085, pad_low, x + 0.085, self.riser_y)
-            block.mcon(x, self.riser_y)
-            block.paint("metal1", x - 0.13, self.riser_y, x + 0.13, track)
-            block.via1(x, track)
-            block.label(net, "metal1", x, self.riser_y)
-            self.riser_x.setdefault(net, []).append(x)
-
-            # Flip every other finger so drains face drains and sources face sources
-            side = -1 if index % 2 else 1
-            self.connect("tail", device.column(side), device.bottom, device.top)
-            self.connect("dp" if letter == "A" else "dn", device.column(-side), device.bottom, device.top)
-
-        # Close the guard ring on the tap under the vss rail
-        left, right = self.ring_left, self.ring_right
-        for x in (left, right - TAP_WIDTH):
-            block.tap("psubdiff", "psubdiffcont", x, 0.15, x + TAP_WIDTH, self.ring_top)
-        block.tap("psubdiff", "psubdiffcont", left, self.ring_top, right, self.ring_top + TAP_WIDTH)
-        block.label("vss", "locali", (left + right) / 2, self.ring_top + TAP_WIDTH / 2)
-
-        # Twist the input tracks at the axis
-        x_p = snap(left + TAP_WIDTH / 2)
-        x_n = snap(right - TAP_WIDTH / 2)
-        half = STUB_WIDTH / 2
-        reach = max(abs(x - self.center) for xs in self.riser_x.values() for x in xs) + 0.3
-        if self.split:
-            risers = [(x, self.xn_y) for xs in self.riser_x.values() for x in xs]
-            extents = ((self.center - reach, self.center + reach), (x_p, x_n))
-            self.cross(("xn", "xp"), "metal2", 0.16, (self.xn_y, self.xp_y), extents,
-                       (self.block.via2, "metal3"), (self.block.via1, "metal1"), risers, 0.45,
-                       copy=(self.block.via1, "metal1"))
-        else:
-            owner = "xn" if self.pattern[len(self.pattern) // 2] == "B" else "xp"
-            spans = {"xp": (x_p, self.center + reach), "xn": (self.center - reach, x_n)}
-            rows = {net: (self.input_y(net, -1e9), self.input_y(net, 1e9)) for net in ("xp", "xn")}
-            self.twist("metal2", "metal3", self.block.via2, 0.16, rows, spans, owner)
-
-        # Run the inputs out to the block ends on twisted rows that every stub crosses
-        low, high = self.outer_y
-        for x in (x_p, x_n):
-            block.paint("metal2", x - half, self.xp_y - 0.16, x + half, low)
-            block.via2(x, low)
-        ends = (PIN_X - 0.165, self.width - PIN_X + 0.165)
-        self.cross(("xp", "xn"), "metal3", 0.165, self.outer_y, (ends, ends), (self.block.via3, "metal4"),
-                   (self.block.via2, "metal2"), [], 0.5, copy=(self.block.via2, "metal2"))
-        for x in (PIN_X, self.width - PIN_X):
-            block.via2(x, low)
-            block.paint("metal2", x - half, low - 0.16, x + half, self.height)
-        self.pins["xp"] = ("met2", PIN_X)
-        self.pins["xn"] = ("met2", snap(self.width - PIN_X))
-
-    def draw_buffers(self):
-        block, center = self.block, self.center
-        wn, wp, l = self.buffer
-        gate_y = self.buffer_gate
-        tap_y = snap(self.buffer_tap + TAP_WIDTH / 2)
-        names = {-1: (("gbp", "op", "opb"), ("gbpd", "opb", "opd")),
-                 1: (("gbn", "on", "onb"), ("gbnd", "onb", "ond"))}
-        for side in (-1, 1):
-            previous = None
-            for index, (name, gate, output) in enumerate(names[side]):
-                x = snap(center + side * (BUFFER_AXIS + index * BUFFER_PITCH))
-                p_device = block.device(name + "p", "pfet_01v8", wp, l, x, self.buffer_p, "top")
-                n_device = block.device(name + "n", "nfet_01v8", wn, l, x, self.buffer_n, "bottom")
-
-                # Join the gate pads to a contact on the source side
-                drain, source = side, -side
-                gate_x = snap(x + source * (l / 2 + 0.225))
-                pad_half = max(0.165, l / 2)
-                block.paint("poly", x - pad_half, p_device.pad[1], x + pad_half, n_device.pad[0])
-                block.paint("locali", x - pad_half, p_device.pad[1], x + pad_half, n_device.pad[0])
-                block.paint("locali", x, gate_y - 0.085, gate_x, gate_y + 0.085)
-                block.mcon(gate_x, gate_y)
-
-                # Tie the sources to the vdd rail and the tap above
-                x_source = p_device.column(source)
-                block.paint("metal1", x_source - 0.115, self.rail_y + 0.2, x_source + 0.115, p_device.top)
-                block.paint("metal1", x_source - 0.115, n_device.bottom, x_source + 0.115, tap_y)
-
-                # Join the drains across the gate row
-                x_drain = p_device.column(drain)
-                block.paint("metal1", x_drain - 0.115, p_device.bottom, x_drain + 0.115, n_device.top)
-                if previous is None:
-                    self.buffer_input(gate, gate_x)
-                else:
-                    block.paint("metal1", previous - 0.115, gate_y - 0.13, gate_x, gate_y + 0.13)
-                previous = x_drain
-            self.buffer_output(output, previous)
-            block.label(output, "metal1", previous, snap((p_device.bottom + p_device.top) / 2))
-
-        # Lay the tap above the n devices and tie it down to the vss shield
-        left = snap(center - BUFFER_AXIS - BUFFER_PITCH - 0.6)
-        right = snap(center + BUFFER_AXIS + BUFFER_PITCH + 0.6)
-        block.tap("psubdiff", "psubdiffcont", left, self.buffer_tap, right, self.buffer_tap + TAP_WIDTH)
-        block.paint("viali", left + 0.2, tap_y - 0.085, right - 0.2, tap_y + 0.085)
-        block.paint("metal1", left, tap_y - 0.2, right, tap_y + 0.2)
-        block.via1(center, tap_y)
-        block.paint("metal2", center - 0.15, self.shield_y, center + 0.15, tap_y)
-        block.via2(center, self.shield_y)
-
-        # Give the p devices a well and an n tap under the vdd rail
-        rail = self.rail_y
-        block.paint("nwell", left, rail - 0.15, right, snap(self.buffer_p + wp + 0.2))
-        block.tap("nsubdiff", "nsubdiffcont", left + 0.2, rail + 0.09, right - 0.2, rail + 0.38)
-        block.paint("viali", left + 0.4, rail + 0.155, right - 0.4, rail + 0.325)
-
-    def buffer_input(self, net, x):
-        # Rise from the lower op or on row on metal4, clear of the crossings at the axis
-        track = self.track_y(net, x)
-        self.block.via3(x, track)
-        self.block.paint("metal4", x - 0.17, track - 0.17, x + 0.17, self.buffer_gate + 0.17)
-        self.stack(x, self.buffer_gate)
-        self.track_x.setdefault(net, []).append(x)
-        self.vias.append((x, track))
-
-    def buffer_output(self, net, x):
-        # Run across on metal4 and drop onto the NAND gate row above its contact
-        target = next(column.gate_x for column in self.left + self.right if column.gate == net)
-        track = self.track_y(net, target)
-        y = self.buffer_gate
-        self.stack(x, y)
-        self.block.paint("metal4", min(x, target) - 0.17, y - 0.17, max(x, target) + 0.17, y + 0.17)
-        self.block.paint("metal4", target - 0.17, track - 0.17, target + 0.17, y + 0.17)
-        self.block.via3(target, track)
-        self.block.paint("metal3", target - 0.38, track - 0.165, target + 0.38, track + 0.165)
-
-    def stack(self, x, y):
-        self.block.via1(x, y)
-        self.block.via2(x, y)
-        self.block.via3(x, y)
-        self.block.square("metal3", x, y, 0.25)
-
-    def input_y(self, net, x):
-        left = x < self.center
-        return self.xp_y if (net == "xp") == left else self.xn_y
-
-    def twist(self, layer, bridge_layer, bridge_via, half, rows, spans, owner):
-        """Draw two nets that trade rows at the axis.
-
-        rows maps each net to its (left, right) row, spans to its (low, high) x.
-        The owner jogs on its own layer at the axis, the other net bridges over it.
-        """
-        block, center = self.block, self.center
-        for net, (low, high) in spans.items():
-            left_y, right_y = rows[net]
-            if net == owner:
-                block.paint(layer, low - half, left_y - half, center + 0.15, left_y + half)
-                block.paint(layer, center - 0.15, right_y - half, high + half, right_y + half)
-                block.paint(layer, center - 0.15, min(left_y, right_y) - half, center + 0.15,
-                            max(left_y, right_y) + half)
-                continue
-            start, end = snap(center - CROSS_GAP), snap(center + CROSS_GAP)
-            block.paint(layer, low - half, left_y - half, start + half, left_y + half)
-            block.paint(layer, end - half, right_y - half, high + half, right_y + half)
-            bridge_via(start, left_y)
-            bridge_via(end, right_y)
-            block.paint(bridge_layer, start - 0.15, min(left_y, right_y) - 0.15, start + 0.15,
-                        max(left_y, right_y) + 0.15)
-            block.paint(bridge_layer, start - 0.15, right_y - 0.15, end + 0.15, right_y + 0.15)
 
     def draw_clock_routes(self):
         """Bring the clock-gate outputs to stubs above the ring.
@@ -708,12 +850,18 @@ class LatchLayout:
         block.paint("viali", 0.3, 0.21, width - 0.3, 0.38)
         block.paint("metal1", 0, 0.1, width, 0.58)
 
-        # Lay the vdd rail over n taps in the two wells beside the ring
-        for x1, x2 in ((0.3, self.ring_left - TAP_CLEARANCE), (self.ring_right + TAP_CLEARANCE, width - 0.3)):
-            block.paint("nwell", x1, self.p_bottom - 0.55, x2, rail + 0.57)
-            block.tap("nsubdiff", "nsubdiffcont", x1 + 0.2, rail + 0.09, x2 - 0.2, rail + 0.38)
-            block.paint("viali", x1 + 0.4, rail + 0.155, x2 - 0.4, rail + 0.325)
-        block.paint("metal1", 0, rail, width, rail + 0.48)
+        # Lay the vdd rail over an n tap in one well, open where op and on rise through it
+        side_p = min((snap(self.p_top - column.p[1]) for column in self.left + self.right), default=self.p_bottom)
+        block.paint("nwell", 0.3, snap(self.n_top + 0.4), width - 0.3, rail + 0.57)
+        block.paint("nwell", 0.3, snap(side_p - 0.55), self.center - self.core_half, rail + 0.57)
+        block.paint("nwell", self.center + self.core_half, snap(side_p - 0.55), width - 0.3, rail + 0.57)
+        block.tap("nsubdiff", "nsubdiffcont", 0.5, rail + 0.09, width - 0.5, rail + 0.38)
+        gap = 0.115 + 0.14
+        pieces = ((0, self.center - self.spine_x - gap), (self.center - self.spine_x + gap, self.center + self.spine_x - gap),
+                  (self.center + self.spine_x + gap, width))
+        for x1, x2 in pieces:
+            block.paint("metal1", x1, rail, x2, rail + 0.48)
+            block.paint("viali", max(x1, 0.5) + 0.2, rail + 0.155, min(x2, width - 0.5) - 0.2, rail + 0.325)
 
         # Lift both supplies at both ends, so that each input pin runs between a vss and a vdd stub
         for x in (SUPPLY_X, snap(width - OUTER_X)):
@@ -722,96 +870,24 @@ class LatchLayout:
         for x in (OUTER_X, snap(width - SUPPLY_X)):
             block.via1(x, rail + 0.24)
             block.paint("metal2", x - 0.15, self.outer_y[0] - 0.4, x + 0.15, self.height)
-
-        # Screen the input rows from the clock rows above them with a vss row
-        block.via2(SUPPLY_X, self.shield_y)
-        block.paint("metal3", SUPPLY_X - 0.165, self.shield_y - 0.165, width - SUPPLY_X + 0.165,
-                    self.shield_y + 0.165)
         self.pins["vss"] = ("met2", SUPPLY_X)
         self.pins["vdd"] = ("met2", snap(width - SUPPLY_X))
-
-    def draw_tracks(self):
-        # Run every track the same distance either side of the axis
-        reach = {net: max(abs(x - self.center) for x in xs) for net, xs in self.track_x.items()}
-        for pair in TWINS:
-            reach.update(dict.fromkeys(pair, max(reach[net] for net in pair)))
-        for net in ("tail", "sl"):
-            y = self.tracks[net][0]
-            self.block.paint("metal3", self.center - reach[net] - 0.165, y - 0.165,
-                             self.center + reach[net] + 0.165, y + 0.165)
-
-        # Twist each p and n pair at the axis. The op and on bridges run along the lower row to
-        # keep their metal2 away from the input rows above.
-        for pair in TWINS:
-            rows = self.tracks[pair[0]]
-            extents = ((self.center - reach[pair[0]] - 0.165, self.center + reach[pair[0]] + 0.165),) * 2
-            self.cross(pair, "metal3", 0.165, rows, extents, (self.block.via3, "metal4"),
-                       (self.block.via2, "metal2"), self.vias, 0.5, upper=pair != ("op", "on"),
-                       copy=(self.block.via2, "metal2"), reach=reach[pair[0]] - 1.0)
-
-        # Name the latch nodes at the far ends of their tracks
-        for net, side in (("qi", 1), ("qbi", -1)):
-            x = self.center + side * reach[net]
-            self.block.label(net, "metal3", x, self.track_y(net, x))
-
-    def cross(self, pair, layer, half, rows, extents, up, down, obstacles, clearance, upper=True, copy=None,
-              reach=2.0):
-        """Swap the rows of two nets with a gap of the same size in both rows.
-
-        The net on the lower row at the left bridges on the layer above and the other net on the
-        layer below, both along one row (the upper one unless told). The first net also gets a
-        short stub on the layer below, so that both carry some of it beside the gap.
-        """
-        block = self.block
-        low, high = rows
-        size = CROSS_HALF
-
-        # Move the crossing off the axis only when a via or riser is in the way
-        def clear(x):
-            return all(abs(other_x - x) >= size + clearance or not low - 0.4 < other_y < high + 0.4
-                       for other_x, other_y in obstacles)
-
-        candidates = (snap(self.center + sign * step * 0.05) for step in range(int(reach / 0.05))
-                      for sign in (1, -1))
-        x = next((x for x in candidates if clear(x)), None)
-        if x is None:
-            raise ValueError(f"no room to cross {pair[0]} and {pair[1]}")
-        start, end = snap(x - size), snap(x + size)
-
-        # Rows either side of the gap
-        for y, (outer_left, outer_right) in zip(rows, extents):
-            block.paint(layer, outer_left, y - half, start, y + half)
-            block.paint(layer, end, y - half, outer_right, y + half)
-
-        # Bridge the nets along one row, the upper net turning at the start or the end
-        along, other = (high, low) if upper else (low, high)
-        up_turn, down_turn = (start, end) if upper else (end, start)
-        for (via, bridge), turn in ((up, up_turn), (down, down_turn)):
-            width = BRIDGE_HALF[bridge]
-            via(turn, other)
-            via(start + end - turn, along)
-            block.paint(bridge, turn - width, low - width, turn + width, high + width)
-            block.paint(bridge, start - width, along - width, end + width, along + width)
-
-        # Give the upper net its stub of the lower layer
-        if copy:
-            via, bridge = copy
-            width = BRIDGE_HALF[bridge]
-            step = 0.35 if along > other else -0.35
-            via(up_turn, other)
-            block.paint(bridge, up_turn - width, other, up_turn + width, along - step)
 
     def draw(self):
         self.plan()
         self.draw_rails()
-        previous = None
-        for column in self.left + self.right:
-            self.draw_column(column, previous)
-            previous = column
-        self.draw_stacks()
-        self.draw_buffers()
         self.draw_pair()
-        self.draw_tracks()
+        self.draw_inputs()
+        self.draw_core()
+        self.draw_logic()
+        for columns in (self.left, self.right):
+            previous = None
+            for column in columns:
+                self.draw_column(column, previous)
+                previous = column
+        sl = next((column for column in self.right if column.p and column.p[4] == "sl"), None)
+        if sl is not None:
+            self.draw_sl_feed(sl)
         self.draw_clock_routes()
         pins = {net: (layer, snap(self.block.x0 + x)) for net, (layer, x) in self.pins.items()}
         return {"width": self.width, "height": self.height, "pins": pins}
