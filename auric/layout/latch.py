@@ -34,8 +34,10 @@ PAIR_BOTTOM = 1.2
 INPUT_PITCH = 1.0
 DEVICE_SPACE = 0.27
 CROSS_PITCH = 0.9
-ROW_WIDTH = 0.26
-SPINE_CLEAR = 0.5
+ROW_WIDTH = 0.23
+SPINE_CLEAR = 0.8
+RAIL_CLEAR = 0.6
+WELL_SPACE = 0.52
 QUAD_PITCH = 0.33
 
 PINS_UP = ("xp", "xn", "s1", "s1b", "s1a", "s1ab", "s2", "s2b", "vdd", "vss")
@@ -343,12 +345,20 @@ class LatchLayout:
                 x = snap(x + fingers[-1].l / 2 + DIFF_MARGIN + FINGER_SPACE + l / 2 + DIFF_MARGIN)
             counts[letter] += 1
             name = {"A": "minp", "B": "minn", "D": "mdummy"}[letter] + f"_{counts[letter]}"
-
-            # Turn the fingers so that the end drains face out and the others face a drain of their own side
-            fingers.append(Finger(letter, name, w, l, x, -1 if index % 2 else 1))
+            fingers.append(Finger(letter, name, w, l, x, 1))
         middle = snap((fingers[0].offset + fingers[-1].offset) / 2)
         for finger in fingers:
             finger.offset = snap(finger.offset - middle)
+
+        # Turn each drain to a drain of its own side, or else inward onto a tail contact
+        for index in range(1, len(fingers) - 1):
+            finger = fingers[index]
+            if fingers[index + 1].letter == finger.letter:
+                finger.drain = 1
+            elif fingers[index - 1].letter == finger.letter:
+                finger.drain = -1
+            else:
+                finger.drain = -1 if finger.offset > 1e-6 else 1
         self.fingers = fingers
         live = fingers[1:-1]
 
@@ -397,10 +407,12 @@ class LatchLayout:
         self.cross_x = snap(self.exit_x - cross_nl / 2 - CONTACT_SHIFT)
         self.spine_x = snap(self.cross_x - cross_nl / 2 - CONTACT_SHIFT)
 
-        # Output resets between the spines, p cross pair and drain resets outward
+        # Output resets between the spines with the p cross pair outside them; the drain resets stand in a
+        # well beside the n cross pair
         self.reset_x = snap(max(DEVICE_SPACE / 2 + reset_half, self.spine_x - reset_l / 2 - CONTACT_SHIFT))
         self.cross_p_x = snap(self.reset_x + reset_half + DEVICE_SPACE + cross_half)
-        self.reset_d_x = snap(self.cross_p_x + cross_half + DEVICE_SPACE + reset_half)
+        self.reset_d_x = snap(self.cross_x + cross_nl / 2 + DIFF_MARGIN + WELL_SPACE + reset_half)
+        self.reset_strap = snap(self.reset_d_x + reset_l / 2 + CONTACT_SHIFT + 0.4)
 
         # Stack the n row, the crossing rows and the p row over the input rows
         self.n_bottom = snap(self.input_rows[1] + 0.4)
@@ -410,7 +422,7 @@ class LatchLayout:
         self.p_top = snap(self.p_bottom + max(cross_pw, reset_w))
         self.cross_contact = snap(self.spine_x - 0.4)
         self.sl_row = (snap(self.p_top + 0.25), snap(self.p_top + 0.42))
-        self.sl_x = snap(self.reset_d_x + reset_l / 2 + CONTACT_SHIFT + 0.115 + 0.14 + 0.16)
+        self.sl_x = snap(self.cross_p_x + cross_pl / 2 + CONTACT_SHIFT + 0.115 + 0.14 + 0.16)
         self.sl_y = snap(self.p_top - 0.25)
         self.rail_y = snap(self.p_top + 0.55)
 
@@ -420,16 +432,17 @@ class LatchLayout:
             raise ValueError(f"latch.tail.w = {self.tail[0]} cannot be split into two legal halves")
         self.tail_half = tail_half
         self.tail_x = snap(self.ring_half + TAP_CLEARANCE + self.tail[1] / 2 + DIFF_MARGIN)
-        self.core_half = snap(max(self.tail_x + self.tail[1] / 2 + DIFF_MARGIN, self.sl_x + 0.5))
+        self.core_half = snap(max(self.tail_x + self.tail[1] / 2 + DIFF_MARGIN, self.reset_strap + 0.5))
 
     def plan_logic(self):
         wp = max(column.p[1] for cells in self.cells.values() for column in cells)
         wn = max(column.n[1] for cells in self.cells.values() for column in cells)
         self.logic_p = snap(self.rail_y + 0.7)
+        self.logic_top = snap(self.logic_p + wp)
         self.gate_y = snap(self.logic_p + wp + 0.51)
         self.logic_n = snap(self.logic_p + wp + 0.975)
         self.logic_tap = snap(self.logic_n + wn + 0.3)
-        self.quad_rows = (snap(self.gate_y - 0.45), snap(self.gate_y - 0.45 - 2 * QUAD_PITCH))
+        self.quad_rows = (snap(self.gate_y + 0.55 + 2 * QUAD_PITCH), snap(self.gate_y + 0.55))
 
         # Start beside the op and on risers and run outward
         for side, cells in self.cells.items():
@@ -533,14 +546,14 @@ class LatchLayout:
         block.tap("psubdiff", "psubdiffcont", left, self.ring_top, right, self.ring_top + TAP_WIDTH)
         block.label("vss", "locali", (left + right) / 2, self.ring_top + TAP_WIDTH / 2)
 
-        # Take dp and dn from the top of a contact to their gaps and up to the cross pair
-        for net, side in (("dp", -1), ("dn", 1)):
-            contact = snap(center + self.exits[net])
-            x = snap(center + side * self.exit_x)
-            block.mcon(contact, self.exit_y, 0.115, 0.145)
-            block.paint("metal1", min(contact, x) - 0.115, self.exit_y - 0.145, max(contact, x) + 0.115,
-                        self.exit_y + 0.145)
-            block.paint("metal1", x - 0.115, self.exit_y, x + 0.115, self.n_bottom)
+        # Take dp up from its row, and dn over the dp row from the top of a contact, through their gaps
+        x = snap(center - self.exit_x)
+        block.paint("metal1", x - 0.115, self.drain_y["dp"], x + 0.115, self.n_bottom)
+        contact, x = snap(center + self.exits["dn"]), snap(center + self.exit_x)
+        block.mcon(contact, self.exit_y, 0.115, 0.145)
+        block.paint("metal1", min(contact, x) - 0.115, self.exit_y - 0.145, max(contact, x) + 0.115,
+                    self.exit_y + 0.145)
+        block.paint("metal1", x - 0.115, self.exit_y, x + 0.115, self.n_bottom)
 
     def input_y(self, net, x):
         left = x < self.center + self.input_cross
@@ -605,8 +618,8 @@ class LatchLayout:
             p_device = block.device(names["cross_p"], "pfet_01v8", cross_pw, cross_pl, at(self.cross_p_x),
                                     self.p_bottom, "bottom")
             reset = block.device(names["reset"], "pfet_01v8", reset_w, reset_l, at(self.reset_x), reset_bottom, "top")
-            reset_d = block.device(names["reset_d"], "pfet_01v8", reset_w, reset_l, at(self.reset_d_x), reset_bottom,
-                                   "top")
+            reset_d = block.device(names["reset_d"], "pfet_01v8", reset_w, reset_l, at(self.reset_d_x),
+                                   snap(n_device.top - reset_w), "top")
 
             # The drain spine runs from the n cross device into the output reset beside it
             spine = at(self.spine_x)
@@ -626,16 +639,21 @@ class LatchLayout:
             far = snap(center - side * self.spine_x)
             block.paint("metal1", min(contact, far) - 0.115, y - 0.115, max(contact, far) + 0.115, y + 0.115)
 
-            # The drain node runs out to its reset
-            link = snap(n_device.top - 0.2)
+            # The drain node reaches its reset beside the n cross device
+            link = snap((reset_d.bottom + reset_d.top) / 2)
             source, node = n_device.column(side), reset_d.column(-side)
             block.paint("metal1", min(source, node) - 0.115, link - 0.115, max(source, node) + 0.115, link + 0.115)
-            block.paint("metal1", node - 0.115, link, node + 0.115, reset_d.bottom)
+            block.paint("nwell", reset_d.x - reset_l / 2 - DIFF_MARGIN - 0.18, reset_d.bottom - 0.18,
+                        reset_d.x + reset_l / 2 + DIFF_MARGIN + 0.18, snap(self.n_top + 0.45))
 
-            # Tie the p sources up to the vdd rail
-            for device, strip in ((p_device, side), (reset, -side), (reset_d, side)):
+            # Tie the p sources up to the vdd rail, the drain reset's around its gate contact
+            for device, strip in ((p_device, side), (reset, -side)):
                 x = device.column(strip)
                 block.paint("metal1", x - 0.115, device.top, x + 0.115, self.rail_y + 0.2)
+            x, strap = reset_d.column(side), at(self.reset_strap)
+            block.paint("metal1", min(x, strap) - 0.115, reset_d.top - 0.055, max(x, strap) + 0.115,
+                        reset_d.top + 0.175)
+            block.paint("metal1", strap - 0.115, reset_d.top - 0.055, strap + 0.115, self.rail_y + 0.2)
 
             # Tail half beside the ring, fed from the tail row under the fingers
             tail_x = at(self.tail_x)
@@ -646,12 +664,18 @@ class LatchLayout:
             block.paint("metal1", min(row_end, drain) - 0.115, self.tail_y - 0.115, max(row_end, drain) + 0.115,
                         self.tail_y + 0.115)
 
-            # sl reaches the tail gate from the end of the reset row
+            # sl reaches the tail gate, the drain reset and the end of the reset row
             contact = snap(tail.top + 0.4)
             block.paint("locali", tail_x - 0.085, tail.pad[0], tail_x + 0.085, contact + 0.085)
             block.mcon(tail_x, contact, 0.16, 0.16)
             block.via1(tail_x, contact)
             block.paint("metal2", tail_x - 0.15, contact, tail_x + 0.15, self.sl_y + 0.15)
+            contact = snap(reset_d.top + 0.6)
+            block.paint("locali", reset_d.x - 0.085, reset_d.pad[0], reset_d.x + 0.085, contact + 0.085)
+            block.mcon(reset_d.x, contact, 0.16, 0.16)
+            block.via1(reset_d.x, contact)
+            block.paint("metal2", min(reset_d.x, tail_x) - 0.15, contact - 0.15, max(reset_d.x, tail_x) + 0.15,
+                        contact + 0.15)
             end = at(self.sl_x)
             block.paint("metal2", min(end, tail_x) - 0.15, self.sl_y - 0.15, max(end, tail_x) + 0.15,
                         self.sl_y + 0.15)
@@ -680,7 +704,7 @@ class LatchLayout:
                 n_name, p_name = cell.names
                 _, wn, ln, n_source, n_drain = cell.n
                 _, wp, lp, p_source, p_drain = cell.p
-                p_device = block.device(p_name, "pfet_01v8", wp, lp, cell.x, self.logic_p, "top")
+                p_device = block.device(p_name, "pfet_01v8", wp, lp, cell.x, snap(self.logic_top - wp), "top")
                 n_device = block.device(n_name, "nfet_01v8", wn, ln, cell.x, self.logic_n, "bottom")
                 cell.devices = (n_device, p_device)
                 pad_half = max(0.165, ln / 2, lp / 2)
@@ -731,33 +755,42 @@ class LatchLayout:
             spine = snap(self.center + side * self.spine_x)
             block.paint("metal1", spine - 0.115, snap(self.p_top - 0.1), spine + 0.115, self.gate_y)
 
-        # Each latch node crosses to the far NAND gate on its own metal3 row
-        for side, row in ((-1, 0), (1, 1)):
+        # Each latch node runs on the upper row from its own NAND and reaches the far NAND gate on the lower
+        # row, so both rows carry both nodes. qbi turns down on metal3 at the axis and qi bridges over it.
+        high, low = self.quad_rows
+        middle = snap((high + low) / 2)
+        for side in (-1, 1):
             source = self.cells[side][3].output
             target = self.cells[-side][3].gate_x
-            y = self.quad_rows[row]
-            for x in (source, target):
-                block.via1(x, y)
+            for x, y in ((source, high), (target, low)):
+                block.via1(x, self.gate_y)
+                block.paint("metal2", x - 0.15, self.gate_y, x + 0.15, y)
                 block.via2(x, y)
-            block.paint("metal3", min(source, target) - 0.165, y - 0.165, max(source, target) + 0.165, y + 0.165)
-            block.paint("metal1", target - 0.13, min(y, self.gate_y), target + 0.13, max(y, self.gate_y))
             block.label(self.cells[side][3].p[4], "metal1", source, self.gate_y)
+        turn, start, end = snap(self.center - 0.35), snap(self.center - 1.05), snap(self.center + 0.35)
+        qbi, qi = self.cells[-1][3].output, self.cells[1][3].output
+        block.paint("metal3", qbi - 0.165, high - 0.165, turn + 0.165, high + 0.165)
+        block.paint("metal3", turn - 0.165, low - 0.165, turn + 0.165, high + 0.165)
+        block.paint("metal3", turn - 0.165, low - 0.165, self.cells[1][3].gate_x + 0.165, low + 0.165)
+        block.paint("metal3", end - 0.165, high - 0.165, qi + 0.165, high + 0.165)
+        block.via3(end, high)
+        block.paint("metal4", end - 0.17, middle - 0.17, end + 0.17, high + 0.17)
+        block.paint("metal4", start - 0.17, middle - 0.17, end + 0.17, middle + 0.17)
+        block.paint("metal4", start - 0.17, low - 0.17, start + 0.17, middle + 0.17)
+        block.via3(start, low)
+        block.paint("metal3", self.cells[-1][3].gate_x - 0.165, low - 0.165, start + 0.165, low + 0.165)
 
         # Tap over the n devices, tied to the vss riser on metal3
         left = min(cell.x for cells in self.cells.values() for cell in cells) - 0.6
         right = max(cell.x for cells in self.cells.values() for cell in cells) + 0.6
         tap = self.logic_tap
         block.tap("psubdiff", "psubdiffcont", left, tap, right, tap + TAP_WIDTH)
-        block.paint("metal1", left, self.vss_y - 0.2, right, self.vss_y + 0.2)
-        block.via1(self.center, self.vss_y)
-        block.via2(self.center, self.vss_y)
-        block.paint("metal3", SUPPLY_X - 0.165, self.vss_y - 0.165, self.width - SUPPLY_X + 0.165,
-                    self.vss_y + 0.165)
-        block.via2(SUPPLY_X, self.vss_y)
+        block.paint("metal1", 0, self.vss_y - 0.2, self.width, self.vss_y + 0.2)
+        for x in (SUPPLY_X, snap(self.width - OUTER_X)):
+            block.via1(x, self.vss_y)
 
         # Well over the p devices
-        block.paint("nwell", left, self.rail_y - 0.15, right,
-                    snap(self.logic_p + max(cell.p[1] for cells in self.cells.values() for cell in cells) + 0.2))
+        block.paint("nwell", left, self.rail_y - 0.15, right, snap(self.logic_top + 0.2))
 
     # Clock gates beside the core
 
@@ -856,9 +889,8 @@ class LatchLayout:
         block.paint("nwell", 0.3, snap(side_p - 0.55), self.center - self.core_half, rail + 0.57)
         block.paint("nwell", self.center + self.core_half, snap(side_p - 0.55), width - 0.3, rail + 0.57)
         block.tap("nsubdiff", "nsubdiffcont", 0.5, rail + 0.09, width - 0.5, rail + 0.38)
-        gap = 0.115 + 0.14
-        pieces = ((0, self.center - self.spine_x - gap), (self.center - self.spine_x + gap, self.center + self.spine_x - gap),
-                  (self.center + self.spine_x + gap, width))
+        outer, inner = snap(self.spine_x + 0.115 + RAIL_CLEAR), snap(self.spine_x - 0.115 - 0.2)
+        pieces = ((0, self.center - outer), (self.center - inner, self.center + inner), (self.center + outer, width))
         for x1, x2 in pieces:
             block.paint("metal1", x1, rail, x2, rail + 0.48)
             block.paint("viali", max(x1, 0.5) + 0.2, rail + 0.155, min(x2, width - 0.5) - 0.2, rail + 0.325)
