@@ -34,7 +34,7 @@ PAIR_BOTTOM = 1.2
 INPUT_PITCH = 1.0
 DEVICE_SPACE = 0.27
 CROSS_PITCH = 0.9
-ROW_WIDTH = 0.23
+ROW_WIDTH = 0.14
 SPINE_CLEAR = 0.8
 RAIL_CLEAR = 0.6
 WELL_SPACE = 0.52
@@ -494,6 +494,8 @@ class LatchLayout:
         self.clock_y = [snap(self.shield_y + (index + 1) * TRACK_PITCH) for index in range(CLOCK_ROWS)]
         self.vss_y = snap(self.logic_tap + TAP_WIDTH / 2)
         self.height = snap(max(self.clock_y[-1] + 0.465, self.logic_tap + TAP_WIDTH + 0.3))
+        self.input_x = snap(self.logic_half + 0.5)
+        self.input_top = snap(self.height - 0.5)
 
     # Input pair
 
@@ -525,12 +527,15 @@ class LatchLayout:
             # Contact the drain on its row and drop the source to the tail row
             drain = snap(center + finger.strip(finger.drain))
             rows.setdefault(finger.drain_net, []).append(drain)
-            block.mcon(drain, self.drain_y[finger.drain_net], 0.115, half)
+            block.mcon(drain, self.drain_y[finger.drain_net], 0.145, 0.115)
             source = snap(center + finger.strip(-finger.drain))
             block.paint("locali", source - 0.085, self.tail_y - 0.085, source + 0.085, device.bottom)
             tails.append(source)
 
-        # Drain rows, tail row and the tail's way out under the fingers
+        # Drain rows, the dn row as long as the dp row over the fingers it crosses, so both see alike
+        # gates and tail contacts; then the tail row and the tail's way out under the fingers
+        reach = max(abs(x - center) for x in rows["dp"]) - 0.23
+        rows["dn"] += [snap(center - reach), snap(center + reach)]
         for net, xs in rows.items():
             y = self.drain_y[net]
             block.paint("metal1", min(xs) - 0.145, y - half, max(xs) + 0.145, y + half)
@@ -593,12 +598,19 @@ class LatchLayout:
         block.paint("metal2", end - 0.15, low, end + 0.15, middle)
         block.paint("metal2", end - 0.15, low - 0.15, exit_n + 0.15, low + 0.15)
 
-        # Out past the ring on metal3 to the pins at the block ends
-        for x, pin in ((exit_p, PIN_X), (exit_n, snap(self.width - PIN_X))):
+        # Out past the ring, up on metal4 beside the logic row and along the top to the pins at the block ends
+        for x, up, pin in ((exit_p, snap(self.center - self.input_x), PIN_X),
+                           (exit_n, snap(self.center + self.input_x), snap(self.width - PIN_X))):
             block.via2(x, low)
-            block.paint("metal3", min(x, pin) - 0.165, low - 0.165, max(x, pin) + 0.165, low + 0.165)
-            block.via2(pin, low)
-            block.paint("metal2", pin - 0.15, low - 0.16, pin + 0.15, self.height)
+            block.paint("metal3", min(x, up) - 0.165, low - 0.165, max(x, up) + 0.165, low + 0.165)
+            block.via3(up, low)
+            block.paint("metal4", up - 0.17, low - 0.17, up + 0.17, self.input_top + 0.17)
+            block.paint("metal4", min(up, pin) - 0.17, self.input_top - 0.17, max(up, pin) + 0.17,
+                        self.input_top + 0.17)
+            block.via3(pin, self.input_top)
+            block.via2(pin, self.input_top)
+            block.square("metal3", pin, self.input_top, 0.25)
+            block.paint("metal2", pin - 0.15, self.input_top - 0.16, pin + 0.15, self.height)
         self.pins["xp"] = ("met2", PIN_X)
         self.pins["xn"] = ("met2", snap(self.width - PIN_X))
 
