@@ -141,6 +141,7 @@ class Finger:
     l: float
     offset: float
     drain: int
+    pad: float = 0.0
 
     @property
     def net(self):
@@ -377,7 +378,7 @@ class LatchLayout:
         top = snap(self.finger_center + max(finger.w for finger in fingers) / 2)
 
         # Close the ring over the gate pads, and run the input rows above it
-        self.ring_top = snap(top + 0.6)
+        self.ring_top = snap(top + 0.66)
         self.input_rows = (snap(top + 0.6), snap(top + 0.6 + INPUT_PITCH))
         edge = fingers[-1].offset + fingers[-1].l / 2 + DIFF_MARGIN
         self.ring_half = snap(edge + TAP_CLEARANCE + TAP_WIDTH)
@@ -504,6 +505,7 @@ class LatchLayout:
         half = ROW_WIDTH / 2
         rows = {}
         tails = []
+        self.risers = {}
         for finger in self.fingers:
             x = snap(center + finger.offset)
             bottom = snap(self.finger_center - finger.w / 2)
@@ -517,13 +519,7 @@ class LatchLayout:
                     block.paint("locali", column - 0.085, 0.3, column + 0.085, device.bottom)
                 continue
 
-            # Raise the gate to its input row
-            y = self.input_y(finger.net, x)
-            block.mcon(x, device.pad_y, 0.13, 0.145)
-            block.paint("metal1", x - 0.13, device.pad_y, x + 0.13, y)
-            block.via1(x, y)
-            block.label(finger.net, "metal1", x, device.pad_y)
-
+            finger.pad = device.pad_y
             # Contact the drain on its row and drop the source to the tail row
             drain = snap(center + finger.strip(finger.drain))
             rows.setdefault(finger.drain_net, []).append(drain)
@@ -531,6 +527,31 @@ class LatchLayout:
             source = snap(center + finger.strip(-finger.drain))
             block.paint("locali", source - 0.085, self.tail_y - 0.085, source + 0.085, device.bottom)
             tails.append(source)
+
+        # Join neighbouring gates of one input on poly and raise each group to its input row
+        runs = []
+        for finger in self.fingers[1:-1]:
+            if runs and runs[-1][-1].letter == finger.letter:
+                runs[-1].append(finger)
+            else:
+                runs.append([finger])
+        for run in runs:
+            first, last = run[0], run[-1]
+            x = snap(center + (first.offset + last.offset) / 2)
+            net, y = first.net, self.input_y(first.net, x)
+            contact = first.pad
+            if len(run) > 1:
+                top = snap(self.finger_center + first.w / 2)
+                contact = snap(top + 0.335)
+                block.paint("poly", center + first.offset - 0.165, top + 0.11, center + last.offset + 0.165, top + 0.44)
+                block.paint("poly", x - 0.165, contact - 0.165, x + 0.165, contact + 0.165)
+                block.paint("locali", x - 0.165, contact - 0.085, x + 0.165, contact + 0.085)
+                block.square("polycont", x, contact, 0.085)
+            block.mcon(x, contact, 0.13, 0.145)
+            block.paint("metal1", x - 0.13, contact, x + 0.13, y)
+            block.via1(x, y)
+            block.label(net, "metal1", x, contact)
+            self.risers.setdefault(net, []).append(x)
 
         # Drain rows, the dn row as long as the dp row over the fingers it crosses, so both see alike
         # gates and tail contacts; then the tail row and the tail's way out under the fingers
@@ -561,7 +582,7 @@ class LatchLayout:
         block.paint("metal1", x - 0.115, self.exit_y, x + 0.115, self.n_bottom)
 
     def input_y(self, net, x):
-        left = x < self.center + self.input_cross
+        left = x < self.center + self.input_cross - 1e-6
         low, high = self.input_rows
         return low if (net == "xp") == left else high
 
@@ -575,10 +596,7 @@ class LatchLayout:
         low, high = self.input_rows
         middle = snap((low + high) / 2)
         cross = snap(self.center + self.input_cross)
-        risers = {}
-        for finger in self.fingers[1:-1]:
-            x = snap(self.center + finger.offset)
-            risers.setdefault(finger.net, []).append(x)
+        risers = self.risers
 
         # xp: lower row on the left, up at the crossing, upper row on the right
         exit_p = snap(self.ring_left - 0.15)
