@@ -222,13 +222,6 @@ class Block:
             self.paint(contact, x1 + 0.06, y1 + 0.12, x2 - 0.06, y2 - 0.12)
         self.paint("locali", x1, y1, x2, y2)
 
-    def wire(self, layer, x1, y1, x2, y2, half):
-        """A straight wire between two points on one axis."""
-        if abs(y1 - y2) < 1e-9:
-            self.paint(layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
-        else:
-            self.paint(layer, x1 - half, min(y1, y2), x1 + half, max(y1, y2))
-
 
 def tcl_procedures(script):
     # Generate each device size once, then place copies by the device origin
@@ -252,10 +245,8 @@ def tcl_procedures(script):
 
 # Names of the two halves of the core, p side on the left
 SIDES = {
-    -1: {"drain": "dp", "out": "op", "cross": "mcnp", "cross_p": "mcpp", "reset": "mrop", "reset_d": "mrdp",
-         "tail": "mtailp"},
-    1: {"drain": "dn", "out": "on", "cross": "mcnn", "cross_p": "mcpn", "reset": "mron", "reset_d": "mrdn",
-        "tail": "mtailn"},
+    -1: {"out": "op", "cross": "mcnp", "cross_p": "mcpp", "reset": "mrop", "reset_d": "mrdp", "tail": "mtailp"},
+    1: {"out": "on", "cross": "mcnn", "cross_p": "mcpn", "reset": "mron", "reset_d": "mrdn", "tail": "mtailn"},
 }
 
 
@@ -291,7 +282,7 @@ class LatchLayout:
                        p=("pfet_01v8", second_wp, second_l, "vdd", output)),
             ]
 
-        # The clock gates stand in columns on either side of the core, left list outward in
+        # Clock gates beside the core, the left list from the outside in
         left = gate_pair("clk1", "s1b", "s1") + gate_pair("clk1a", "s1ab", "s1a")
         right = gate_pair("clk2", "s2b", "s2") + gate_pair("clkl", "slb", "sl")
         return left, right
@@ -351,7 +342,7 @@ class LatchLayout:
         for finger in fingers:
             finger.offset = snap(finger.offset - middle)
 
-        # Turn each drain to a drain of its own side, or else inward onto a tail contact
+        # Face each drain to a drain of its own side, or else inward to a tail contact
         for index in range(1, len(fingers) - 1):
             finger = fingers[index]
             if fingers[index + 1].letter == finger.letter:
@@ -377,45 +368,42 @@ class LatchLayout:
                              "or latch.input_n.w")
         top = snap(self.finger_center + max(finger.w for finger in fingers) / 2)
 
-        # Close the ring over the gate pads, and run the input rows above it
+        # Ring over the gate pads, input rows on it
         self.ring_top = snap(top + 0.66)
         self.input_rows = (snap(top + 0.6), snap(top + 0.6 + INPUT_PITCH))
         edge = fingers[-1].offset + fingers[-1].l / 2 + DIFF_MARGIN
         self.ring_half = snap(edge + TAP_CLEARANCE + TAP_WIDTH)
 
-        # Cross the input rows between the two middle fingers
+        # Input rows cross between the middle fingers
         offsets = [finger.offset for finger in live]
         right = min(offset for offset in offsets if offset > 1e-6)
         left = max(offset for offset in offsets if offset < right - 1e-6)
         self.input_cross = snap((left + right) / 2)
 
     def plan_core(self):
-        cross_nw, cross_nl = self.cross_n
+        _, cross_nl = self.cross_n
         cross_pw, cross_pl = self.cross_p
         reset_w, reset_l = self.reset
         reset_half = reset_l / 2 + DIFF_MARGIN
         cross_half = cross_pl / 2 + DIFF_MARGIN
 
-        # dp and dn leave the pair through the two gaps next to the middle one, past one xp and one xn
-        # riser each, and rise into the outer contacts of the n cross pair
+        # dp and dn rise through mirrored gaps beside the middle fingers, where each passes one xp and one
+        # xn riser, so that their swing kicks both inputs alike
         live = self.fingers[1:-1]
         gaps = sorted(snap((a.offset + b.offset) / 2) for a, b in zip(live, live[1:]))
         self.exit_x = min(gap for gap in gaps if gap > 1.0)
-        strips = {net: [finger.strip(finger.drain) for finger in live if finger.drain_net == net]
-                  for net in ("dp", "dn")}
-        self.exits = {"dp": min(strips["dp"], key=lambda x: (abs(x + self.exit_x), -x)),
-                      "dn": min(strips["dn"], key=lambda x: (abs(x - self.exit_x), x))}
+        strips = [finger.strip(finger.drain) for finger in live if finger.drain_net == "dn"]
+        self.dn_exit = min(strips, key=lambda x: (abs(x - self.exit_x), x))
         self.cross_x = snap(self.exit_x - cross_nl / 2 - CONTACT_SHIFT)
         self.spine_x = snap(self.cross_x - cross_nl / 2 - CONTACT_SHIFT)
 
-        # Output resets between the spines with the p cross pair outside them; the drain resets stand in a
-        # well beside the n cross pair
+        # Output resets between the spines, drain resets in a well beside the n cross pair
         self.reset_x = snap(max(DEVICE_SPACE / 2 + reset_half, self.spine_x - reset_l / 2 - CONTACT_SHIFT))
         self.cross_p_x = snap(self.reset_x + reset_half + DEVICE_SPACE + cross_half)
         self.reset_d_x = snap(self.cross_x + cross_nl / 2 + DIFF_MARGIN + WELL_SPACE + reset_half)
         self.reset_strap = snap(self.reset_d_x + reset_l / 2 + CONTACT_SHIFT + 0.4)
 
-        # Stack the n row, the crossing rows and the p row over the input rows
+        # n row, crossing rows and p row
         self.n_bottom = snap(self.input_rows[1] + 0.4)
         self.n_top = snap(self.n_bottom + self.cross_n[0])
         self.cross_rows = {"op": snap(self.n_top + 0.41), "on": snap(self.n_top + 0.41 + CROSS_PITCH)}
@@ -427,7 +415,7 @@ class LatchLayout:
         self.sl_y = snap(self.p_top - 0.25)
         self.rail_y = snap(self.p_top + 0.55)
 
-        # The tail halves stand outside the ring on the vss rail
+        # Tail halves beside the ring
         tail_half = snap(self.tail[0] / 2)
         if tail_half < NFET_MIN_W:
             raise ValueError(f"latch.tail.w = {self.tail[0]} cannot be split into two legal halves")
@@ -445,7 +433,7 @@ class LatchLayout:
         self.logic_tap = snap(self.logic_n + wn + 0.3)
         self.quad_rows = (snap(self.gate_y + 0.55 + 2 * QUAD_PITCH), snap(self.gate_y + 0.55))
 
-        # Start beside the op and on risers and run outward
+        # From the op and on risers outward
         for side, cells in self.cells.items():
             x = None
             for cell in cells:
@@ -459,7 +447,7 @@ class LatchLayout:
         self.logic_half = snap(x + previous + 0.5)
 
     def plan_sides(self):
-        # Keep the clock stubs beside the ring clear of the side columns
+        # Side columns clear of the clock stubs beside the ring
         self.stub_side = -1
         inner = max(self.core_half, self.logic_half)
         if any(column.p[4] in PINS_UP for column in self.left + self.right):
@@ -519,8 +507,8 @@ class LatchLayout:
                     block.paint("locali", column - 0.085, 0.3, column + 0.085, device.bottom)
                 continue
 
+            # Drain to its row, source to the tail row
             finger.pad = device.pad_y
-            # Contact the drain on its row and drop the source to the tail row
             drain = snap(center + finger.strip(finger.drain))
             rows.setdefault(finger.drain_net, []).append(drain)
             block.mcon(drain, self.drain_y[finger.drain_net], 0.145, 0.115)
@@ -528,7 +516,7 @@ class LatchLayout:
             block.paint("locali", source - 0.085, self.tail_y - 0.085, source + 0.085, device.bottom)
             tails.append(source)
 
-        # Join neighbouring gates of one input on poly and raise each group to its input row
+        # Neighbouring gates of one input joined on poly, one riser each
         runs = []
         for finger in self.fingers[1:-1]:
             if runs and runs[-1][-1].letter == finger.letter:
@@ -553,44 +541,45 @@ class LatchLayout:
             block.label(net, "metal1", x, contact)
             self.risers.setdefault(net, []).append(x)
 
-        # Drain rows, the dn row as long as the dp row over the fingers it crosses, so both see alike
-        # gates and tail contacts; then the tail row and the tail's way out under the fingers
+        # The dn row runs as far as the dp row so that both cross the same gates and tail contacts
         reach = max(abs(x - center) for x in rows["dp"]) - 0.23
         rows["dn"] += [snap(center - reach), snap(center + reach)]
         for net, xs in rows.items():
             y = self.drain_y[net]
             block.paint("metal1", min(xs) - 0.145, y - half, max(xs) + 0.145, y + half)
+
+        # Tail row under the fingers
         block.paint("locali", min(tails) - 0.085, self.tail_y - 0.085, max(tails) + 0.085, self.tail_y + 0.085)
         self.tail_ends = {-1: min(tails), 1: max(tails)}
         for x in self.tail_ends.values():
             block.mcon(x, self.tail_y, 0.145, 0.115)
 
-        # Close the guard ring on the tap under the vss rail
+        # Guard ring closed on the rail tap
         left, right = self.ring_left, self.ring_right
         for x in (left, right - TAP_WIDTH):
             block.tap("psubdiff", "psubdiffcont", x, 0.15, x + TAP_WIDTH, self.ring_top)
         block.tap("psubdiff", "psubdiffcont", left, self.ring_top, right, self.ring_top + TAP_WIDTH)
         block.label("vss", "locali", (left + right) / 2, self.ring_top + TAP_WIDTH / 2)
 
-        # Take dp up from its row, and dn over the dp row from the top of a contact, through their gaps
+        # dp up from its row, dn from the top of a contact over the dp row
         x = snap(center - self.exit_x)
         block.paint("metal1", x - 0.115, self.drain_y["dp"], x + 0.115, self.n_bottom)
-        contact, x = snap(center + self.exits["dn"]), snap(center + self.exit_x)
+        contact, x = snap(center + self.dn_exit), snap(center + self.exit_x)
         block.mcon(contact, self.exit_y, 0.115, 0.145)
         block.paint("metal1", min(contact, x) - 0.115, self.exit_y - 0.145, max(contact, x) + 0.115,
                     self.exit_y + 0.145)
         block.paint("metal1", x - 0.115, self.exit_y, x + 0.115, self.n_bottom)
 
     def input_y(self, net, x):
-        left = x < self.center + self.input_cross - 1e-6
+        left = x < self.center + self.input_cross + 1e-6
         low, high = self.input_rows
         return low if (net == "xp") == left else high
 
     def draw_inputs(self):
         """Join the gate risers on two rows that trade places between the middle fingers.
 
-        xp runs on the lower row left of the crossing and xn on the lower row right of it, so each
-        net has two risers to either row. xn bridges over xp on metal3 at the crossing.
+        xp runs on the lower row left of the crossing and xn on the lower row right of it, so the
+        risers of both inputs reach either row. xn bridges over xp on metal3 at the crossing.
         """
         block = self.block
         low, high = self.input_rows
@@ -598,7 +587,7 @@ class LatchLayout:
         cross = snap(self.center + self.input_cross)
         risers = self.risers
 
-        # xp: lower row on the left, up at the crossing, upper row on the right
+        # xp turning up at the crossing
         exit_p = snap(self.ring_left - 0.15)
         exit_n = snap(self.ring_right + 0.15)
         turn = snap(cross)
@@ -606,7 +595,7 @@ class LatchLayout:
         block.paint("metal2", turn - 0.15, low - 0.15, turn + 0.15, high + 0.15)
         block.paint("metal2", turn - 0.15, high - 0.15, max(risers["xp"]) + 0.15, high + 0.15)
 
-        # xn: upper row on the left, down past the crossing, lower row on the right
+        # xn bridging down over it
         start, end = snap(cross - 0.5), snap(cross + 0.5)
         block.paint("metal2", min(risers["xn"]) - 0.15, high - 0.15, start + 0.15, high + 0.15)
         block.paint("metal2", start - 0.15, middle, start + 0.15, high)
@@ -616,7 +605,7 @@ class LatchLayout:
         block.paint("metal2", end - 0.15, low, end + 0.15, middle)
         block.paint("metal2", end - 0.15, low - 0.15, exit_n + 0.15, low + 0.15)
 
-        # Out past the ring, up on metal4 beside the logic row and along the top to the pins at the block ends
+        # Up on metal4 beside the logic row and along the top to the pins
         for x, up, pin in ((exit_p, snap(self.center - self.input_x), PIN_X),
                            (exit_n, snap(self.center + self.input_x), snap(self.width - PIN_X))):
             block.via2(x, low)
@@ -651,14 +640,14 @@ class LatchLayout:
             reset_d = block.device(names["reset_d"], "pfet_01v8", reset_w, reset_l, at(self.reset_d_x),
                                    snap(n_device.top - reset_w), "top")
 
-            # The drain spine runs from the n cross device into the output reset beside it
+            # Drain spine into the output reset
             spine = at(self.spine_x)
             block.paint("metal1", spine - 0.115, n_device.top, spine + 0.115, reset.bottom)
             jumper = snap((reset.bottom + reset.top) / 2)
             block.paint("metal1", min(p_device.column(-side), reset.column(side)) - 0.115, jumper - 0.115,
                         max(p_device.column(-side), reset.column(side)) + 0.115, jumper + 0.115)
 
-            # The gate turns along the crossing row of its net, under its own spine to a contact
+            # Gate along its crossing row, under the own spine
             y = self.cross_rows[other["out"]]
             contact = at(self.cross_contact)
             block.paint("locali", n_device.x - 0.085, n_device.pad[0], n_device.x + 0.085, y + 0.085)
@@ -669,14 +658,14 @@ class LatchLayout:
             far = snap(center - side * self.spine_x)
             block.paint("metal1", min(contact, far) - 0.115, y - 0.115, max(contact, far) + 0.115, y + 0.115)
 
-            # The drain node reaches its reset beside the n cross device
+            # Drain node to its reset
             link = snap((reset_d.bottom + reset_d.top) / 2)
             source, node = n_device.column(side), reset_d.column(-side)
             block.paint("metal1", min(source, node) - 0.115, link - 0.115, max(source, node) + 0.115, link + 0.115)
             block.paint("nwell", reset_d.x - reset_l / 2 - DIFF_MARGIN - 0.18, reset_d.bottom - 0.18,
                         reset_d.x + reset_l / 2 + DIFF_MARGIN + 0.18, snap(self.n_top + 0.45))
 
-            # Tie the p sources up to the vdd rail, the drain reset's around its gate contact
+            # p sources to the vdd rail
             for device, strip in ((p_device, side), (reset, -side)):
                 x = device.column(strip)
                 block.paint("metal1", x - 0.115, device.top, x + 0.115, self.rail_y + 0.2)
@@ -685,7 +674,7 @@ class LatchLayout:
                         reset_d.top + 0.175)
             block.paint("metal1", strap - 0.115, reset_d.top - 0.055, strap + 0.115, self.rail_y + 0.2)
 
-            # Tail half beside the ring, fed from the tail row under the fingers
+            # Tail half
             tail_x = at(self.tail_x)
             tail = block.device(names["tail"], "nfet_01v8", self.tail_half, self.tail[1], tail_x, N_BOTTOM, "top")
             drain, source = tail.column(-side), tail.column(side)
@@ -694,7 +683,7 @@ class LatchLayout:
             block.paint("metal1", min(row_end, drain) - 0.115, self.tail_y - 0.115, max(row_end, drain) + 0.115,
                         self.tail_y + 0.115)
 
-            # sl reaches the tail gate, the drain reset and the end of the reset row
+            # sl to the tail, the drain reset and the reset row
             contact = snap(tail.top + 0.4)
             block.paint("locali", tail_x - 0.085, tail.pad[0], tail_x + 0.085, contact + 0.085)
             block.mcon(tail_x, contact, 0.16, 0.16)
@@ -713,11 +702,11 @@ class LatchLayout:
             block.mcon(end, self.sl_y, 0.16, 0.16)
             block.via1(end, self.sl_y)
 
-        # One sl row over the reset gates
+        # sl row over the output resets
         block.paint("locali", center - self.sl_x - 0.085, self.sl_row[0], center + self.sl_x + 0.085, self.sl_row[1])
 
     def draw_sl_feed(self, column):
-        # Carry sl from its clock gate to the riser over the n-side tail
+        # sl from its clock gate to the n-side riser
         x, target = column.output, snap(self.center + self.tail_x)
         y = self.sl_track
         self.block.via1(x, y)
@@ -727,13 +716,12 @@ class LatchLayout:
 
     def draw_logic(self):
         block = self.block
-        outputs = {}
         for side, cells in self.cells.items():
             previous = None
             for cell in cells:
                 n_name, p_name = cell.names
                 _, wn, ln, n_source, n_drain = cell.n
-                _, wp, lp, p_source, p_drain = cell.p
+                _, wp, lp, _, p_drain = cell.p
                 p_device = block.device(p_name, "pfet_01v8", wp, lp, cell.x, snap(self.logic_top - wp), "top")
                 n_device = block.device(n_name, "nfet_01v8", wn, ln, cell.x, self.logic_n, "bottom")
                 cell.devices = (n_device, p_device)
@@ -751,7 +739,6 @@ class LatchLayout:
                 x_d = p_device.column(cell.drain)
                 if n_drain == p_drain:
                     block.paint("metal1", x_d - 0.115, p_device.top, x_d + 0.115, n_device.bottom)
-                    outputs[n_drain] = x_d
                     cell.output = x_d
                     if n_drain in OUTPUTS:
                         block.label(n_drain, "metal1", x_d, self.gate_y, port=True)
@@ -781,12 +768,12 @@ class LatchLayout:
             block.via1(second.output, y)
             block.paint("metal2", min(a, second.output) - 0.15, y - 0.15, max(a, second.output) + 0.15, y + 0.15)
 
-            # Raise op and on from the spines to the first buffer gate
+            # op or on up to the first buffer gate
             spine = snap(self.center + side * self.spine_x)
             block.paint("metal1", spine - 0.115, snap(self.p_top - 0.1), spine + 0.115, self.gate_y)
 
-        # Each latch node runs on the upper row from its own NAND and reaches the far NAND gate on the lower
-        # row, so both rows carry both nodes. qbi turns down on metal3 at the axis and qi bridges over it.
+        # Each latch node leaves its NAND on the upper row and reaches the far NAND on the lower row, so
+        # both rows carry both nodes. qbi turns down on metal3 at the axis and qi bridges over it.
         high, low = self.quad_rows
         middle = snap((high + low) / 2)
         for side in (-1, 1):
