@@ -683,24 +683,24 @@ class LatchLayout:
             block.paint("metal1", min(row_end, drain) - 0.115, self.tail_y - 0.115, max(row_end, drain) + 0.115,
                         self.tail_y + 0.115)
 
-            # sl to the tail, the drain reset and the reset row
-            contact = snap(tail.top + 0.4)
-            block.paint("locali", tail_x - 0.085, tail.pad[0], tail_x + 0.085, contact + 0.085)
-            block.mcon(tail_x, contact, 0.16, 0.16)
-            block.via1(tail_x, contact)
-            block.paint("metal2", tail_x - 0.15, contact, tail_x + 0.15, self.sl_y + 0.15)
+            # sl from the tail gate to the drain reset, and up to the reset row
+            gate = snap(tail.top + 0.4)
+            block.paint("locali", tail_x - 0.085, tail.pad[0], tail_x + 0.085, gate + 0.085)
+            block.mcon(tail_x, gate, 0.16, 0.16)
+            block.via1(tail_x, gate)
             contact = snap(reset_d.top + 0.6)
+            block.paint("metal2", tail_x - 0.15, gate, tail_x + 0.15, contact + 0.15)
             block.paint("locali", reset_d.x - 0.085, reset_d.pad[0], reset_d.x + 0.085, contact + 0.085)
             block.mcon(reset_d.x, contact, 0.16, 0.16)
             block.via1(reset_d.x, contact)
             block.paint("metal2", min(reset_d.x, tail_x) - 0.15, contact - 0.15, max(reset_d.x, tail_x) + 0.15,
                         contact + 0.15)
             end = at(self.sl_x)
-            block.paint("metal2", min(end, tail_x) - 0.15, self.sl_y - 0.15, max(end, tail_x) + 0.15,
-                        self.sl_y + 0.15)
+            block.paint("metal1", min(end, reset_d.x) - 0.115, contact - 0.115, max(end, reset_d.x) + 0.115,
+                        contact + 0.115)
+            block.paint("metal1", end - 0.115, contact, end + 0.115, self.sl_y)
             block.paint("locali", end - 0.085, self.sl_y, end + 0.085, self.sl_row[1])
-            block.mcon(end, self.sl_y, 0.16, 0.16)
-            block.via1(end, self.sl_y)
+            block.mcon(end, self.sl_y, 0.115, 0.145)
 
         # sl row over the output resets
         block.paint("locali", center - self.sl_x - 0.085, self.sl_row[0], center + self.sl_x + 0.085, self.sl_row[1])
