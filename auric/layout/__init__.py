@@ -26,6 +26,8 @@ PIN_REACH = 0.5
 JOG = 0.75
 TRUNK_CLEAR = 1.5
 TRUNK_APART = 6.0
+# the supply risers stand this far inside the cell edges, clear of the switch rows and the vcm link
+SUPPLY_INSET = 4.84
 
 # via cut areas as Magic draws them, and the metal pad around each
 VIAS = {
@@ -250,6 +252,8 @@ def draw(script, data, workdir, say=print):
     pin_x = {net: snap(pins[net][1]) for net in pins}
     pin_layer = {net: metal(pins[net][0]) for net in pins}
     top_of_latch = snap(latch_height)
+    supply_x = {"vss": snap(min(pin_x["vss"], left + SUPPLY_INSET)),
+                "vdd": snap(max(pin_x["vdd"], right - SUPPLY_INSET))}
 
     # Put each clock's gates under the switches it drives
     gates_y = snap(top_of_latch + GATE_SPACE)
@@ -268,7 +272,7 @@ def draw(script, data, workdir, say=print):
     trunks = {"xp": step, "xn": snap(2 * centre - step)}
 
     # Place the bottom-plate risers in mirror pairs, clear of the clock risers and the trunks
-    long_feeds = crossing + [pin_x["vss"]] + list(trunks.values())
+    long_feeds = crossing + [supply_x["vss"]] + list(trunks.values())
     exits = {}
     for net, image in (("cip", "cin"), ("crp", "crn")):
         low, high = block.span(net)
@@ -304,7 +308,7 @@ def draw(script, data, workdir, say=print):
     spines = array.plan_top_plates(trunks)
     labels = []
     array.draw(canvas, script, exits, jog_y, place)
-    block.draw(canvas, script, place, {net: pin_x[net] for net in ("vdd", "vss")}, (left, right), labels)
+    block.draw(canvas, script, place, supply_x, (left, right), labels)
 
     # Raise the bottom plates to the array exits
     for net, x in exits.items():
@@ -322,12 +326,14 @@ def draw(script, data, workdir, say=print):
         canvas.stack("metal2", "metal4", x, block.gap_y[block.track_of[net]])
         canvas.rect("metal4", min(x, spines[net]) - 0.15, jog_y - 0.15, max(x, spines[net]) + 0.15, jog_y + 0.15)
 
-    # Raise the supplies from the latch pins
+    # Carry the supplies from the latch pins out to their risers
     for net in ("vdd", "vss"):
-        x = pin_x[net]
+        pin, x = pin_x[net], supply_x[net]
         layer = pin_layer[net]
-        extend_pin(canvas, layer, x, top_of_latch)
-        canvas.stack(layer, "metal3", x, channel_y)
+        extend_pin(canvas, layer, pin, top_of_latch)
+        canvas.stack(layer, "metal2", pin, channel_y)
+        canvas.rect("metal2", min(pin, x) - 0.15, channel_y - 0.15, max(pin, x) + 0.15, channel_y + 0.15)
+        canvas.stack("metal2", "metal3", x, channel_y)
         reach = block.riser_reach(net)
         top = array.bottom_m3 + 0.4 if net == "vss" else reach + 0.2
         canvas.rect("metal3", x - switches.RISER / 2, channel_y - 0.2, x + switches.RISER / 2, top)
@@ -352,7 +358,7 @@ def draw(script, data, workdir, say=print):
             canvas.via("via2", x, y)
 
     # Tie the gate tap to the vss riser
-    vss_x = pin_x["vss"]
+    vss_x = supply_x["vss"]
     canvas.rect("metal1", vss_x - 0.2, gates.tap_y - 0.145, gates.span[0] + 0.3, gates.tap_y + 0.145)
     canvas.via("via1", vss_x, gates.tap_y)
     canvas.rect("metal2", vss_x - 0.16, channel_y, vss_x + 0.16, gates.tap_y)
@@ -363,9 +369,9 @@ def draw(script, data, workdir, say=print):
         edge = left if x < centre else right
         turned[edge] += 1
         if edge == left:
-            turn = pin_x["vss"] + turned[edge] * CLOCK_TURN
+            turn = supply_x["vss"] + turned[edge] * CLOCK_TURN
         else:
-            turn = pin_x["vdd"] - turned[edge] * CLOCK_TURN
+            turn = supply_x["vdd"] - turned[edge] * CLOCK_TURN
         low, high = min(x, turn), max(x, turn)
         # A clock that passes a top-plate trunk runs on to the mirror image of its far end, so its edges
         # move xp and xn alike
