@@ -592,9 +592,10 @@ class LatchLayout:
         block.paint("metal2", turn - 0.15, low - 0.15, turn + 0.15, high + 0.15)
         block.paint("metal2", turn - 0.15, high - 0.15, max(risers["xp"]) + 0.15, high + 0.15)
 
-        # xn bridging down over it
+        # xn bridging down over it, its upper row as long as the image of the xp row
         start, end = snap(cross - 0.5), snap(cross + 0.5)
-        block.paint("metal2", min(risers["xn"]) - 0.15, high - 0.15, start + 0.15, high + 0.15)
+        reach = min(min(risers["xn"]), snap(2 * cross - max(risers["xp"])))
+        block.paint("metal2", reach - 0.15, high - 0.15, start + 0.15, high + 0.15)
         block.paint("metal2", start - 0.15, middle, start + 0.15, high)
         block.via2(start, middle)
         block.paint("metal3", start - 0.15, middle - 0.15, end + 0.15, middle + 0.15)
