@@ -181,6 +181,15 @@ def test_pins_mirror_about_the_block_axis():
     assert pins["vss"] < pins["xp"] < pins["xn"] < pins["vdd"]
 
 
+def test_inputs_rise_where_the_level_above_asks():
+    block = latch.draw([], nominal(), 0.0, 0.0, lift=3.0)
+    pins = {net: x for net, (_, x) in block["pins"].items()}
+    assert pins["xp"] == pytest.approx(block["width"] / 2 - 3.0, abs=0.006)
+    assert pins["xn"] == pytest.approx(block["width"] / 2 + 3.0, abs=0.006)
+    with pytest.raises(ValueError):
+        latch.draw([], nominal(), 0.0, 0.0, lift=block["width"] / 2)
+
+
 def test_ports_are_labelled():
     script = draw_script(nominal())
     ports = [line.split()[1] for line, after in zip(script, script[1:])

@@ -244,19 +244,8 @@ def draw(script, data, workdir, say=print):
     right = max(array.x_right, centre + reach, latch_left + latch_width)
     say(f"layout: array {array.columns} x 4 units, {len(block.fingers)} switch fingers")
 
-    # Draw the latch block at the bottom
-    pins = latch.draw(script, data, latch_left, 0.0)["pins"]
-    missing = [net for net in ("xp", "xn", "vdd", "vss") if net not in pins]
-    if missing:
-        raise LayoutError(f"latch block gives no pin for {', '.join(missing)}")
-    pin_x = {net: snap(pins[net][1]) for net in pins}
-    pin_layer = {net: metal(pins[net][0]) for net in pins}
-    top_of_latch = snap(latch_height)
-    supply_x = {"vss": snap(min(pin_x["vss"], left + SUPPLY_INSET)),
-                "vdd": snap(max(pin_x["vdd"], right - SUPPLY_INSET))}
-
     # Put each clock's gates under the switches it drives
-    gates_y = snap(top_of_latch + GATE_SPACE)
+    gates_y = snap(latch_height + GATE_SPACE)
     places = {clock: row_left + (block.place_of([first])[1] + block.place_of([second])[0]) / 2
               for clock, (first, second) in clocks.PLACES.items()}
     outputs = gates.layout(places, gates_y)
@@ -270,6 +259,17 @@ def draw(script, data, workdir, say=print):
     target = min(row_left + sum(resets) / len(resets), centre - TRUNK_APART / 2)
     step = choose_x(target, crossing, [], TRUNK_CLEAR, mirror=centre)
     trunks = {"xp": step, "xn": snap(2 * centre - step)}
+
+    # Draw the latch block at the bottom, its inputs rising under the trunks
+    pins = latch.draw(script, data, latch_left, 0.0, lift=snap(centre - trunks["xp"]))["pins"]
+    missing = [net for net in ("xp", "xn", "vdd", "vss") if net not in pins]
+    if missing:
+        raise LayoutError(f"latch block gives no pin for {', '.join(missing)}")
+    pin_x = {net: snap(pins[net][1]) for net in pins}
+    pin_layer = {net: metal(pins[net][0]) for net in pins}
+    top_of_latch = snap(latch_height)
+    supply_x = {"vss": snap(min(pin_x["vss"], left + SUPPLY_INSET)),
+                "vdd": snap(max(pin_x["vdd"], right - SUPPLY_INSET))}
 
     # Place the bottom-plate risers in mirror pairs, clear of the clock risers and the trunks
     long_feeds = crossing + [supply_x["vss"]] + list(trunks.values())

@@ -250,8 +250,9 @@ SIDES = {
 
 
 class LatchLayout:
-    def __init__(self, block, sizing):
+    def __init__(self, block, sizing, lift=None):
         self.block = block
+        self.lift = lift
         get = lambda key: size(sizing, key)
         self.first = (get("clock.first.wn"), get("clock.first.wp"), get("clock.first.l"))
         self.second = (get("clock.second.wn"), get("clock.second.wp"), get("clock.second.l"))
@@ -584,11 +585,22 @@ class LatchLayout:
         cross = snap(self.center + self.input_cross)
         risers = self.risers
 
+        # Exits at the ring edges, or where the level above wants its input lines
+        if self.lift is None:
+            exit_p, exit_n = snap(self.ring_left - 0.15), snap(self.ring_right + 0.15)
+        else:
+            if not 0.0 < self.lift <= self.ring_half - 0.15:
+                raise ValueError(f"the inputs cannot rise {self.lift} um from the block axis, "
+                                 f"the input rows end {self.ring_half - 0.15} um out")
+            exit_p, exit_n = snap(self.center - self.lift), snap(self.center + self.lift)
+
+        # Lower rows reaching as far out on both sides, each over one riser of the other input
+        outer = max(self.center - exit_p, self.center - min(risers["xp"]), max(risers["xn"]) - self.center)
+        row_p, row_n = snap(self.center - outer), snap(self.center + outer)
+
         # xp turning up at the crossing
-        exit_p = snap(self.ring_left - 0.15)
-        exit_n = snap(self.ring_right + 0.15)
         turn = snap(cross)
-        block.paint("metal2", exit_p - 0.15, low - 0.15, turn + 0.15, low + 0.15)
+        block.paint("metal2", row_p - 0.15, low - 0.15, turn + 0.15, low + 0.15)
         block.paint("metal2", turn - 0.15, low - 0.15, turn + 0.15, high + 0.15)
         block.paint("metal2", turn - 0.15, high - 0.15, max(risers["xp"]) + 0.15, high + 0.15)
 
@@ -601,9 +613,9 @@ class LatchLayout:
         block.paint("metal3", start - 0.15, middle - 0.15, end + 0.15, middle + 0.15)
         block.via2(end, middle)
         block.paint("metal2", end - 0.15, low, end + 0.15, middle)
-        block.paint("metal2", end - 0.15, low - 0.15, exit_n + 0.15, low + 0.15)
+        block.paint("metal2", end - 0.15, low - 0.15, row_n + 0.15, low + 0.15)
 
-        # Straight up on metal4 from the ring edges to the top of the block
+        # Straight up on metal4 to the top of the block
         for net, x in (("xp", exit_p), ("xn", exit_n)):
             block.via2(x, low)
             block.via3(x, low)
@@ -905,6 +917,7 @@ class LatchLayout:
         return {"width": self.width, "height": self.height, "pins": pins}
 
 
-def draw(script, sizing, x0, y0):
+def draw(script, sizing, x0, y0, lift=None):
+    """lift, when given, is how far from the block axis xp and xn rise to the top edge."""
     tcl_procedures(script)
-    return LatchLayout(Block(script, x0, y0), sizing).draw()
+    return LatchLayout(Block(script, x0, y0), sizing, lift).draw()
