@@ -275,3 +275,14 @@ def test_missing_group_is_named():
     del data["latch"]["tail"]
     with pytest.raises(sizing.SizingError, match="latch.tail"):
         latch.draw([], data, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("edits", [(), (("latch.cross_n.w", 2.0), ("latch.cross_n.l", 0.3))])
+def test_spine_lands_on_the_reset_drain_and_exits_miss_the_gate_risers(edits):
+    layout = latch.LatchLayout(latch.Block([], 0.0, 0.0), changed(*edits))
+    layout.draw()
+    reset_l = layout.reset[1]
+    drain = layout.reset_x + reset_l / 2 + latch.CONTACT_SHIFT
+    assert abs(layout.spine_x - drain) < latch.ROW_WIDTH + 0.01
+    risers = [x - layout.center for xs in layout.risers.values() for x in xs]
+    assert all(abs(abs(x) - layout.exit_x) > 0.3 for x in risers)

@@ -391,7 +391,12 @@ class LatchLayout:
         # xn riser, so that their swing kicks both inputs alike
         live = self.fingers[1:-1]
         gaps = sorted(snap((a.offset + b.offset) / 2) for a, b in zip(live, live[1:]))
-        self.exit_x = min(gap for gap in gaps if gap > 1.0)
+        # A longer cross gate pulls the spine in, and the spine must still land on an output reset drain
+        # and no exit may take a gap where a pair of joined gates has its riser
+        lowest = DEVICE_SPACE / 2 + reset_half + reset_l / 2 + CONTACT_SHIFT - ROW_WIDTH
+        joined = {snap((a.offset + b.offset) / 2) for a, b in zip(live, live[1:]) if a.letter == b.letter}
+        self.exit_x = min(gap for gap in gaps
+                          if gap > 1.0 and gap - cross_nl - 2 * CONTACT_SHIFT > lowest and gap not in joined)
         strips = [finger.strip(finger.drain) for finger in live if finger.drain_net == "dn"]
         self.dn_exit = min(strips, key=lambda x: (abs(x - self.exit_x), x))
         self.cross_x = snap(self.exit_x - cross_nl / 2 - CONTACT_SHIFT)
@@ -562,6 +567,10 @@ class LatchLayout:
         # dp up from its row, dn from the top of a contact over the dp row
         x = snap(center - self.exit_x)
         block.paint("metal1", x - 0.115, self.drain_y["dp"], x + 0.115, self.n_bottom)
+        for drain in rows["dp"]:
+            if abs(drain - x) < 0.5:
+                block.paint("metal1", min(drain, x) - 0.115, self.drain_y["dp"] - 0.115, max(drain, x) + 0.115,
+                            self.drain_y["dp"] + 0.115)
         contact, x = snap(center + self.dn_exit), snap(center + self.exit_x)
         block.mcon(contact, self.exit_y, 0.115, 0.145)
         block.paint("metal1", min(contact, x) - 0.115, self.exit_y - 0.145, max(contact, x) + 0.115,
