@@ -92,7 +92,9 @@ The floorplan has four parts, from top to bottom.
 1. The capacitor array. Ci and Cr of both sides sit in one common-centroid array of two active rows (`Cip Cin Crp Cip Cin` over `Cin Cip Crn Cin Cip` for four Ci units), with a ring of dummy units whose plates are tied to vss. The capm top plates face xp and xn. They join metal4 lines in three channels, above, between and below the active rows; a short search chooses the channel of every plate so that the xp and xn lines never run in one channel over the same stretch and never cross, and each net leaves the array in a gap between columns.
 2. The switch rows. The transmission gates are grouped by clock: the anchors, the sampling switches split around the top-plate switches on the cell axis, and the shorts. Each group's gates meet a metal2 line beside their pads, and the few runs of one clock are joined one track further out. The common-mode link sits at the end of the n row, and the decoupling capacitor of vcmb is centred below the capacitor array on the substrate tap of the switch rows. It is wired in local interconnect only, so the risers of the array pass over it, and it adds no area. The bottom-plate tracks in the gap between the rows nest (`cip crn crp cin`), so each net of a pair has its image's neighbours.
 3. The clock gates. The two inverters of clk1, clk1a and clk2 sit in a row under the switch rows, each pair under the group it drives, and their outputs rise straight to that group's lines; the outputs of clk1 and clk2 sit far from the top-plate trunks and that of clk1a on the axis, so the clock edges after sampling move xp and xn alike. The clock pins enter from the cell edges, and a clock line that passes one trunk runs on to the mirror image of its far end.
-4. The latch block. It holds the gates of clkl, the StrongARM and the SR latch. The input pair is split into fingers in an ABBAABBA pattern with a dummy finger at each end, inside a closed p+ guard ring tied to vss. xp and xn leave the input rows at the ring edges and run up as metal4 trunks, past the top-plate switches, to the array.
+4. The latch block, about 23.7 um wide, centred under the switch rows. The input pair sits at the bottom: fingers in an ABBAABBA pattern with a dummy finger at each end, inside a closed p+ guard ring tied to vss, neighbouring gates of one input joined on poly, and the gate risers collected on two rows that trade places between the middle fingers. The StrongARM core sits right above the pair (the n cross pair, then the p cross pair and the output resets in one well, the drain resets beside the n cross pair), and the buffers, the NAND SR latch and the output drivers sit in a mirrored logic row over the vdd rail. The gates of clkl stand beside the core on the right. xp and xn rise straight from the input rows on metal4, under the top-plate trunks, and run on as those trunks past the clock gates and the top-plate switches to the array. The supply pins of the block are carried out to the vdd and vss risers near the cell edges.
+
+The cell measures 42.12 x 56.51 um (2380 um2). The parasitic report of its extraction (`signoff extract signoff/comparator.toml`, then `python -m auric.parasitics build/extracted/comparator.spice`) gives 23.9 fF of wiring on xp and 23.5 fF on xn, 2.85 fF from xp to xn, 46.9 fF on the switch clock nets together, at most 2.90 fF on op, on, dp and dn, and every p/n pair within 3.9 %. The xp, xp-xn and switch-clock targets are still missed. Every clock net couples to xp and to xn within 0.03 fF of each other, so the clock edges after sampling move both inputs alike.
 
 `auric rules build/gds/comparator.gds` checks on the GDS that the guard ring is closed and tied to vss and that the gate centroids of the two input devices coincide within 0.01 um. It traces the labels `xp`, `xn` and `vss` through poly, diffusion, li1 and met1 with KLayout. `make signoff` runs it before `signoff`.
 
