@@ -8,7 +8,7 @@ import pytest
 from auric import sizing
 from auric.layout import latch
 
-PORTS = ("clk1", "clk1a", "clk2", "clkl", "q", "qb")
+PORTS = ("clkl", "q", "qb")
 BOX = re.compile(r"box values (\S+)um (\S+)um (\S+)um (\S+)um")
 
 
@@ -105,13 +105,13 @@ def test_pins_end_on_the_top_edge(edits):
     x0, y0 = 3.0, 5.0
     block = latch.draw(script, changed(*edits), x0, y0)
     top = round(y0 + block["height"], 3)
-    metal2 = shapes(script, "metal2")
     for net in latch.PINS_UP:
         layer, x = block["pins"][net]
-        assert layer == "met2"
+        assert layer == ("met4" if net in ("xp", "xn") else "met2")
         assert x0 < x < x0 + block["width"]
-        stubs = [box for box in metal2 if box[3] == top and box[0] <= x - 0.149 and box[2] >= x + 0.149]
-        assert stubs, f"no metal2 stub of {net} ends at the top edge"
+        found = shapes(script, layer.replace("met", "metal"))
+        stubs = [box for box in found if box[3] == top and box[0] <= x - 0.149 and box[2] >= x + 0.149]
+        assert stubs, f"no {layer} stub of {net} ends at the top edge"
     xs = sorted(x for _, x in block["pins"].values())
     assert min(b - a for a, b in zip(xs, xs[1:])) >= 0.44
 
@@ -146,14 +146,20 @@ def test_strongarm_and_sr_latch_mirror_about_the_block_axis(edits):
         assert params_left == params_right
 
 
-@pytest.mark.parametrize("edits", [(("latch.input_n.w", 4.0),),
+@pytest.mark.parametrize("edits", [(), (("latch.input_n.w", 4.0),),
                                    (("latch.input_p.fingers", 2), ("latch.input_n.fingers", 2),
                                     ("latch.input_p.w", 4.0))])
-def test_narrow_fingers_leave_room_for_the_dp_dn_crossing(edits):
-    live = [finger for finger in input_fingers(draw_script(changed(*edits))) if not finger[0].startswith("mdummy")]
-    left, right = live[len(live) // 2 - 1], live[len(live) // 2]
-    gap = (right[1] - right[4] / 2) - (left[1] + left[4] / 2) - 2 * latch.CONTACT_SHIFT
-    assert gap >= 2 * (latch.CROSS_HALF + 0.5)
+def test_drain_exits_pass_one_riser_of_each_input(edits):
+    # dp and dn leave the pair through mirrored gaps, each between an xp and an xn finger
+    layout = latch.LatchLayout(latch.Block([], 0.0, 0.0), changed(*edits))
+    layout.draw()
+    live = layout.fingers[1:-1]
+    for side in (-1, 1):
+        gap = side * layout.exit_x
+        left = max((finger for finger in live if finger.offset < gap), key=lambda finger: finger.offset)
+        right = min((finger for finger in live if finger.offset > gap), key=lambda finger: finger.offset)
+        assert {left.letter, right.letter} == {"A", "B"}
+        assert gap == pytest.approx((left.offset + right.offset) / 2)
 
 
 @pytest.mark.parametrize("tail_w, half", [(2.0, "1.0"), (1.0, "0.5")])
@@ -172,8 +178,16 @@ def test_pins_mirror_about_the_block_axis():
     pins = {net: x for net, (_, x) in block["pins"].items()}
     for left, right in (("xp", "xn"), ("vss", "vdd")):
         assert pins[left] + pins[right] == pytest.approx(block["width"], abs=0.006)
-    assert pins["xp"] < min(x for net, x in pins.items() if net != "xp")
-    assert pins["xn"] > max(x for net, x in pins.items() if net != "xn")
+    assert pins["vss"] < pins["xp"] < pins["xn"] < pins["vdd"]
+
+
+def test_inputs_rise_where_the_level_above_asks():
+    block = latch.draw([], nominal(), 0.0, 0.0, lift=3.0)
+    pins = {net: x for net, (_, x) in block["pins"].items()}
+    assert pins["xp"] == pytest.approx(block["width"] / 2 - 3.0, abs=0.006)
+    assert pins["xn"] == pytest.approx(block["width"] / 2 + 3.0, abs=0.006)
+    with pytest.raises(ValueError):
+        latch.draw([], nominal(), 0.0, 0.0, lift=block["width"] / 2)
 
 
 def test_ports_are_labelled():
@@ -222,19 +236,18 @@ def test_buffer_sizes_follow_the_buffer_group():
         assert found[name][2]["w"] == "2.0"
 
 
-def test_buffers_sit_beside_their_own_output():
+def test_buffers_sit_over_their_own_half():
     x0 = 3.0
     block = latch.draw([], nominal(), x0, 5.0)
     found = devices(draw_script(nominal(), x0, 5.0))
     axis = x0 + block["width"] / 2
-    assert found["mcnp"][0] < found["gbpn"][0] < axis < found["gbnn"][0] < found["mcnn"][0]
-    assert found["gbpdn"][0] < found["gbpn"][0] and found["gbndn"][0] > found["gbnn"][0]
+    assert found["gbpdn"][0] < found["gbpn"][0] < axis < found["gbnn"][0] < found["gbndn"][0]
+    assert found["gbpp"][1] > found["mcpp"][1] and found["gbnp"][1] > found["mcpn"][1]
 
 
 @pytest.mark.parametrize("edits", [(), (("latch.input_n.w", 4.0),), (("latch.input_p.w", 4.0),)])
 def test_block_is_no_wider_than_the_array(edits):
-    # The array of the nominal sizing is 41.18 um wide. A wider latch block sets the left edge of the
-    # cell, which brings the vss riser within metal3 spacing of the xp spine.
+    # A latch block wider than the 41.18 um of the first array would set the width of the cell.
     block = latch.draw([], changed(*edits), 0.0, 0.0)
     assert block["width"] <= 41.18
 
@@ -262,3 +275,14 @@ def test_missing_group_is_named():
     del data["latch"]["tail"]
     with pytest.raises(sizing.SizingError, match="latch.tail"):
         latch.draw([], data, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("edits", [(), (("latch.cross_n.w", 2.0), ("latch.cross_n.l", 0.3))])
+def test_spine_lands_on_the_reset_drain_and_exits_miss_the_gate_risers(edits):
+    layout = latch.LatchLayout(latch.Block([], 0.0, 0.0), changed(*edits))
+    layout.draw()
+    reset_l = layout.reset[1]
+    drain = layout.reset_x + reset_l / 2 + latch.CONTACT_SHIFT
+    assert abs(layout.spine_x - drain) < latch.ROW_WIDTH + 0.01
+    risers = [x - layout.center for xs in layout.risers.values() for x in xs]
+    assert all(abs(abs(x) - layout.exit_x) > 0.3 for x in risers)

@@ -17,8 +17,17 @@ GRID = 0.005
 PORTS = ("inp", "inn", "refp", "refn", "vcm", "clk1", "clk1a", "clk2", "clkl",
          "q", "qb", "vdd", "vss")
 MAGIC_TIMEOUT = 600
-CHANNEL = 1.6
+GATE_SPACE = 0.4
+CLOCK_TURN = 0.8
+# the exit vias carry 0.5 um pads
+EXIT_CLEAR = 0.82
 PIN_REACH = 0.5
+# height of the trunk jogs above the array exits, and the room kept between a trunk and a clock riser
+JOG = 0.75
+TRUNK_CLEAR = 1.5
+TRUNK_APART = 6.0
+# the supply risers stand this far inside the cell edges, clear of the switch rows and the vcm link
+SUPPLY_INSET = 4.84
 
 # via cut areas as Magic draws them, and the metal pad around each
 VIAS = {
@@ -200,12 +209,13 @@ def choose_x(target, points, ranges, clearance, mirror=None, step=0.05):
 
 def draw(script, data, workdir, say=print):
     """Append the whole comparator to script and return its outline."""
-    from auric.layout import caps, decap, latch, switches
+    from auric.layout import caps, clocks, decap, latch, switches
 
     canvas = Canvas(script)
     caps.counts(data)
     wanted = switches.devices(data)
     wanted.update(decap.devices(data))
+    wanted.update(clocks.devices(data))
     unit_w, unit_l = data["capacitor"]["unit_w"], data["capacitor"]["unit_l"]
     wanted["unit"] = ("sky130_fd_pr__cap_mim_m3_1", {"w": unit_w, "l": unit_l, "nx": 1, "ny": 1})
     geometry = measure(wanted, workdir)
@@ -216,44 +226,63 @@ def draw(script, data, workdir, say=print):
     array = caps.CapArray(data, caps.Unit(geometry["unit"]), snap)
     block = switches.SwitchBlock(data, geometry, snap)
     common = decap.CommonMode(geometry, snap)
+    gates = clocks.ClockGates(geometry, snap)
 
     # Size the latch block once to learn its outline
     trial = latch.draw([], data, 0.0, 0.0)
     latch_width, latch_height = trial["width"], trial["height"]
 
-    # Centre the three blocks on one axis
+    # Centre the blocks on one axis, the top-plate switches of the row on it
     array.layout(0.0, 0.0)
-    width = max(array.width, block.row_width + 2 * common.reserve, latch_width)
+    reach = max(block.axis, block.row_width - block.axis) + common.reserve
+    width = max(array.width, 2 * reach, latch_width)
     centre = snap(width / 2)
     array.layout(snap(centre - array.width / 2), 0.0)
-    row_left = snap(centre - block.row_width / 2)
+    row_left = snap(centre - block.axis)
     latch_left = snap(centre - latch_width / 2)
-    left = min(array.x_left, row_left - common.reserve, latch_left)
-    right = max(array.x_right, row_left + block.row_width + common.reserve, latch_left + latch_width)
+    left = min(array.x_left, centre - reach, latch_left)
+    right = max(array.x_right, centre + reach, latch_left + latch_width)
     say(f"layout: array {array.columns} x 4 units, {len(block.fingers)} switch fingers")
 
-    # Draw the latch block at the bottom
-    pins = latch.draw(script, data, latch_left, 0.0)["pins"]
-    missing = [net for net in ("xp", "xn", "s1", "s1b", "s1a", "s1ab", "s2", "s2b", "vdd", "vss")
-               if net not in pins]
+    # Put each clock's gates under the switches it drives
+    gates_y = snap(latch_height + GATE_SPACE)
+    places = {clock: row_left + (block.place_of([first])[1] + block.place_of([second])[0]) / 2
+              for clock, (first, second) in clocks.PLACES.items()}
+    outputs = gates.layout(places, gates_y)
+    n_clocks, p_clocks = (set(found) for found in zip(*switches.CLOCKS.values()))
+    sides = {net: [side for side, found in (("n", n_clocks), ("p", p_clocks)) if net in found] for net in outputs}
+    feeds = [(side, net, x) for net, x in outputs.items() for side in sides[net]]
+    crossing = [x for net, x in outputs.items() if "n" in sides[net]]
+
+    # Keep the top-plate trunks apart and clear of the clock risers, as near the reset switches as that allows
+    resets = [x for net, x, _, _ in block.terminals() if net == "xp"]
+    target = min(row_left + sum(resets) / len(resets), centre - TRUNK_APART / 2)
+    step = choose_x(target, crossing, [], TRUNK_CLEAR, mirror=centre)
+    trunks = {"xp": step, "xn": snap(2 * centre - step)}
+
+    # Draw the latch block at the bottom, its inputs rising under the trunks
+    pins = latch.draw(script, data, latch_left, 0.0, lift=snap(centre - trunks["xp"]))["pins"]
+    missing = [net for net in ("xp", "xn", "vdd", "vss") if net not in pins]
     if missing:
         raise LayoutError(f"latch block gives no pin for {', '.join(missing)}")
     pin_x = {net: snap(pins[net][1]) for net in pins}
     pin_layer = {net: metal(pins[net][0]) for net in pins}
     top_of_latch = snap(latch_height)
+    supply_x = {"vss": snap(min(pin_x["vss"], left + SUPPLY_INSET)),
+                "vdd": snap(max(pin_x["vdd"], right - SUPPLY_INSET))}
 
-    # Place the bottom-plate risers in mirror pairs, clear of the clock risers
-    long_feeds = [pin_x[net] for net in switches.N_BUSES + ("vss",)]
+    # Place the bottom-plate risers in mirror pairs, clear of the clock risers and the trunks
+    long_feeds = crossing + [supply_x["vss"]] + list(trunks.values())
     exits = {}
     for net, image in (("cip", "cin"), ("crp", "crn")):
         low, high = block.span(net)
         target = row_left + (low + high) / 2
         exits[net] = choose_x(target, long_feeds + list(exits.values()), array.blocked_exits(),
-                              switches.RISER_CLEAR, mirror=centre)
+                              EXIT_CLEAR, mirror=centre)
         exits[image] = snap(2 * centre - exits[net])
     links = {net: [x] for net, x in exits.items()}
-    links["xp"] = [sum(array.spine_left) / 2]
-    links["xn"] = [sum(array.spine_right) / 2]
+    for net, x in trunks.items():
+        links[net] = [x]
     for net in ("inp", "refn"):
         links[net] = [left]
     for net in ("inn", "refp"):
@@ -265,20 +294,21 @@ def draw(script, data, workdir, say=print):
     # Bring vcmb to the link at the left edge and to the capacitor riser in the middle
     strips = common.place_link(row_left)
     low, high = common.decap_span(centre)
-    busy = long_feeds + list(exits.values()) + [pin_x[net] for net in switches.P_BUSES]
+    busy = long_feeds + list(exits.values())
     vcmb_x = choose_x(centre, busy, array.blocked_exits(), switches.RISER_CLEAR + 0.3)
     if not low <= vcmb_x <= high:
         raise LayoutError(f"no free vcmb riser over the decoupling gate bar near x = {centre:.2f} um")
     links["vcmb"] = [strips["vcmb"], vcmb_x]
 
-    # Stack the switch rows and the array above the channel
-    block.layout(row_left, top_of_latch + CHANNEL, links, (left, right))
+    # Stack the switch rows and the array above the clock gates
+    block.layout(row_left, gates_y + gates.height, links, (left, right), feeds)
     array.layout(array.x_left, block.y_top)
     channel_y = snap(top_of_latch + 0.3)
+    jog_y = snap(array.y_exit + JOG)
+    spines = array.plan_top_plates(trunks)
     labels = []
-    array.draw(canvas, script, exits, channel_y - 0.2, place)
-    feeds = {net: pin_x[net] for net in switches.N_BUSES + switches.P_BUSES + ("vdd", "vss")}
-    block.draw(canvas, script, place, feeds, (left, right), labels)
+    array.draw(canvas, script, exits, jog_y, place)
+    block.draw(canvas, script, place, supply_x, (left, right), labels)
 
     # Raise the bottom plates to the array exits
     for net, x in exits.items():
@@ -286,30 +316,72 @@ def draw(script, data, workdir, say=print):
         canvas.via("via2", x, y)
         canvas.rect("metal3", x - switches.RISER / 2, y - 0.2, x + switches.RISER / 2, array.y_exit)
 
-    # Join the top-plate spines to the reset switches and latch inputs
-    for net, spine in (("xp", array.spine_left), ("xn", array.spine_right)):
-        x = snap(sum(spine) / 2)
-        y = block.gap_y[block.track_of[net]]
-        canvas.stack("metal2", "metal4", x, y)
+    # Run each top-plate trunk from the latch input up past its reset switch to the array
+    for net, x in trunks.items():
         pin = pin_x[net]
         extend_pin(canvas, pin_layer[net], pin, top_of_latch)
         canvas.stack(pin_layer[net], "metal4", pin, channel_y)
-        canvas.rect("metal4", min(pin, x) - 0.2, channel_y - 0.2, max(pin, x) + 0.2, channel_y + 0.2)
+        canvas.rect("metal4", min(pin, x) - 0.245, channel_y - 0.245, max(pin, x) + 0.245, channel_y + 0.245)
+        canvas.rect("metal4", x - 0.15, channel_y, x + 0.15, jog_y + 0.15)
+        canvas.stack("metal2", "metal4", x, block.gap_y[block.track_of[net]])
+        canvas.rect("metal4", min(x, spines[net]) - 0.15, jog_y - 0.15, max(x, spines[net]) + 0.15, jog_y + 0.15)
 
-    # Raise the clocks and supplies from the latch pins
-    for net in dict.fromkeys(switches.N_BUSES + switches.P_BUSES + ("vdd", "vss")):
-        x = pin_x[net]
+    # Carry the supplies from the latch pins out to their risers
+    for net in ("vdd", "vss"):
+        pin, x = pin_x[net], supply_x[net]
         layer = pin_layer[net]
-        extend_pin(canvas, layer, x, top_of_latch)
-        canvas.stack(layer, "metal3", x, channel_y)
+        extend_pin(canvas, layer, pin, top_of_latch)
+        canvas.stack(layer, "metal2", pin, channel_y)
+        canvas.rect("metal2", min(pin, x) - 0.15, channel_y - 0.15, max(pin, x) + 0.15, channel_y + 0.15)
+        canvas.stack("metal2", "metal3", x, channel_y)
         reach = block.riser_reach(net)
         top = array.bottom_m3 + 0.4 if net == "vss" else reach + 0.2
         canvas.rect("metal3", x - switches.RISER / 2, channel_y - 0.2, x + switches.RISER / 2, top)
-        if net in ("vdd", "vss"):
-            canvas.via("via2", x, reach)
-            canvas.via("via1", x, reach)
-        for bus in block.bus_heights(net):
-            canvas.via("via2", x, bus)
+        canvas.via("via2", x, reach)
+        canvas.via("via1", x, reach)
+
+    # Draw the clock gates and lift each output to its lines
+    gates.draw(canvas, script, place, block.turn_y, block.ntap_y)
+    for net, x in outputs.items():
+        heights = {side: block.landing(side, net, x) for side in sides[net]}
+        canvas.via("via2", x, block.turn_y)
+        wide = max(block.turn_y, heights.get("p", block.turn_y))
+        # Fill between via pads that sit too close for the notch between them
+        if wide > block.turn_y:
+            half = 0.245 if wide - block.turn_y < 0.8 else switches.RISER / 2
+            canvas.rect("metal3", x - half, block.turn_y, x + half, wide)
+        if "n" in heights:
+            canvas.via("via3", x, wide)
+            canvas.rect("metal4", x - 0.15, wide, x + 0.15, heights["n"] + 0.2)
+            canvas.via("via3", x, heights["n"])
+        for y in heights.values():
+            canvas.via("via2", x, y)
+
+    # Tie the gate tap to the vss riser
+    vss_x = supply_x["vss"]
+    canvas.rect("metal1", vss_x - 0.2, gates.tap_y - 0.145, gates.span[0] + 0.3, gates.tap_y + 0.145)
+    canvas.via("via1", vss_x, gates.tap_y)
+    canvas.rect("metal2", vss_x - 0.16, channel_y, vss_x + 0.16, gates.tap_y)
+
+    # Bring each clock pin in from the nearer edge, under the supply riser on metal2
+    turned = {left: 0, right: 0}
+    for clock, (y, x) in gates.draw_inputs(canvas).items():
+        edge = left if x < centre else right
+        turned[edge] += 1
+        if edge == left:
+            turn = supply_x["vss"] + turned[edge] * CLOCK_TURN
+        else:
+            turn = supply_x["vdd"] - turned[edge] * CLOCK_TURN
+        low, high = min(x, turn), max(x, turn)
+        # A clock that passes a top-plate trunk runs on to the mirror image of its far end, so its edges
+        # move xp and xn alike
+        if any(low < trunk < high for trunk in trunks.values()):
+            low, high = min(low, snap(2 * centre - high)), max(high, snap(2 * centre - low))
+        canvas.rect("metal3", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
+        canvas.via("via2", turn, y)
+        canvas.rect("metal2", min(edge, turn), y - 0.15, max(edge, turn), y + 0.15)
+        inner = edge + 0.5 if edge == left else edge - 0.5
+        labels.append((clock, "metal2", edge, y - 0.15, inner, y + 0.15))
 
     # Draw the vcm link and the vcmb decoupling capacitor
     common.draw_link(canvas, script, place, block)
