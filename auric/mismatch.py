@@ -10,13 +10,8 @@ from pathlib import Path
 
 from auric import ROOT, netlist, simulate, sizing
 
-FIGURES = ("upper_error_mv", "lower_error_mv")
-BENCH_FIGURES = {
-    "threshold": FIGURES,
-    "decision": ("decision_time_ns",),
-    "power": ("supply_current_ua",),
-    "kickback": ("kickback_mv",),
-}
+FIGURES = simulate.BENCH_FIGURES["threshold"]
+BENCH_FIGURES = {name: simulate.BENCH_FIGURES[name] for name in ("threshold", "decision", "power", "kickback")}
 
 
 class MismatchError(RuntimeError):
