@@ -14,6 +14,8 @@ COMMANDS = {
     "symmetry": ("auric.symmetry", "compare the parasitics of p and n nets in an extracted netlist"),
     "trip": ("auric.trip", "trip point by hand from an extracted netlist"),
     "mismatch": ("auric.mismatch", "run a bench on the schematic with mismatch samples"),
+    "simulate": ("auric.simulate", "run a bench on many sizings or mismatch samples in one ngspice deck"),
+    "benchmark": ("auric.benchmark", "CPU cost of batch ngspice against one process per candidate"),
     "loading": ("auric.loading", "total-loading model of the pipeline"),
     "report": ("auric.report", "sign-off figures as a short report"),
     "views": ("auric.views", "write the xschem symbol and, after a sign-off run, the datasheet"),
