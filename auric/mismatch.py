@@ -83,6 +83,17 @@ def estimate(cell, corner, samples, folder, workers, bench="threshold"):
         return statistics(list(pool.map(one, range(1, samples + 1))), names)
 
 
+def estimate_batch(data, corner, samples, folder, workers, bench="threshold"):
+    """The same estimate from batch decks, one ngspice process a worker; each sample draws as its own deck would."""
+    names = BENCH_FIGURES[bench]
+    result = simulate.mismatch_batch(bench, data, corner, samples, folder, workers)
+    for outcome in result.outcomes:
+        if outcome.failed:
+            raise MismatchError(f"mismatch: {outcome.label} failed: {outcome.reason}")
+    print(f"mismatch: {len(result.processes)} ngspice processes, {result.cpu_seconds:.1f} CPU s", flush=True)
+    return statistics([outcome.figures for outcome in result.outcomes], names)
+
+
 def override(data, assignments):
     for assignment in assignments:
         key, _, value = assignment.partition("=")
@@ -103,6 +114,8 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=40, help="mismatch samples; 0 runs once without mismatch")
     parser.add_argument("--bench", default="threshold", choices=sorted(BENCH_FIGURES), help="bench to run")
     parser.add_argument("--workers", type=int, default=os.cpu_count(), help="ngspice runs at once")
+    parser.add_argument("--batch", action="store_true",
+                        help="run the samples in batch decks, the models loaded once a worker")
     parser.add_argument("--folder", default=str(ROOT / "build" / "mismatch"),
                         help="run folders (default build/mismatch)")
     parser.add_argument("set", nargs="*", help="sizing overrides such as latch.input_p.l=0.6")
@@ -111,7 +124,10 @@ def main(argv=None):
         data = override(sizing.load(), args.set)
         print(f"mismatch: {args.bench} bench, {args.samples} samples at {args.corner} {' '.join(args.set)}",
               flush=True)
-        result = estimate(netlist.cell(data), args.corner, args.samples, args.folder, args.workers, args.bench)
+        if args.batch and args.samples:
+            result = estimate_batch(data, args.corner, args.samples, args.folder, args.workers, args.bench)
+        else:
+            result = estimate(netlist.cell(data), args.corner, args.samples, args.folder, args.workers, args.bench)
     except (MismatchError, sizing.SizingError, simulate.SimulationError) as error:
         print(error, file=sys.stderr)
         return 1

@@ -85,6 +85,7 @@ class Process:
     cpu_seconds: float
     timed_out: bool
     log: Path
+    limit: float = 0.0
 
 
 def execute(deck, folder, timeout, deck_name="deck.sp", log_name="run.log"):
@@ -116,7 +117,7 @@ def execute(deck, folder, timeout, deck_name="deck.sp", log_name="run.log"):
             child.kill()
             reaper.join()
         child.returncode = ended["code"]
-    return Process(log.read_text(errors="replace"), ended["code"], ended["cpu"], timed_out, log)
+    return Process(log.read_text(errors="replace"), ended["code"], ended["cpu"], timed_out, log, timeout)
 
 
 def run(deck, folder, timeout=600):
@@ -198,6 +199,12 @@ def bench_text(bench):
     if not template.is_file():
         raise SimulationError(f"simulate: no bench template {template.name}")
     return split_deck(netlist.bench(template)[1])
+
+
+def bench_figures(bench):
+    if bench not in BENCH_FIGURES:
+        raise SimulationError(f"simulate: no figures are listed for the {bench} bench")
+    return BENCH_FIGURES[bench]
 
 
 def single_deck(bench, data, corner):
@@ -284,6 +291,8 @@ def read_figures(item, lines, required, log):
     missing = [name for name in required if name not in results]
     if missing:
         return Outcome(item.label, reason=f"{missing[0]} was not printed", log=log)
+    if not results:
+        return Outcome(item.label, reason="no figure was printed", log=log)
     return Outcome(item.label, figures=results, log=log)
 
 
@@ -295,7 +304,7 @@ def read_batch(process, runs, required):
     and print its figures again. A failed measure in a clean segment leaves the next runs alone.
     """
     if process.timed_out:
-        reason = "time-out: ngspice ran past its limit, so no run of this deck is trusted"
+        reason = f"time-out: ngspice ran past {process.limit:g} s, so no run of this deck is trusted"
         return [Outcome(item.label, reason=reason, log=process.log) for item in runs], None
     lines = process.output.splitlines()
     begins, ends = {}, {}
@@ -402,16 +411,14 @@ def simulate_batch(bench, candidates, corner, folder, workers=1, timeout=600):
     """Run a bench on many candidate sizings at one corner; candidates maps a label to a sizing."""
     title, body = bench_text(bench)
     runs = [Run(label, data) for label, data in candidates.items()]
-    return run_batch(title, corner_header(corner), body, runs, folder, BENCH_FIGURES.get(bench, ()),
-                     workers, timeout)
+    return run_batch(title, corner_header(corner), body, runs, folder, bench_figures(bench), workers, timeout)
 
 
 def mismatch_batch(bench, data, corner, samples, folder, workers=1, timeout=600):
     """Run a bench on one sizing with mismatch samples 1 to samples, each drawing its own."""
     title, body = bench_text(bench)
     runs = [Run(f"sample{seed}", data, seed) for seed in range(1, samples + 1)]
-    return run_batch(title, mismatch_header(corner), body, runs, folder, BENCH_FIGURES.get(bench, ()),
-                     workers, timeout)
+    return run_batch(title, mismatch_header(corner), body, runs, folder, bench_figures(bench), workers, timeout)
 
 
 def worst(outcomes, name, larger_is_worse=True):

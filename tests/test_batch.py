@@ -1,6 +1,7 @@
 """Batch simulation."""
 
 import copy
+import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -32,6 +33,11 @@ CANDIDATES = {
 }
 
 
+def last_digit(value):
+    """One unit of the sixth significant digit, the last that ngspice prints of a measure."""
+    return 0.0 if value == 0 else 1.0001 * 10 ** (math.floor(math.log10(abs(value))) - 5)
+
+
 def single_figures(bench, data, folder):
     return measure.read(simulate.run(simulate.single_deck(bench, data, "tt"), folder))
 
@@ -58,8 +64,11 @@ def test_batch_figures_equal_single_runs(bench, tmp_path):
         assert not outcome.failed, outcome.reason
         print(f"batch: {label} " + ", ".join(f"{name} {outcome.figures[name]:.6g}"
                                              for name in simulate.BENCH_FIGURES[bench]), flush=True)
-        # Each run is the same circuit after its reset, so every printed measure agrees to the last digit.
-        assert outcome.figures == single, label
+        # Each run is the same circuit after its reset. The benchmark saw one candidate of 20 whose four
+        # decision delays all differed by 1 fs, one unit of the sixth printed digit, so that is the tolerance.
+        assert outcome.figures.keys() == single.keys(), label
+        for name, value in single.items():
+            assert abs(outcome.figures[name] - value) <= last_digit(value), (label, name)
     values = [batch.outcome(label).figures[simulate.BENCH_FIGURES[bench][0]] for label in CANDIDATES]
     assert len(set(values)) == len(values), "the candidates must differ for the comparison to mean anything"
 
@@ -128,7 +137,7 @@ def test_a_time_out_fails_every_candidate_of_the_batch(tmp_path):
     assert len(batch.processes) == 1 and batch.processes[0].timed_out
     for outcome in batch.outcomes:
         assert outcome.failed and outcome.figures == {}
-        assert outcome.reason.startswith("time-out")
+        assert outcome.reason.startswith("time-out: ngspice ran past 1 s")
 
 
 def test_mismatch_samples_equal_single_decks_with_their_seeds(tmp_path):
@@ -213,6 +222,12 @@ def test_a_step_too_small_fails_its_run():
     assert rest == 1
 
 
+def test_a_run_that_printed_nothing_fails_without_a_list_of_figures():
+    process = simulate.Process("auric batch begin 0\nauric batch end 0\n", 0, 1.0, False, None)
+    outcomes, rest = simulate.read_batch(process, RUNS[:1], ())
+    assert outcomes[0].reason == "no figure was printed" and rest is None
+
+
 def test_no_output_fails_the_first_run():
     outcomes, rest = read_case(None, returncode=1)
     assert len(outcomes) == 1 and outcomes[0].failed and rest == 1
@@ -226,6 +241,14 @@ def test_a_crash_after_every_run_trusts_none():
 def test_a_time_out_trusts_none():
     outcomes, rest = read_case("batch_complete.txt", timed_out=True)
     assert all(outcome.reason.startswith("time-out") for outcome in outcomes) and rest is None
+
+
+def test_last_digit_is_one_unit_of_six_significant_digits():
+    assert last_digit(0.707099) == pytest.approx(1.0001e-6)
+    assert last_digit(-3.47899e-01) == pytest.approx(1.0001e-6)
+    assert last_digit(2.90499e-08) == pytest.approx(1.0001e-13)
+    assert abs(0.7071 - 0.707099) <= last_digit(0.707099)
+    assert abs(0.707101 - 0.707099) > last_digit(0.707099)
 
 
 # worst over corners

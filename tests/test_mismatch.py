@@ -60,6 +60,18 @@ def test_override_is_checked():
     assert mismatch.override(sizing.load(), ["latch.tail.w=3"])["latch"]["tail"]["w"] == 3.0
 
 
+def test_a_failed_batch_sample_fails_the_estimate(monkeypatch):
+    outcomes = [simulate.Outcome("sample1", sample(1.0, -1.0)),
+                simulate.Outcome("sample2", reason="measure upper_turned_up failed"),
+                simulate.Outcome("sample3", sample(2.0, -2.0))]
+    monkeypatch.setattr(simulate, "mismatch_batch", lambda *args: simulate.Batch(outcomes, []))
+    with pytest.raises(mismatch.MismatchError, match="sample2 failed: measure upper_turned_up failed"):
+        mismatch.estimate_batch(sizing.load(), "tt", 3, "unused", 1)
+    del outcomes[1]
+    result = mismatch.estimate_batch(sizing.load(), "tt", 2, "unused", 1)
+    assert result["upper_error_mv"]["mean"] == pytest.approx(1.5)
+
+
 def test_unknown_corner_fails():
     with pytest.raises(mismatch.MismatchError, match="hot_typical"):
         mismatch.header("hot_typical", 1)
