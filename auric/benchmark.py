@@ -234,6 +234,7 @@ def write_report(path, candidates, corner, results, seed, copies, started, revis
             "failed": {label: outcome.reason for label, outcome in single_outcomes.items() if outcome.failed},
             "batch_failed": {label: outcome.reason for label, outcome in batch_outcomes.items() if outcome.failed},
             "single_cpu": single_cpu / len(candidates),
+            "batch_cpu": batch.cpu_seconds / len(candidates),
             "analysis": sum(analysis) / len(analysis) if None not in analysis else None,
             "ratio": batch_rate / single_rate,
         }
@@ -270,18 +271,23 @@ def write_report(path, candidates, corner, results, seed, copies, started, revis
         lines.append(f"| threshold, {copies_of} of the current cell side by side in one transient, "
                      f"{printed} of {2 * count} figures printed | {process.cpu_seconds:.1f} | {shown[0]} | "
                      f"{shown[1]} |")
-    threshold = summary["threshold"]
-    rest = threshold["single_cpu"] - models.cpu_seconds
-    lines += ["",
-              f"A threshold deck of one candidate spent {models.cpu_seconds:.1f} CPU s loading the models (the "
-              f"models-only deck) and {rest:.1f} s on the rest, so a batch that loaded the models for free could "
-              f"run the candidates at most {threshold['single_cpu'] / rest:.2f} times as fast. The batch "
-              f"measured {threshold['ratio']:.2f} times (threshold) and {summary['decision']['ratio']:.2f} times "
-              "(decision) against the goal of 10."]
+    lines += ["", "ngspice counts its analysis in CPU seconds of its own process, and the rest of a single deck's CPU "
+              "time is loading the models and reading the netlist.", ""]
+    for bench in BENCHES:
+        row = summary[bench]
+        if row["analysis"] is None:
+            lines.append(f"The {bench} decks printed no analysis time, so their share of model loading is unknown.")
+            continue
+        lines.append(
+            f"A {bench} deck of one candidate spent {row['single_cpu'] - row['analysis']:.1f} CPU s outside its "
+            f"analysis and {row['analysis']:.1f} s in it, so a batch that loaded the models for free could run "
+            f"at most {row['single_cpu'] / row['analysis']:.2f} times as many candidates per CPU second. The batch "
+            f"spent {row['batch_cpu']:.1f} CPU s a candidate and ran {row['ratio']:.2f} times as many, against the "
+            "goal of 10.")
+        lines.append("")
     if len(per_copy) > 1:
         fewest, most = min(per_copy), max(per_copy)
-        lines += ["",
-                  f"Side by side in one transient, the analysis took {per_copy[fewest]:.1f} s a copy with "
+        lines += [f"Side by side in one transient, the analysis took {per_copy[fewest]:.1f} s a copy with "
                   f"{fewest} {'copy' if fewest == 1 else 'copies'} and {per_copy[most]:.1f} s a copy with {most} "
                   "copies. The side-by-side decks are a "
                   "cost probe made by renaming the rendered threshold deck, and `auric.simulate` does not use "
