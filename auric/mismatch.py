@@ -90,7 +90,8 @@ def estimate_batch(data, corner, samples, folder, workers, bench="threshold"):
     for outcome in result.outcomes:
         if outcome.failed:
             raise MismatchError(f"mismatch: {outcome.label} failed: {outcome.reason}")
-    print(f"mismatch: {len(result.processes)} ngspice processes, {result.cpu_seconds:.1f} CPU s", flush=True)
+    print(f"mismatch: {simulate.plural(len(result.processes), 'ngspice process', 'es')}, "
+          f"{result.cpu_seconds:.1f} CPU s", flush=True)
     return statistics([outcome.figures for outcome in result.outcomes], names)
 
 

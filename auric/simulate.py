@@ -436,6 +436,10 @@ def worst(outcomes, name, larger_is_worse=True):
     return max(values) if larger_is_worse else min(values)
 
 
+def plural(count, noun, ending="s"):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}{ending}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="auric simulate",
                                      description="Run a bench on several sizings in one ngspice deck a worker.")
@@ -459,7 +463,7 @@ def main(argv=None):
             result = mismatch_batch(args.bench, next(iter(candidates.values())), args.corner, args.samples,
                                     args.folder, args.workers, args.timeout)
         else:
-            print(f"simulate: {args.bench} bench, {len(candidates)} sizings at {args.corner}", flush=True)
+            print(f"simulate: {args.bench} bench, {plural(len(candidates), 'sizing')} at {args.corner}", flush=True)
             result = simulate_batch(args.bench, candidates, args.corner, args.folder, args.workers, args.timeout)
     except (SimulationError, sizing.SizingError) as error:
         print(error, file=sys.stderr)
@@ -470,7 +474,7 @@ def main(argv=None):
             print(f"{outcome.label}: failed, {outcome.reason}")
         else:
             print(f"{outcome.label}: " + ", ".join(f"{name} {outcome.figures[name]:.6g}" for name in names))
-    print(f"simulate: {len(result.processes)} ngspice processes, {result.cpu_seconds:.1f} CPU s")
+    print(f"simulate: {plural(len(result.processes), 'ngspice process', 'es')}, {result.cpu_seconds:.1f} CPU s")
     return 1 if any(outcome.failed for outcome in result.outcomes) else 0
 
 
