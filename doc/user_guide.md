@@ -75,7 +75,9 @@ A missing, unknown or garbled key stops the generator with a message that names 
 | `auric report` | writes `runs/signoff-comparator.md` from the last sign-off run | `--run FOLDER`, `--out FILE` |
 | `auric trip NETLIST` | computes the nominal trip point by hand from the capacitances of an extracted netlist | |
 | `auric symmetry NETLIST` | compares the parasitic coupling of every p net with that of its n image | |
-| `auric mismatch [GROUP.KEY=VALUE ...]` | runs a bench on the schematic with mismatch samples, with sizing overrides | `--corner`, `--samples`, `--bench`, `--workers`, `--folder` |
+| `auric mismatch [GROUP.KEY=VALUE ...]` | runs a bench on the schematic with mismatch samples, with sizing overrides | `--corner`, `--samples`, `--bench`, `--workers`, `--batch`, `--folder` |
+| `auric simulate [SIZING ...]` | runs a bench on many sizings, or on mismatch samples of one, in one ngspice deck a worker (see Batch simulation) | `--bench`, `--corner`, `--samples`, `--workers`, `--timeout`, `--folder` |
+| `auric benchmark` | measures batch ngspice against one process per candidate in CPU seconds and writes `runs/batch-benchmark.md` | `--candidates`, `--seed`, `--corner`, `--processes`, `--copies`, `--timeout`, `--folder`, `--out` |
 | `auric equations` | prints the fitted A_VT, and with `--fit` fits it again | `--fit`, `--folder FOLDER` |
 | `auric loading` | evaluates the total-loading model of Eq. (6) over the SA ADC bits | `--subadc-ff VALUE` |
 
@@ -113,6 +115,31 @@ Every bench is a plain ngspice deck in `benches/`, rendered by `auric netlist` f
 | load | input_capacitance_ff | the charge drawn from inp during the sample phase for a 0.1 V step, minus the same charge without a step, divided by the step |
 
 The noise bench is not built yet.
+
+### Batch simulation
+
+`auric simulate` runs one bench on many sizings at one corner in one ngspice process, so that the sky130 models load once for all of them. The deck holds the models, the cell rendered from its template with every size that differs between the candidates as a parameter, and the bench body rendered from the same template as `benches/`, so a batch measures exactly what the sign-off measures. A control loop then takes each candidate in turn: `alterparam` sets its sizes, `reset` rebuilds the circuit, and `run` runs the bench. Each worker has its own run folder under `build/batch/` with the sign-off's `.spiceinit`, and runs one ngspice process with one thread at a time.
+
+    auric simulate --bench threshold --corner ss_cold a.toml b.toml c.toml
+    auric simulate --bench decision --workers 3 candidates/*.toml
+    auric simulate --bench threshold --samples 40 --workers 3
+    auric mismatch --batch --samples 40 --workers 3 latch.input_p.l=0.45 latch.input_n.l=0.45
+
+Each candidate prints its figures or `failed` with the reason, and the command ends with the number of ngspice processes and their CPU seconds. It exits with 1 when any candidate failed. With `--samples N`, the one sizing runs N mismatch samples, each with `setseed` before its reset. Those samples draw the same mismatch as the one-sample decks of `auric mismatch` with `.option seed` 1 to N, and `auric mismatch --batch` gives their mean and spread. From Python you call `auric.simulate.simulate_batch(bench, {label: sizing}, corner, folder, workers)` or `mismatch_batch(...)`, and read `outcome.figures` or `outcome.reason` for each candidate.
+
+A candidate fails with its reason, never as a pass or a zero, in each of these cases.
+
+| What went wrong | Reason | The other candidates |
+|---|---|---|
+| ngspice error in its part of the run, such as a size with no model bin | ngspice's message | those after it run again in a new process, because a failed reset can leave the old circuit and its figures in place |
+| a measure failed | `measure NAME failed` | keep their figures |
+| a figure is missing or does not parse | `NAME was not printed`, `... is not a number` | keep their figures |
+| ngspice stopped during its run | `ngspice stopped before the end of the run (exit N)` | those after it run again |
+| the process ran past its time-out (600 s a candidate by default) | `time-out: ...` | every candidate of that process fails |
+
+On the threshold and decision benches the batch prints the same figures as a deck of each candidate alone, to the last printed digit or within one unit of it (`tests/test_batch.py` and `runs/batch-benchmark.md`).
+
+A batch saves only the model loading of every candidate but the first, less the reset of each. In the benchmark of `runs/batch-benchmark.md` (20 candidates at tt, made with `python -m auric.benchmark` at commit 415540f), the batch ran 1.52 times (threshold) and 1.48 times (decision) as many candidate-corner simulations per CPU second as one process per candidate, against a goal of 10. A threshold deck of one candidate spent 8.3 of its 18.9 CPU s outside the analysis, so no batch of that bench can reach more than 1.79 times (1.62 for the decision bench), and the batch spent 12.4 CPU s a candidate against those 10.6 s of analysis. The candidates are not placed side by side in one transient, because with three copies of the cell in one deck the analysis took 20.9 s a copy against 11.8 s for one copy alone.
 
 ## Sign-off
 
