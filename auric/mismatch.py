@@ -10,13 +10,8 @@ from pathlib import Path
 
 from auric import ROOT, netlist, simulate, sizing
 
-FIGURES = ("upper_error_mv", "lower_error_mv")
-BENCH_FIGURES = {
-    "threshold": FIGURES,
-    "decision": ("decision_time_ns",),
-    "power": ("supply_current_ua",),
-    "kickback": ("kickback_mv",),
-}
+FIGURES = simulate.BENCH_FIGURES["threshold"]
+BENCH_FIGURES = {name: simulate.BENCH_FIGURES[name] for name in ("threshold", "decision", "power", "kickback")}
 
 
 class MismatchError(RuntimeError):
@@ -88,6 +83,18 @@ def estimate(cell, corner, samples, folder, workers, bench="threshold"):
         return statistics(list(pool.map(one, range(1, samples + 1))), names)
 
 
+def estimate_batch(data, corner, samples, folder, workers, bench="threshold"):
+    """The same estimate from batch decks, one ngspice process a worker; each sample draws as its own deck would."""
+    names = BENCH_FIGURES[bench]
+    result = simulate.mismatch_batch(bench, data, corner, samples, folder, workers)
+    for outcome in result.outcomes:
+        if outcome.failed:
+            raise MismatchError(f"mismatch: {outcome.label} failed: {outcome.reason}")
+    print(f"mismatch: {simulate.plural(len(result.processes), 'ngspice process', 'es')}, "
+          f"{result.cpu_seconds:.1f} CPU s", flush=True)
+    return statistics([outcome.figures for outcome in result.outcomes], names)
+
+
 def override(data, assignments):
     for assignment in assignments:
         key, _, value = assignment.partition("=")
@@ -108,6 +115,8 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=40, help="mismatch samples; 0 runs once without mismatch")
     parser.add_argument("--bench", default="threshold", choices=sorted(BENCH_FIGURES), help="bench to run")
     parser.add_argument("--workers", type=int, default=os.cpu_count(), help="ngspice runs at once")
+    parser.add_argument("--batch", action="store_true",
+                        help="run the samples in batch decks, the models loaded once a worker")
     parser.add_argument("--folder", default=str(ROOT / "build" / "mismatch"),
                         help="run folders (default build/mismatch)")
     parser.add_argument("set", nargs="*", help="sizing overrides such as latch.input_p.l=0.6")
@@ -116,7 +125,10 @@ def main(argv=None):
         data = override(sizing.load(), args.set)
         print(f"mismatch: {args.bench} bench, {args.samples} samples at {args.corner} {' '.join(args.set)}",
               flush=True)
-        result = estimate(netlist.cell(data), args.corner, args.samples, args.folder, args.workers, args.bench)
+        if args.batch and args.samples:
+            result = estimate_batch(data, args.corner, args.samples, args.folder, args.workers, args.bench)
+        else:
+            result = estimate(netlist.cell(data), args.corner, args.samples, args.folder, args.workers, args.bench)
     except (MismatchError, sizing.SizingError, simulate.SimulationError) as error:
         print(error, file=sys.stderr)
         return 1
