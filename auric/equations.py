@@ -33,6 +33,54 @@ def ktc_noise_v(ci, cr, parasitic, temp_c):
     return math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) * total) / ci
 
 
+def switch_noise_v2(resistance, capacitance, integrate_s, temp_c):
+    """Variance that a switch conducting during integration leaves on its node, min(kT/C, 2kT R / T_int).
+
+    The white noise 4kT R averaged over T_int has variance 2kT R / T_int, and the capacitance
+    it works into caps it at kT/C.
+    """
+    if resistance <= 0 or capacitance <= 0 or integrate_s <= 0:
+        raise EquationError("equations: resistance, capacitance and integration time must be positive")
+    kt = BOLTZMANN * (temp_c + 273.15)
+    return min(kt / capacitance, 2 * kt * resistance / integrate_s)
+
+
+def input_pair_noise_v2(gm, gamma, integrate_s, temp_c):
+    """Differential variance at the input-pair gates, 4kT gamma / (gm T_int), with gm of one side.
+
+    Each drain integrates its noise current 4kT gamma gm on its own capacitance for T_int, and the
+    signal moves the drains apart by gm v T_int / C, so the drain capacitance drops out.
+    """
+    if gm <= 0 or gamma <= 0 or integrate_s <= 0:
+        raise EquationError("equations: gm, gamma and integration time must be positive")
+    return 4 * BOLTZMANN * (temp_c + 273.15) * gamma / (gm * integrate_s)
+
+
+def integration_time_s(drain_capacitance, threshold_v, drain_current):
+    """Time for one drain to fall by the threshold of the cross-coupled nfet, C V / I."""
+    if drain_capacitance <= 0 or threshold_v <= 0 or drain_current <= 0:
+        raise EquationError("equations: drain capacitance, threshold and current must be positive")
+    return drain_capacitance * threshold_v / drain_current
+
+
+def comparator_noise_v(ci, cr, total, temp_c, switches, pair_v2):
+    """Input-referred noise terms and their root sum of squares.
+
+    switches holds (name, resistance, capacitance, integration time, weight) for every switch network that
+    conducts during integration, where weight refers its node to the input; pair_v2 is the input-pair
+    variance at the gates, which Ctot/Ci refers to the input.
+    """
+    if ci <= 0 or cr < 0 or total < ci + cr:
+        raise EquationError("equations: Ctot must hold Ci and Cr")
+    kt = BOLTZMANN * (temp_c + 273.15)
+    terms = {"top_plate": 2 * kt * total / ci ** 2}
+    for name, resistance, capacitance, integrate_s, weight in switches:
+        terms[name] = weight * switch_noise_v2(resistance, capacitance, integrate_s, temp_c)
+    terms["input_pair"] = pair_v2 * (total / ci) ** 2
+    return {"terms": {name: math.sqrt(value) for name, value in terms.items()},
+            "total": math.sqrt(sum(terms.values()))}
+
+
 def pelgrom_sigma_v(avt_v_um, width_um, length_um):
     """Sigma of the threshold difference of a pair, A_VT / sqrt(W L)."""
     if width_um <= 0 or length_um <= 0:
