@@ -18,6 +18,7 @@ COMMANDS = {
     "report": ("auric.report", "sign-off figures as a short report"),
     "views": ("auric.views", "write the xschem symbol and, after a sign-off run, the datasheet"),
     "equations": ("auric.equations", "A_VT fit and hand equations"),
+    "noise": ("auric.noise", "input-referred noise of the comparator on a netlist, the sign-off's noise bench"),
 }
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from auric import equations, measure, netlist, pdk, probit, simulate
+from auric import ROOT, equations, measure, netlist, probit, simulate
 
 CELL = "comparator"
 PORTS = ("inp", "inn", "refp", "refn", "vcm", "clk1", "clk1a", "clk2", "clkl", "q", "qb", "vdd", "vss")
@@ -157,14 +157,37 @@ def read_cell(text):
 
 @dataclass
 class Candidate:
-    """A place for a noise source: in series with a gate, or with a channel on its driven side."""
+    """A place for a noise source.
+
+    A sampling switch gets a voltage in series with all its devices, on the net that stays driven while it is
+    off, because the top plates freeze the noise as the switch opens and a series source fades with its
+    conductance. A source per device would put 4kT R of a weak device of a transmission gate on its terminal
+    capacitance, which passes it on above the gate's corner. A switch that conducts while the latch decides
+    gets a current between its two nets, which also spares that terminal capacitance; its window lies
+    inside its on time. A saturated latch device takes its gate density 4kT gamma/gm as the drain current
+    gm v. A voltage in series with the gate would move the charge of the floating top plate and reach the
+    drain about 10 % low. A gate place serves only to refer the integration case to xp - xn.
+    """
     index: int
-    device: Device
+    devices: list
     terminal: str
+    side: str = ""
+
+    @property
+    def device(self):
+        return self.devices[0]
+
+    @property
+    def label(self):
+        return "+".join(device.name for device in self.devices)
+
+    @property
+    def is_current(self):
+        return self.terminal == "current"
 
     @property
     def name(self):
-        return f"vnoise{self.index}"
+        return f"{'i' if self.is_current else 'v'}noise{self.index}"
 
     @property
     def node(self):
@@ -172,45 +195,68 @@ class Candidate:
 
     @property
     def net(self):
-        return getattr(self.device, self.terminal)
+        if self.terminal == "channel":
+            return self.side
+        return self.device.gate if self.terminal == "gate" else self.device.drain
+
+    @property
+    def ends(self):
+        if self.terminal == "current" and len(self.devices) == 1 and self.device.is_latch:
+            return self.device.drain, self.device.source
+        return tuple(sorted(self.device.channel))
+
+    def port(self):
+        if self.is_current:
+            return f"%id({self.ends[0]} {self.ends[1]})"
+        return f"%vd({self.net} {self.node})"
 
 
-def driven_side(device):
-    def rank(terminal):
-        net = base(getattr(device, terminal))
+def driven_side(nets):
+    def rank(net):
         return DRIVEN.index(net) if net in DRIVEN else len(DRIVEN) + (net in RAILS)
-    return min(("drain", "source"), key=rank)
+    return min(sorted(nets), key=rank)
+
+
+def channel_groups(devices):
+    groups = {}
+    for device in devices:
+        groups.setdefault(device.channel, []).append(device)
+    return groups
 
 
 def candidates(cell):
-    """Every switch channel, and the gate and the channel of every StrongARM device."""
+    """Every switch, and the gate, the drain current and the channel of every StrongARM device."""
     places = []
-    for device in cell.devices:
-        if device.is_switch:
-            places.append((device, driven_side(device)))
-        elif device.is_latch:
-            places.append((device, "gate"))
-            places.append((device, "source"))
-    return [Candidate(index, device, terminal) for index, (device, terminal) in enumerate(places)]
+    for channel, group in channel_groups([device for device in cell.devices if device.is_switch]).items():
+        places += [(group, "channel", driven_side(channel)), (group, "current", "")]
+    latch = [device for device in cell.devices if device.is_latch]
+    for device in latch:
+        places += [([device], "gate", ""), ([device], "current", "")]
+    for channel, group in channel_groups(latch).items():
+        places.append((group, "channel", driven_side(channel)))
+    return [Candidate(index, *place) for index, place in enumerate(places)]
 
 
 def body(cell, places, element):
-    """Lines of the subcircuit body with every place cut open and the element of each put in."""
+    """Lines of the subcircuit body with every place cut open, and the element of each at the end."""
     position = {"drain": 1, "gate": 2, "source": 3}
     cut = {}
     for place in places:
-        cut.setdefault(place.device.line, []).append(place)
+        if place.is_current:
+            continue
+        for device in place.devices:
+            if place.terminal == "gate":
+                terminal = "gate"
+            else:
+                terminal = "drain" if base(device.drain) == place.side else "source"
+            cut.setdefault(device.line, []).append((position[terminal], place.node))
     lines = []
     for k in range(cell.start + 1, cell.end):
-        line = cell.lines[k]
-        if k in cut:
-            fields = line.split()
-            for place in cut[k]:
-                fields[position[place.terminal]] = place.node
-                lines.append(element(place))
-            line = " ".join(fields)
-        lines.append(line)
-    return lines
+        fields = cell.lines[k].split()
+        for index, node in cut.get(k, []):
+            fields[index] = node
+        lines.append(" ".join(fields) if k in cut else cell.lines[k])
+    return lines + [element(place) for place in places]
 
 
 def subcircuit(cell, places, element, extra=()):
@@ -218,6 +264,8 @@ def subcircuit(cell, places, element, extra=()):
 
 
 def zero_source(place):
+    if place.is_current:
+        return f"{place.name} {place.ends[0]} {place.ends[1]} dc 0 ac 0"
     return f"{place.name} {place.net} {place.node} dc 0 ac 0"
 
 
@@ -425,11 +473,17 @@ class Source:
     case: str
     density: float
     reason: str
+    gain: float = 1.0
 
     @property
     def rms(self):
         """Rms of a source that holds a new Gaussian value every STEP, for one-sided density 2 rms^2 STEP."""
         return math.sqrt(self.density / (2 * STEP))
+
+    @property
+    def gate_rms(self):
+        """The rms as a voltage, for a drain current the voltage at the gate that gives it."""
+        return self.rms / self.gain
 
 
 def inverted(values):
@@ -437,25 +491,19 @@ def inverted(values):
     return values["vgs"] > values["vth"]
 
 
-def conducting_switches(devices, op):
-    """Switch devices that conduct: their channel group has an inverted device, and they carry at least SHARE of it."""
-    groups = {}
-    for device in devices:
-        groups.setdefault(device.channel, []).append(device)
-    conducting = []
-    for group in groups.values():
-        if not any(inverted(op[device.name.lower()]) for device in group):
-            continue
-        total = sum(op[device.name.lower()]["gds"] for device in group)
-        conducting += [device for device in group if op[device.name.lower()]["gds"] >= SHARE * total]
-    return conducting
+def conductance(devices, op):
+    """Conductance of a switch whose devices share two nets, zero unless one of them is inverted."""
+    values = [op[device.name.lower()] for device in devices]
+    if not any(inverted(value) for value in values):
+        return 0.0
+    return sum(value["gds"] for value in values)
 
 
 def check_sources(sources):
     """A source above SOURCE_LIMIT rms fails the run."""
-    large = [source for source in sources if source.rms > SOURCE_LIMIT]
+    large = [source for source in sources if source.gate_rms > SOURCE_LIMIT]
     if large:
-        names = ", ".join(f"{source.place.device.name} {1e3 * source.rms:.1f} mV" for source in large)
+        names = ", ".join(f"{source.place.label} {1e3 * source.gate_rms:.1f} mV" for source in large)
         raise NoiseError(f"noise: sources above {1e3 * SOURCE_LIMIT:.0f} mV rms: {names}")
 
 
@@ -532,7 +580,8 @@ class CaseResult:
 def devices_of(places):
     seen = {}
     for place in places:
-        seen.setdefault(place.device.name, place.device)
+        for device in place.devices:
+            seen.setdefault(device.name, device)
     return list(seen.values())
 
 
@@ -543,7 +592,7 @@ def finish(output, name):
 
 def sample_case(cell, places, corner, folder, caps, trip):
     """Sampling switches with clk1 and clk1a high; the output is the sampled charge over Ctot, p side minus n side."""
-    switches = [place for place in places if place.device.is_switch]
+    switches = [place for place in places if place.device.is_switch and not place.is_current]
     terms = []
     for side, nets in SIDES.items():
         ai = caps["sample"].input[side] / caps["sample"].total[side]
@@ -563,7 +612,7 @@ def sample_case(cell, places, corner, folder, caps, trip):
 
 def redistribution_case(cell, places, corner, folder, levels, trip):
     """Bottom-plate shorts and anchors with clk2 high and the latch in reset; the output is xp - xn."""
-    switches = [place for place in places if place.device.is_switch]
+    switches = [place for place in places if place.device.is_switch and place.is_current]
     output_vector = f"v({cell.probes['xp']},{cell.probes['xn']})"
     holds = [{"net": net, "node": cell.probes[net], "level": f"{levels[net]:.6f}", "through": HOLD_INDUCTANCE}
              for net in INPUT_GATES]
@@ -585,6 +634,7 @@ def integration_case(cell, places, corner, folder, levels, trip):
     """
     latch = [place for place in places if place.device.is_latch]
     inputs = [place for place in latch if place.device.is_input and place.terminal == "gate"]
+    latch = [place for place in latch if place.terminal != "gate"]
     holds = [{"net": net, "node": cell.probes[net], "level": f"{levels[net]:.6f}", "through": None}
              for net in INPUT_GATES]
     holds += [{"net": net, "node": cell.probes[net], "level": "{vdd}", "through": None} for net in LATCH_NETS[1:]]
@@ -623,73 +673,103 @@ class Conductor:
     op: dict
 
 
-def switch_conductors(devices, op, places, case):
-    by_device = {place.device.name: place for place in places if place.device.is_switch}
+def switch_conductors(places, op, case):
+    """Switches that conduct in a case, each with the conductance of all its devices."""
     found = []
-    for device in conducting_switches(devices, op):
-        values = op[device.name.lower()]
-        if not values["gds"] > 0:
-            raise NoiseError(f"noise: {device.name} conducts in the {case} case with gds {values['gds']:.3e} S")
-        found.append(Conductor(by_device[device.name], case, values["gds"], "R_on", values))
+    for place in places:
+        total = conductance(place.devices, op)
+        if total > 0:
+            kind = "G" if place.is_current else "R_on"
+            found.append(Conductor(place, case, total, kind, [op[device.name.lower()] for device in place.devices]))
     return found
 
 
-def latch_conductors(devices, op, places):
-    """Saturated StrongARM devices get a gate source sized by gm, those in triode a channel source sized by gds."""
+def latch_conductors(places, op):
+    """Saturated StrongARM devices get a drain current sized by gm, those in triode a channel source sized by gds."""
+    devices = devices_of(places)
     tail = sum(abs(op[device.name.lower()]["id"]) for device in devices if device.is_input)
     if not tail > 0:
         raise NoiseError("noise: the input pair carries no current at the integration bias")
-    gate = {place.device.name: place for place in places if place.terminal == "gate"}
-    channel = {place.device.name: place for place in places if place.device.is_latch and place.terminal != "gate"}
-    found = []
+    current = {place.device.name: place for place in places if place.is_current}
+    channel = {device.name: place for place in places if place.terminal == "channel" for device in place.devices}
+    found, triode = [], {}
     for device in devices:
         values = op[device.name.lower()]
         if abs(values["id"]) < SHARE * tail:
             continue
-        saturated = abs(values["vds"]) >= abs(values["vdsat"])
-        key = "gm" if saturated else "gds"
-        if not values[key] > 0:
-            raise NoiseError(f"noise: {device.name} conducts at the integration bias with {key} {values[key]:.3e} S")
-        if saturated:
-            found.append(Conductor(gate[device.name], "integration", values["gm"], "gm", values))
+        if abs(values["vds"]) >= abs(values["vdsat"]):
+            if not values["gm"] > 0:
+                raise NoiseError(f"noise: {device.name} conducts at the integration bias with gm {values['gm']:.3e} S")
+            found.append(Conductor(current[device.name], "integration", values["gm"], "gm", [values]))
         else:
-            found.append(Conductor(channel[device.name], "integration", values["gds"], "R_on", values))
+            triode.setdefault(channel[device.name].index, (channel[device.name], []))[1].append(values)
+    for place, values in triode.values():
+        total = sum(value["gds"] for value in values)
+        if not total > 0:
+            raise NoiseError(f"noise: {place.label} conducts in triode with gds {total:.3e} S")
+        found.append(Conductor(place, "integration", total, "R_on", values))
     return found
 
 
-def device_gammas(cell, conductors, corner, folder):
-    """gamma of each conductor: the kit's drain noise of the device alone at its bias over 4kT g, averaged over BAND."""
-    copies = []
-    for index, conductor in enumerate(conductors):
-        device = conductor.place.device
-        nodes = conductor.op["nodes"]
-        copies.append({"index": index, "model": device.model,
-                       "parameters": " ".join(cell.lines[device.line].split()[6:]),
-                       "drain": nodes[device.drain], "gate": nodes[device.gate],
-                       "source": nodes[device.source], "body": nodes[device.body]})
-    text = netlist.render("noise_devices.sp.j2", header=corner.header, copies=copies, sweep=SWEEP)
+DEVICE_CONDUCTANCE = re.compile(r"^real\(i\(vsense(\d+)\)\)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def device_noise(cell, conductors, corner, folder):
+    """Each conductor's small-signal conductance from drain to source and the kit's drain noise density over BAND,
+    both summed over its devices, each device alone at its bias with its series resistance."""
+    copies, owners = [], []
+    for position, conductor in enumerate(conductors):
+        for device, values in zip(conductor.place.devices, conductor.op):
+            nodes = values["nodes"]
+            copies.append({"index": len(copies), "model": device.model,
+                           "parameters": " ".join(cell.lines[device.line].split()[6:]),
+                           "drain": nodes[device.drain], "gate": nodes[device.gate],
+                           "source": nodes[device.source], "body": nodes[device.body]})
+            owners.append(position)
+    text = netlist.render("noise_devices.sp.j2", header=corner.header, copies=copies, sweep=SWEEP,
+                          conductance_sweep=CAPACITANCE_SWEEP.replace("1meg", "1k"))
     output = run_deck(text, folder, "devices")
     finish(output, "devices")
-    gammas = []
-    for copy, conductor in zip(copies, conductors):
+    printed = {int(index): number(value, f"conductance of copy {index}")
+               for index, value in DEVICE_CONDUCTANCE.findall(output)}
+    width = BAND[1] - BAND[0]
+    conductance_sum = [0.0] * len(conductors)
+    noise_sum = [0.0] * len(conductors)
+    for copy, owner in zip(copies, owners):
+        if copy["index"] not in printed:
+            raise NoiseError(f"noise: the conductance of copy {copy['index']} was not printed")
+        conductance_sum[owner] += abs(printed[copy["index"]])
         frequency, density = read_noise(folder / "devices", f"device_{copy['index']}.txt")
-        width = BAND[1] - BAND[0]
-        gamma = band_integral(frequency, density, BAND) / width / (4 * corner.kt * conductor.conductance)
-        if not 0.2 < gamma < 5:
-            raise NoiseError(f"noise: {conductor.place.device.name} alone has gamma {gamma:.3g}, "
+        noise_sum[owner] += band_integral(frequency, density, BAND) / width
+    result = []
+    for conductor, total, density in zip(conductors, conductance_sum, noise_sum):
+        gain = conductor.conductance if conductor.kind == "gm" else total
+        gamma = density / (4 * corner.kt * gain)
+        if not gain > 0 or not 0.2 < gamma < 5:
+            raise NoiseError(f"noise: {conductor.place.label} alone has gamma {gamma:.3g}, "
                              "outside 0.2 to 5, so its bias or its copy is wrong")
-        gammas.append(gamma)
-    return gammas
+        result.append({"conductance": total, "density": density, "gamma": gamma})
+    return result
 
 
-def sized(conductors, gammas, kt):
+def sized(conductors, measured, kt, kit):
+    """Sources of the conductors. A switch gets 4kT over its measured conductance, or with kit set the kit's own
+    drain noise over that conductance squared; a saturated latch device gets the kit's drain noise as a current."""
     sources = []
-    for conductor, gamma in zip(conductors, gammas):
-        density = 4 * kt * gamma / conductor.conductance
+    for conductor, device in zip(conductors, measured):
         if conductor.kind == "gm":
-            reason = f"4kT gamma/gm, gm {conductor.conductance:.4g} S, gamma {gamma:.3f}"
-        else:
-            reason = f"4kT gamma R_on, R_on {1 / conductor.conductance:.4g} Ohm, gamma {gamma:.3f}"
+            reason = (f"4kT gamma/gm at the gate as a drain current, gm {conductor.conductance:.4g} S, "
+                      f"gamma {device['gamma']:.3f}")
+            sources.append(Source(conductor.place, conductor.case, device["density"], reason, conductor.conductance))
+            continue
+        resistance = 1 / device["conductance"]
+        if conductor.kind == "G":
+            density = device["density"] if kit else 4 * kt / resistance
+            reason = f"4kT/R_on across the switch, R_on {resistance:.4g} Ohm (the kit gives gamma {device['gamma']:.3f})"
+            sources.append(Source(conductor.place, conductor.case, density, reason, device["conductance"]))
+            continue
+        density = device["density"] * resistance ** 2 if kit else 4 * kt * resistance
+        reason = f"4kT R_on in series, R_on {resistance:.4g} Ohm (the kit gives gamma {device['gamma']:.3f})"
         sources.append(Source(conductor.place, conductor.case, density, reason))
     return sources
 
@@ -706,10 +786,8 @@ class Static:
 
 
 def group_conductance(op, devices, nets):
-    """Conductance of the conducting devices between two nets."""
-    group = [device for device in devices if device.channel == frozenset(nets)]
-    conducting = conducting_switches(group, op)
-    total = sum(op[device.name.lower()]["gds"] for device in conducting)
+    """Conductance of the switch between two nets."""
+    total = conductance([device for device in devices if device.channel == frozenset(nets)], op)
     if not total > 0:
         raise NoiseError(f"noise: no device conducts between {nets[0]} and {nets[1]} while the latch integrates")
     return total
@@ -745,6 +823,32 @@ def hand_noise(static_caps, redistribution, integration, places, gammas_of_input
     result.update({"integration_s": integrate, "gm": gm, "gamma": gamma, "ctot": total, "ci": ci, "cr": cr,
                    "resistances": {name: resistance for name, resistance, *_ in networks}})
     return result
+
+
+def contribution(source, cases):
+    """Power that a source gives the output of its case: the whole sweep for the sample case, else BAND."""
+    case = cases[source.case]
+    divisor = case.extra.get("reference", 1.0)
+    band = None if source.case == "sample" else BAND
+    return source.density * band_integral(case.frequency, case.gains[source.place.index] / divisor, band)
+
+
+def reaching(sources, cases):
+    """The sources whose noise reaches the decision; the weakest ones that together give under SHARE of their
+    case's output go, such as the common-mode link, whose noise moves all four bottom plates alike."""
+    kept, dropped = [], []
+    for name in ("sample", "redistribution", "integration"):
+        members = sorted(((contribution(source, cases), source) for source in sources if source.case == name),
+                         key=lambda pair: pair[0])
+        total = sum(power for power, _ in members)
+        running = 0.0
+        for power, source in members:
+            running += power
+            if total > 0 and running < SHARE * total:
+                dropped.append((source, power / total))
+            else:
+                kept.append(source)
+    return kept, dropped
 
 
 def static_checks(static_caps, cases, sources, kit_sources, kt):
@@ -785,32 +889,304 @@ def static_cases(cell, places, corner, folder, levels, trip, say):
     cases = {"sample": sample_case(cell, places, corner, folder, caps, trip),
              "redistribution": redistribution_case(cell, places, corner, folder, levels, trip),
              "integration": integration_case(cell, places, corner, folder, levels, trip)}
-    switches = devices_of([place for place in places if place.device.is_switch])
-    latch = devices_of([place for place in places if place.device.is_latch])
-    decision = switch_conductors(switches, cases["redistribution"].op, places, "redistribution")
-    taken = {conductor.place.device.name for conductor in decision}
-    sample = [conductor for conductor in switch_conductors(switches, cases["sample"].op, places, "sample")
-              if conductor.place.device.name not in taken]
-    conductors = sample + decision + latch_conductors(latch, cases["integration"].op, places)
-    kit = device_gammas(cell, conductors, corner, folder)
-    # A channel at vds = 0 is a resistor of 1/gds in equilibrium, so the transient gives it 4kT R_on (gamma 1),
-    # which the sample check holds to 2kT/Ctot. The kit's drain noise there is lower, so the checks against
-    # .noise size every source with the kit's own gamma of that device.
-    gammas = [1.0 if conductor.kind == "R_on" and conductor.case != "integration" else gamma
-              for conductor, gamma in zip(conductors, kit)]
-    sources = sized(conductors, gammas, corner.kt)
-    kit_sources = sized(conductors, kit, corner.kt)
+    switches = [place for place in places if place.device.is_switch]
+    latch = [place for place in places if place.device.is_latch and place.terminal != "gate"]
+    decision = switch_conductors([place for place in switches if place.is_current], cases["redistribution"].op,
+                                 "redistribution")
+    taken = {conductor.place.label for conductor in decision}
+    sample = [conductor for conductor in switch_conductors([place for place in switches if not place.is_current],
+                                                           cases["sample"].op, "sample")
+              if conductor.place.label not in taken]
+    conductors = sample + decision + latch_conductors(latch, cases["integration"].op)
+    measured = device_noise(cell, conductors, corner, folder)
+    # A switch at vds = 0 is a resistor in equilibrium, so the transient gives it 4kT R_on, which the sample
+    # check holds to 2kT/Ctot. The kit's drain noise there is lower, so the checks against .noise size
+    # every source from the kit's own noise of its devices.
+    sources = sized(conductors, measured, corner.kt, kit=False)
+    sources, dropped = reaching(sources, cases)
+    for source, share in dropped:
+        say(f"noise: no source on {source.place.label} ({source.place.device.model}), {source.case} case: "
+            f"it would give {100 * share:.3f} % of that case's noise, {1e3 * source.gate_rms:.3f} mV rms")
+    kept = {source.place.index for source in sources}
+    kit_sources = [source for source in sized(conductors, measured, corner.kt, kit=True) if source.place.index in kept]
     for source in sources:
-        say(f"noise: source {source.place.name} on {source.place.device.name} ({source.place.device.model}) "
+        say(f"noise: source {source.place.name} on {source.place.label} ({source.place.device.model}) "
             f"{source.place.terminal} {source.place.net}, {source.case} case, {source.reason}, "
-            f"{1e3 * source.rms:.3f} mV rms")
+            f"{1e3 * source.gate_rms:.3f} mV rms")
     check_sources(sources)
     checks, spice_sample = static_checks(caps, cases, sources, kit_sources, corner.kt)
     loop = slowest_loop(cases["sample"].frequency, cases["sample"].gains,
                         [source for source in sources if source.case == "sample"])
-    inputs = [gamma for conductor, gamma in zip(conductors, gammas)
+    inputs = [device["gamma"] for conductor, device in zip(conductors, measured)
               if conductor.kind == "gm" and conductor.place.device.is_input]
     if not inputs:
         raise NoiseError("noise: no input-pair device is saturated at the integration bias")
     hand = hand_noise(caps, cases["redistribution"], cases["integration"], places, inputs, corner.temp)
     return Static(caps, cases, sources, checks, loop, hand, spice_sample)
+
+
+# transient
+
+def search(cell, corner, folder):
+    """The noise-free trip point and the top-plate levels as the latch starts, from a search as in the threshold bench."""
+    path = folder / "cell.spice"
+    path.write_text(subcircuit(cell, [], zero_source))
+    text = netlist.render("noise_search.sp.j2", header=corner.header, cell=path, probes=cell.probes,
+                          bench=netlist.BENCH, clock=netlist.CLOCK, decisions=SEARCH_DECISIONS)
+    results = read_measures(run_deck(text, folder, "search"))
+    for name in ("upper_turned_down", "upper_turned_up"):
+        if not measure_value(results, name) > 0:
+            raise NoiseError("noise: the trip search never turned, so it left its window")
+    offset = measure_value(results, "upper_offset")
+    trip = (netlist.BENCH["vrefp"] - netlist.BENCH["vrefn"]) / 4 + offset
+    return trip, {"xp": measure_value(results, "xp_level"), "xn": measure_value(results, "xn_level")}
+
+
+def read_measures(output):
+    try:
+        return measure.read(output)
+    except measure.MeasureError as error:
+        raise NoiseError(f"noise: {error}") from None
+
+
+def measure_value(results, name):
+    try:
+        return measure.figure(results, name)
+    except measure.MeasureError as error:
+        raise NoiseError(f"noise: {error}") from None
+
+
+@dataclass
+class Cycle:
+    input: float
+    measured: bool
+    expected: int = None
+
+
+def ramp_cycles(trip, half_span, decisions, settle):
+    """Settling cycles, the ramp, then a full-scale cycle of each sign that must decide high and low."""
+    start = trip - half_span
+    cycles = [Cycle(start, False) for _ in range(settle)]
+    cycles += [Cycle(trip + half_span * (2 * k / (decisions - 1) - 1), True) for k in range(decisions)]
+    cycles += [Cycle(0.8, True, 1), Cycle(-0.8, True, 0)]
+    return cycles
+
+
+def windows(cycles, case, loop):
+    """Open and close times in ns of the noise window of a case in every measured cycle.
+
+    A sampling window opens at least five time constants of the slowest sampling loop before the fall of
+    clk1a and never later than the rise of clk1, and closes as clk1a has fallen. The shorts and anchors carry
+    noise from the end of the clk1 fall to the latch reset, and the latch devices while clkl is high.
+    """
+    period, edge = netlist.BENCH["period_ns"], netlist.BENCH["edge_ns"]
+    clock = netlist.CLOCK
+    found = []
+    for k, cycle in enumerate(cycles):
+        if not cycle.measured:
+            continue
+        start = k * period
+        if case == "sample":
+            length = max(5 * loop * 1e9, clock["clk1a"]["fall"] - clock["clk1"]["rise"])
+            found.append((start + clock["clk1a"]["fall"] - length, start + clock["clk1a"]["fall"] + edge))
+        elif case == "redistribution":
+            found.append((start + clock["clk1"]["fall"] + edge, start + clock["clkl"]["fall"]))
+        else:
+            found.append((start + clock["clkl"]["rise"] + edge, start + clock["clkl"]["fall"]))
+    for (_, close), (opening, _) in zip(found, found[1:]):
+        if opening <= close:
+            raise NoiseError(f"noise: the {case} windows overlap, so a sampling loop is slower than the clock allows")
+    if found and found[0][0] <= 0:
+        raise NoiseError(f"noise: the first {case} window opens before the run starts")
+    return found
+
+
+def window_table(sources, spans, seed):
+    """Rows of time and one Gaussian value a source every STEP inside each window, zero at its ends."""
+    generator = np.random.default_rng(seed)
+    step_ns = STEP * 1e9
+    blocks = []
+    for opening, close in spans:
+        count = int(math.ceil((close - opening) / step_ns - 1e-9))
+        times = opening + step_ns * np.arange(count + 1)
+        times[-1] = close
+        values = generator.standard_normal((count + 1, len(sources))) * np.array([s.rms for s in sources])
+        values[0] = 0
+        values[-1] = 0
+        blocks.append(np.column_stack([times * 1e-9, values]))
+    table = np.vstack([np.zeros((1, len(sources) + 1)), *blocks])
+    return table
+
+
+def filesource_lines(name, sources, path):
+    ports = " ".join(source.place.port() for source in sources)
+    zeros = " ".join("0" for _ in sources)
+    ones = " ".join("1" for _ in sources)
+    return [f"a{name} [{ports}] {name}_model",
+            f'.model {name}_model filesource (file="{path}" amploffset=[{zeros}] amplscale=[{ones}] '
+            f"timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
+
+
+# filesource reads at most about 500 characters of a line and only warns about the rest
+FILE_COLUMNS = 24
+
+
+def window_sources(name, sources, spans, seed, folder):
+    """Seeded windowed values of the sources in files of at most FILE_COLUMNS, and the elements that read them."""
+    lines = []
+    table = window_table(sources, spans, seed)
+    for start in range(0, len(sources), FILE_COLUMNS):
+        members = sources[start:start + FILE_COLUMNS]
+        part = f"{name}_{start // FILE_COLUMNS}"
+        path = Path(folder) / f"{part}.txt"
+        columns = [0, *range(1 + start, 1 + start + len(members))]
+        np.savetxt(path, table[:, columns], fmt="%.12e " + " ".join(["%.5e"] * len(members)))
+        lines += filesource_lines(part, members, path)
+    return lines
+
+
+def noisy_cell(cell, sources, cycles, loop, folder, full, seed):
+    """The cell with its sources: seeded piecewise-linear windows read from files, or trrandom all the time."""
+    places = [source.place for source in sources]
+    period = netlist.BENCH["period_ns"]
+    first = next(k for k, cycle in enumerate(cycles) if cycle.measured)
+    if full:
+        rms = {source.place.index: source.rms for source in sources}
+        delay = first * period
+        return subcircuit(cell, places, lambda place: (
+            f"{zero_source(place).removesuffix(' dc 0 ac 0')} dc 0 trrandom(2 {STEP * 1e12:.0f}p {delay:.3f}n "
+            f"{rms[place.index]:.6e} 0)"))
+    extra = []
+    for offset, case in enumerate(("sample", "redistribution", "integration")):
+        members = [source for source in sources if source.case == case]
+        if members:
+            extra += window_sources(f"noise_{case}", members, windows(cycles, case, loop), seed + offset, folder)
+    return subcircuit(cell, places, lambda place: f"* {place.name}: {place.label} {place.terminal}", extra)
+
+
+def ramp(cell, sources, corner, folder, trip, half_span, decisions, loop, full=False, seed=1, injected=None):
+    """Run the ramp with every source on and return the inputs and decisions of the ramp cycles."""
+    cycles = ramp_cycles(trip, half_span, decisions, netlist.BENCH["settle_cycles"])
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "noisy_cell.spice"
+    path.write_text(noisy_cell(cell, sources, cycles, loop, folder, full, seed))
+    values = None
+    if injected:
+        generator = np.random.default_rng(seed + 10)
+        values = [float(value) for value in generator.standard_normal(len(cycles)) * injected]
+    # every 10 ps value of a windowed source must be a time point; a run without sources keeps the bench step
+    step_ps = round(STEP * 1e12) if sources else netlist.BENCH["max_step_ps"]
+    text = netlist.render("noise_ramp.sp.j2", header=corner.header, cell=path, probes=cell.probes,
+                          bench=netlist.BENCH, clock=netlist.CLOCK, cycles=cycles, injected=values, step_ps=step_ps)
+    output = run_deck(text, folder, "ramp")
+    if "error occured during reading" in output:
+        raise NoiseError("noise: ngspice could not read a source file of the windowed sources")
+    return decide(read_measures(output), cycles, corner.vdd)
+
+
+def decide(results, cycles, vdd):
+    """Decisions of the measured cycles; an output that is no clean logic level or a latch that never split fails."""
+    inputs, decisions = [], []
+    for k, cycle in enumerate(cycles):
+        if not cycle.measured:
+            continue
+        q, qb = measure_value(results, f"q{k}"), measure_value(results, f"qb{k}")
+        split = measure_value(results, f"op{k}") - measure_value(results, f"on{k}")
+        high = q > 0.9 * vdd and qb < 0.1 * vdd
+        low = q < 0.1 * vdd and qb > 0.9 * vdd
+        if not (high or low):
+            raise NoiseError(f"noise: cycle {k} left q at {q:.3f} V and qb at {qb:.3f} V, no decision")
+        if abs(split) < vdd / 2:
+            raise NoiseError(f"noise: in cycle {k} the latch outputs were {split:.3f} V apart before reset, undecided")
+        if cycle.expected is not None:
+            if int(high) != cycle.expected:
+                raise NoiseError(f"noise: the full-scale input of {cycle.input:+.1f} V decided "
+                                 f"{'high' if high else 'low'} with every source on")
+            continue
+        inputs.append(cycle.input)
+        decisions.append(1 if high else 0)
+    return np.array(inputs), np.array(decisions)
+
+
+def fit(inputs, decisions):
+    try:
+        return probit.fit(inputs, decisions)
+    except probit.ProbitError as error:
+        raise NoiseError(f"noise: {error}") from None
+
+
+def measure_noise(netlist_text, corner, folder, decisions=DECISIONS, full=False, seed=1, say=print):
+    """The whole bench at one corner: search, static cases and checks, the ramp and its probit fit."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = read_cell(netlist_text)
+    places = candidates(cell)
+    say(f"noise: {corner.name}, {len(cell.devices)} transistors, {len(places)} places for sources, "
+        f"{cell.dropped} wire resistors joined")
+    trip, levels = search(cell, corner, folder)
+    say(f"noise: trip point {1e3 * trip:.4f} mV without noise, top plates at {levels['xp']:.4f} V and "
+        f"{levels['xn']:.4f} V as the latch starts")
+    static = static_cases(cell, places, corner, folder, levels, trip, say)
+    for check in static.checks:
+        say(check.line())
+    say(f"noise: sample case, .noise of the sampled charge {1e6 * math.sqrt(static.spice_sample):.4g} uV rms "
+        f"(the kit's own switch noise, not checked)")
+    opening = max(5 * static.loop, (netlist.CLOCK["clk1a"]["fall"] - netlist.CLOCK["clk1"]["rise"]) * 1e-9)
+    say(f"noise: slowest sampling loop {1e9 * static.loop:.3f} ns, the sampling window opens "
+        f"{1e9 * opening:.3f} ns before the clk1a fall (5 tau {5e9 * static.loop:.3f} ns)")
+    hand = static.hand
+    say("noise: hand equation " + ", ".join(f"{name} {1e3 * value:.4f} mV" for name, value in hand["terms"].items())
+        + f", T_int {1e12 * hand['integration_s']:.1f} ps, total {1e3 * hand['total']:.4f} mV")
+    failed = [check for check in static.checks if not check.passed]
+    if failed:
+        raise NoiseError(f"noise: {len(failed)} static check{'s' if len(failed) > 1 else ''} failed")
+    half_span = SPAN * hand["total"]
+    say(f"noise: {decisions} decisions from {1e3 * (trip - half_span):.4f} mV to {1e3 * (trip + half_span):.4f} mV, "
+        f"{'trrandom sources all the time' if full else 'windowed piecewise-linear sources'}")
+    inputs, decided = ramp(cell, static.sources, corner, folder / "ramp", trip, half_span, decisions, static.loop,
+                           full, seed)
+    result = fit(inputs, decided)
+    result.update({"hand": hand["total"], "trip": trip})
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="auric noise",
+                                     description="Input-referred noise of the comparator on an extracted netlist. "
+                                     "Under signoff it reads the corner and the netlist that signoff gives.")
+    parser.add_argument("--netlist", help="netlist that holds the subcircuit comparator (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--corner", help="corner of the specification (default: $SIGNOFF_CORNER)")
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/noise/CORNER)")
+    parser.add_argument("--decisions", type=int, default=DECISIONS, help="decisions on the ramp (default 200)")
+    parser.add_argument("--full", action="store_true", help="trrandom sources all the time instead of windows")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the windowed sources (default 1)")
+    args = parser.parse_args(argv)
+    try:
+        if args.netlist or args.corner:
+            if not (args.netlist and args.corner):
+                raise NoiseError("noise: give both --netlist and --corner")
+            corner = corner_from_limits(args.corner)
+            netlist_path = Path(args.netlist)
+            folder = Path(args.folder or ROOT / "build" / "noise" / args.corner)
+        else:
+            corner = corner_from_signoff(os.environ)
+            netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+            folder = Path(args.folder or os.environ["SIGNOFF_DIR"])
+        if not netlist_path.is_file():
+            raise NoiseError(f"noise: no netlist {netlist_path}")
+        result = measure_noise(netlist_path.read_text(), corner, folder, args.decisions, args.full, args.seed,
+                               say=lambda line: print(line, flush=True))
+    except NoiseError as error:
+        print(error, file=sys.stderr, flush=True)
+        return 1
+    print(f"noise: sigma {1e3 * result['sigma']:.4f} mV, relative standard error {100 * result['relative_error']:.1f} %, "
+          f"95 % upper bound {1e3 * result['upper_bound']:.4f} mV, hand equation {1e3 * result['hand']:.4f} mV")
+    print(f"input_noise_mv = {1e3 * result['upper_bound']:.6g}")
+    print(f"sigma_mv = {1e3 * result['sigma']:.6g}")
+    print(f"standard_error_percent = {100 * result['relative_error']:.4g}")
+    print(f"hand_noise_mv = {1e3 * result['hand']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

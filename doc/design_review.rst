@@ -24,12 +24,12 @@ Findings of the first review
      - Gate noise sources on devices that are off reach volts
      - serious
      - Sources only in the conducting phase, none on off devices, any source above 20 mV rms fails the run
-     - not built yet (noise bench), ``auric:review:R2``
+     - ``test_no_source_on_a_device_that_is_off``, ``test_group_with_no_inverted_device_gets_no_source``, ``test_device_below_one_percent_of_its_group_is_off``, ``test_source_just_above_twenty_millivolts_fails_and_just_below_passes`` in ``tests/test_noise.py``, and the noise bench in sign-off, whose full-scale cycles of both signs must decide correctly with every source on (``test_wrong_full_scale_decision_fails``)
    * - R3
      - The probit noise figure scatters more than the margin
      - serious
      - One-sided 95 % upper bound, ramp must cross 5 % and 95 %
-     - ``tests/test_probit.py`` (fit on synthetic ramps of known sigma, a ramp that misses a tail fails); the noise bench itself is not built yet, ``auric:review:R3``
+     - ``tests/test_probit.py`` (fit on synthetic ramps of known sigma, a ramp that misses a tail fails), ``test_probit_finds_a_known_injected_noise`` and ``test_doubled_injected_noise_reads_twice_as_large`` (the bench's ramp on the cell with a known input noise), ``test_ramp_that_misses_a_tail_fails_the_run``, and the noise bench in sign-off, which prints the upper bound as ``input_noise_mv``
    * - R4
      - The decision bench finds no edge when the SR latch already holds the answer
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - The hand noise equation misses the bottom-plate shorts
      - serious
      - min(kT/C_sw, 2kT R_on / T_int) for every switch that conducts during integration
-     - not built yet (hand equations), ``auric:review:R7``
+     - ``equations.switch_noise_v2`` and ``equations.comparator_noise_v`` with their tests in ``tests/test_equations.py``; the bench prints the hand figure beside the measured one at every corner, and ``runs/noise-agreement.md`` compares them at tt and ss_cold
    * - R8
      - The CI budget was too low
      - serious
@@ -74,7 +74,7 @@ Findings of the first review
      - ``.noise`` cannot refer to inp in the decide phase, and the decide-phase check misses the sampling switches
      - minor
      - Refer at xp and xn scaled by Ctot/Ci, and a sample-phase static case
-     - not built yet (noise bench), ``auric:review:R12``
+     - the static checks of the noise bench at every corner in sign-off, ``test_static_checks_of_the_schematic``, ``test_latch_sources_twice_too_large_fail_the_integration_check``, ``test_missing_shorts_fail_the_redistribution_check``
 
 Cases of the second review
 --------------------------
@@ -97,12 +97,12 @@ Cases of the second review
      - Input-pair noise sources sized at the metastable point, where the pair is in triode
      - serious
      - Size the input-pair sources and their ``.noise`` check at the integration bias (clkl high, drains and outputs near their precharge level)
-     - not built yet (noise bench), ``auric:review:S2``
+     - the integration case of the noise bench (top plates at their level as the latch starts, dp, dn, op and on held at vdd) and its check against ``.noise`` at every corner, ``test_latch_sources_twice_too_large_fail_the_integration_check``
    * - S3
      - The sample-phase check compares the voltage on xp, not the sampled charge, with 2kT/Ctot
      - serious
      - Integrate the noise of [Ctot v(x) - Ci v(Ci bottom) - Cr v(Cr bottom)] / Ctot, p side minus n side
-     - not built yet (noise bench), ``auric:review:S3``
+     - the sample case of the noise bench at every corner, ``test_switch_sources_twice_too_large_fail_the_sample_check``
    * - S4
      - Decision time signed off with no load on q and qb
      - serious
@@ -146,3 +146,21 @@ Findings while sizing the first cut
      - serious
      - Mirrored latch block, twisted p and n tracks, and a check of the extracted couplings of every p and n pair
      - ``python3 -m auric.symmetry`` and ``tests/test_symmetry.py``, the threshold_nominal rows in sign-off
+
+Findings of the review of the plan's second part
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P4
+     - Noise sources that switch on only shortly before the clk1a fall catch part of the sampled noise, because its variance grows as 1 - exp(-2t/tau) from that moment. At the 1.04 ns loop of the first cell at ss_cold, a 0.5 ns window keeps 62 % of the variance, and neither the static checks nor the injected-noise test would notice
+     - serious
+     - Each sampling window opens five time constants of that corner's slowest sampling loop before the clk1a fall, and never later than the rise of clk1; the decision window runs from the fall of clk1, when the anchors close, to the latch reset
+     - ``test_windowed_rc_sampler_reads_kt_over_c`` (windows of five time constants give kT/C within 10 %), ``test_window_of_half_a_time_constant_reads_low`` (the failing case), ``test_windows_open_five_loop_constants_before_the_sample_and_never_overlap``, and windowed against trrandom sources at ss_cold in ``runs/noise-windows.md``

@@ -27,6 +27,44 @@ def test_regeneration_time_by_hand():
         200e-12 + 50e-12 * math.log(1000))
 
 
+def test_switch_noise_takes_the_smaller_of_its_two_limits():
+    kt = 1.380649e-23 * 300.15
+    # 1 kOhm over 100 ps averages to 2kT R / T, below kT/C of 10 fF
+    assert equations.switch_noise_v2(1e3, 10e-15, 100e-12, 27) == pytest.approx(2 * kt * 1e3 / 100e-12)
+    # 100 kOhm over 100 ps would exceed kT/C of 10 fF, which caps it
+    assert equations.switch_noise_v2(100e3, 10e-15, 100e-12, 27) == pytest.approx(kt / 10e-15)
+    # the same pair in the other order of size
+    assert equations.switch_noise_v2(1e3, 1e-15, 100e-12, 27) == pytest.approx(2 * kt * 1e3 / 100e-12)
+
+
+def test_input_pair_noise_and_integration_time_by_hand():
+    kt = 1.380649e-23 * 300.15
+    assert equations.input_pair_noise_v2(1e-3, 1.5, 100e-12, 27) == pytest.approx(4 * kt * 1.5 / (1e-3 * 100e-12))
+    assert equations.integration_time_s(15e-15, 0.6, 60e-6) == pytest.approx(150e-12)
+
+
+def test_comparator_noise_sums_its_terms():
+    kt = 1.380649e-23 * 300.15
+    result = equations.comparator_noise_v(75e-15, 19e-15, 140e-15, 27, [("short", 300.0, 50e-15, 100e-12, 1.0)],
+                                          2e-7)
+    terms = result["terms"]
+    assert terms["top_plate"] == pytest.approx(math.sqrt(2 * kt * 140e-15) / 75e-15)
+    assert terms["short"] == pytest.approx(math.sqrt(2 * kt * 300 / 100e-12))
+    assert terms["input_pair"] == pytest.approx(math.sqrt(2e-7) * 140 / 75)
+    assert result["total"] == pytest.approx(math.sqrt(sum(value ** 2 for value in terms.values())))
+
+
+def test_impossible_noise_inputs_fail():
+    with pytest.raises(equations.EquationError):
+        equations.switch_noise_v2(0, 10e-15, 100e-12, 27)
+    with pytest.raises(equations.EquationError):
+        equations.input_pair_noise_v2(1e-3, 1.5, 0, 27)
+    with pytest.raises(equations.EquationError):
+        equations.integration_time_s(15e-15, -0.1, 60e-6)
+    with pytest.raises(equations.EquationError):
+        equations.comparator_noise_v(75e-15, 19e-15, 90e-15, 27, [], 1e-7)
+
+
 def test_impossible_inputs_fail():
     with pytest.raises(equations.EquationError):
         equations.ktc_noise_v(0, 1e-15, 1e-15, 27)

@@ -4,7 +4,7 @@
 {% set period = bench.period_ns %}
 {% set change = clock.clkl.fall - 1.0 %}
 {% set strobe = clock.clkl.fall - 0.05 %}
-{% set end = cycles | length * period %}
+{% set end = cycles | length * period + 1.0 %}
 {{ header }}
 .option klu
 .include {{ cell }}
@@ -40,7 +40,8 @@ bupper_inn upper_inn 0 v = v(vcm) - (v(ramp) + v(injected)) / 2
 {% set k = loop.index0 %}
 .meas tran q{{ k }} find v(upper_q) at={{ '%.3f' % ((k + 1) * period) }}n
 .meas tran qb{{ k }} find v(upper_qb) at={{ '%.3f' % ((k + 1) * period) }}n
-.meas tran split{{ k }} find v(xupper.{{ probes.op }},xupper.{{ probes.on }}) at={{ '%.3f' % (k * period + strobe) }}n
+.meas tran op{{ k }} find v(xupper.{{ probes.op }}) at={{ '%.3f' % (k * period + strobe) }}n
+.meas tran on{{ k }} find v(xupper.{{ probes.on }}) at={{ '%.3f' % (k * period + strobe) }}n
 {% endif %}
 {% endfor %}
 

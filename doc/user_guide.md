@@ -111,8 +111,46 @@ Every bench is a plain ngspice deck in `benches/`, rendered by `auric netlist` f
 | kickback | kickback_mv | two cells on the same sources, every pin behind its own 1 kOhm, one with clkl held low; the largest difference of corresponding pins from the rise of clkl to the next fall of clk1a, at 1 mV beyond the trip point and at full scale, both signs |
 | range | wrong_decisions | both cells, -0.8 V to +0.8 V in 0.1 V steps without the points within 50 mV of a trip point, alternating far and near values; a decision that is not a clean logic level fails the run |
 | load | input_capacitance_ff | the charge drawn from inp during the sample phase for a 0.1 V step, minus the same charge without a step, divided by the step |
+| noise | input_noise_mv | a command bench (`auric noise`), described below |
 
-The noise bench is not built yet.
+### Noise bench
+
+ngspice has no device noise in a transient, so the noise bench adds a Gaussian source for every device that conducts in its phase and reads the spread of the decisions along a slow ramp. It is the command `.venv/bin/python -m auric.noise` in `signoff/comparator.toml`, because it must read the extracted netlist. Under `signoff` it takes the corner, the models and the netlist from the `SIGNOFF_*` variables. While you design, you can run it yourself on any netlist that holds the subcircuit `comparator`.
+
+    auric noise --netlist build/extracted/comparator.spice --corner ss_cold
+    auric noise --netlist designs/comparator/comparator.spice --corner tt --decisions 400
+
+A run at one corner takes these steps, each in its own ngspice run in the run folder.
+
+| Step | What it does |
+|---|---|
+| search | the noise-free upper trip point, by the 14-decision search of the threshold bench, and the levels of xp and xn as the latch starts |
+| capacitance | Ctot, Ci and Cr of each side from the current into a source that holds xp or xn, with clk1a high and then low |
+| sample case | clk1 and clk1a high, sources on the input, reference and top-plate switches that conduct |
+| redistribution case | clk2 high and the latch in reset, sources on the bottom-plate shorts, the anchors and the common-mode link |
+| integration case | clk2 and clkl high, xp and xn at their searched levels, dp, dn, op and on held at vdd, sources on the StrongARM devices that carry current |
+| devices | each device that gets a source, alone at its operating point, for the kit's own drain noise |
+| ramp | 200 decisions across the trip point with every source on, then a full-scale cycle of each sign |
+
+A device conducts in a case when some device between the same two nets is inverted and it carries at least 1 % of their conductance. A device that is off gets no source, so the reset devices, which are off while the latch integrates, get none. A switch gets 4kT R_on in series with its channel, on the side that stays driven while the switch is off. A saturated StrongARM device gets 4kT gamma/gm, with gamma from the kit's own drain noise of that device alone at its bias (about 1.6 for the input pair). The bench applies this density as the drain current gm v that it stands for. A voltage in series with the gate moves the charge of the floating top plate, and in the integration case with xp and xn free it reached the drain only 0.90 times (tt, first extraction of this layout). A source whose rms at the gate exceeds 20 mV fails the run.
+
+Three static checks come before the transient, and each prints both figures. A check that misses fails the run.
+
+| Check | Sources | Against | Limit |
+|---|---|---|---|
+| sample case | noise of [Ctot v(x) - Ci v(Ci bottom) - Cr v(Cr bottom)] / Ctot, p side minus n side, integrated from 1 kHz to 1 THz | 2kT/Ctot, with Ctot while the top plates sample | 10 % in power |
+| redistribution case | density at xp - xn from 10 MHz to 10 GHz, referred to the input by Ctot/Ci | `.noise` | 10 % in power |
+| integration case | density at xp - xn from 10 MHz to 10 GHz, through the drain currents, referred to the input by Ctot/Ci | `.noise` | 10 % in power |
+
+The kit's drain noise of a switch at zero drain voltage is 0.70 to 0.84 of the 4kT/R_on that equilibrium requires (tt, first extraction of this layout), so `.noise` of the sampled charge reads about 17 % below 2kT/Ctot in power. The transient keeps 4kT R_on, which the sample check holds to 2kT/Ctot, and the two checks against `.noise` size every source with the kit's gamma of that device. They therefore check the transfer and the set of sources, and the sample check checks the size of the switch sources.
+
+In the transient the sources are seeded piecewise-linear values, a new Gaussian value every 10 ps with the rms that a `trrandom` source of the same density would have (one-sided density 2 rms^2 10 ps). XSPICE `filesource` elements read them from files in the run folder, so they set no breakpoint, and the run keeps a 10 ps maximum step. A `trrandom` source cuts the step after every one of its 10 ps values and made the cycle about four times slower. The sampling switches carry noise in a window that opens five time constants of the slowest sampling loop before the fall of clk1a, and never later than the rise of clk1. The other sources carry noise from the fall of clk1 to the latch reset. `auric noise --full` runs `trrandom` sources instead, all the time from the first ramp cycle.
+
+The ramp spans 4 times the hand figure on each side of the searched trip point. A probit fit of the decisions (`auric.probit`) gives sigma and its relative standard error SE, and the bench prints `input_noise_mv` as sigma (1 + 1.65 SE), with `sigma_mv`, `standard_error_percent` and `hand_noise_mv` beside it. The run fails when the ramp misses probabilities below 5 % or above 95 %, when an output is no clean logic level, when the latch outputs have not split before reset, and when a full-scale input decides wrongly.
+
+The bench joins the pieces of every net of an extraction with wire resistance (`parasitics = "rc"`) and drops the wire resistors, and it prints how many. Wire resistors carry no noise in a transient, and the rc extraction of this layout holds 2173 of them, 1700 on vdd and vss, some above 1e13 Ohm. Those made a cycle about six times slower, and their `.noise` reached the static checks as noise of islands that no source covers. On the joined netlist the static figures equal those of the extraction without wire resistance.
+
+The hand figure of `auric.equations` adds the top-plate term sqrt(2 kT Ctot)/Ci, the term min(kT/C, 2kT R/T_int) of the Ci and Cr bottom-plate networks (the short in parallel with the two anchors in series), and the input-pair term 4kT gamma/(gm T_int) referred by Ctot/Ci. T_int is the time for dp to fall by the threshold of the cross-coupled nfet, from the drain capacitance and current at the integration bias. `runs/noise-agreement.md` compares it with the bench.
 
 ## Sign-off
 
