@@ -779,6 +779,7 @@ class Static:
     capacitances: dict
     cases: dict
     sources: list
+    kit_sources: list
     checks: list
     loop: float
     hand: dict
@@ -922,13 +923,14 @@ def static_cases(cell, places, corner, folder, levels, trip, say):
     if not inputs:
         raise NoiseError("noise: no input-pair device is saturated at the integration bias")
     hand = hand_noise(caps, cases["redistribution"], cases["integration"], places, inputs, corner.temp)
-    return Static(caps, cases, sources, checks, loop, hand, spice_sample)
+    return Static(caps, cases, sources, kit_sources, checks, loop, hand, spice_sample)
 
 
 # transient
 
 def search(cell, corner, folder):
     """The noise-free trip point and the top-plate levels as the latch starts, from a search as in the threshold bench."""
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cell.spice"
     path.write_text(subcircuit(cell, [], zero_source))
     text = netlist.render("noise_search.sp.j2", header=corner.header, cell=path, probes=cell.probes,
@@ -1045,17 +1047,9 @@ def window_sources(name, sources, spans, seed, folder):
     return lines
 
 
-def noisy_cell(cell, sources, cycles, loop, folder, full, seed):
-    """The cell with its sources: seeded piecewise-linear windows read from files, or trrandom all the time."""
+def noisy_cell(cell, sources, cycles, loop, folder, seed):
+    """The cell with its sources, seeded piecewise-linear values in windows, read from files."""
     places = [source.place for source in sources]
-    period = netlist.BENCH["period_ns"]
-    first = next(k for k, cycle in enumerate(cycles) if cycle.measured)
-    if full:
-        rms = {source.place.index: source.rms for source in sources}
-        delay = first * period
-        return subcircuit(cell, places, lambda place: (
-            f"{zero_source(place).removesuffix(' dc 0 ac 0')} dc 0 trrandom(2 {STEP * 1e12:.0f}p {delay:.3f}n "
-            f"{rms[place.index]:.6e} 0)"))
     extra = []
     for offset, case in enumerate(("sample", "redistribution", "integration")):
         members = [source for source in sources if source.case == case]
@@ -1064,20 +1058,21 @@ def noisy_cell(cell, sources, cycles, loop, folder, full, seed):
     return subcircuit(cell, places, lambda place: f"* {place.name}: {place.label} {place.terminal}", extra)
 
 
-def ramp(cell, sources, corner, folder, trip, half_span, decisions, loop, full=False, seed=1, injected=None):
+def ramp(cell, sources, corner, folder, trip, half_span, decisions, loop, seed=1, injected=None):
     """Run the ramp with every source on and return the inputs and decisions of the ramp cycles."""
     cycles = ramp_cycles(trip, half_span, decisions, netlist.BENCH["settle_cycles"])
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "noisy_cell.spice"
-    path.write_text(noisy_cell(cell, sources, cycles, loop, folder, full, seed))
-    values = None
+    path.write_text(noisy_cell(cell, sources, cycles, loop, folder, seed))
+    levels = [cycle.input for cycle in cycles]
     if injected:
+        # a known input noise for the tests, one Gaussian value a cycle on top of the ramp
         generator = np.random.default_rng(seed + 10)
-        values = [float(value) for value in generator.standard_normal(len(cycles)) * injected]
+        levels = [level + float(value) for level, value in zip(levels, generator.standard_normal(len(cycles)) * injected)]
     # every 10 ps value of a windowed source must be a time point; a run without sources keeps the bench step
     step_ps = round(STEP * 1e12) if sources else netlist.BENCH["max_step_ps"]
     text = netlist.render("noise_ramp.sp.j2", header=corner.header, cell=path, probes=cell.probes,
-                          bench=netlist.BENCH, clock=netlist.CLOCK, cycles=cycles, injected=values, step_ps=step_ps)
+                          bench=netlist.BENCH, clock=netlist.CLOCK, cycles=cycles, levels=levels, step_ps=step_ps)
     output = run_deck(text, folder, "ramp")
     if "error occured during reading" in output:
         raise NoiseError("noise: ngspice could not read a source file of the windowed sources")
@@ -1115,7 +1110,7 @@ def fit(inputs, decisions):
         raise NoiseError(f"noise: {error}") from None
 
 
-def measure_noise(netlist_text, corner, folder, decisions=DECISIONS, full=False, seed=1, say=print):
+def measure_noise(netlist_text, corner, folder, decisions=DECISIONS, seed=1, say=print):
     """The whole bench at one corner: search, static cases and checks, the ramp and its probit fit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1141,10 +1136,8 @@ def measure_noise(netlist_text, corner, folder, decisions=DECISIONS, full=False,
     if failed:
         raise NoiseError(f"noise: {len(failed)} static check{'s' if len(failed) > 1 else ''} failed")
     half_span = SPAN * hand["total"]
-    say(f"noise: {decisions} decisions from {1e3 * (trip - half_span):.4f} mV to {1e3 * (trip + half_span):.4f} mV, "
-        f"{'trrandom sources all the time' if full else 'windowed piecewise-linear sources'}")
-    inputs, decided = ramp(cell, static.sources, corner, folder / "ramp", trip, half_span, decisions, static.loop,
-                           full, seed)
+    say(f"noise: {decisions} decisions from {1e3 * (trip - half_span):.4f} mV to {1e3 * (trip + half_span):.4f} mV")
+    inputs, decided = ramp(cell, static.sources, corner, folder / "ramp", trip, half_span, decisions, static.loop, seed)
     result = fit(inputs, decided)
     result.update({"hand": hand["total"], "trip": trip})
     return result
@@ -1158,7 +1151,6 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner of the specification (default: $SIGNOFF_CORNER)")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/noise/CORNER)")
     parser.add_argument("--decisions", type=int, default=DECISIONS, help="decisions on the ramp (default 200)")
-    parser.add_argument("--full", action="store_true", help="trrandom sources all the time instead of windows")
     parser.add_argument("--seed", type=int, default=1, help="seed of the windowed sources (default 1)")
     args = parser.parse_args(argv)
     try:
@@ -1174,7 +1166,7 @@ def main(argv=None):
             folder = Path(args.folder or os.environ["SIGNOFF_DIR"])
         if not netlist_path.is_file():
             raise NoiseError(f"noise: no netlist {netlist_path}")
-        result = measure_noise(netlist_path.read_text(), corner, folder, args.decisions, args.full, args.seed,
+        result = measure_noise(netlist_path.read_text(), corner, folder, args.decisions, args.seed,
                                say=lambda line: print(line, flush=True))
     except NoiseError as error:
         print(error, file=sys.stderr, flush=True)

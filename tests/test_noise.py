@@ -31,7 +31,7 @@ def ngspice(folder, deck):
 
 def fake_source(index, density, case="sample"):
     device = noise.Device(f"X{index}", "sky130_fd_pr__nfet_01v8_lvt", "a", "s1", "b", "vss", line=index)
-    return noise.Source(noise.Candidate(index, device, "drain"), case, density, "test")
+    return noise.Source(noise.Candidate(index, [device], "channel", "a"), case, density, "test")
 
 
 # netlist
@@ -57,14 +57,16 @@ def test_bad_netlists_fail(name, message):
         noise.read_cell((CASES / name).read_text())
 
 
-def test_sources_sit_on_the_driven_side_and_latch_devices_get_two_places():
+def test_sources_sit_on_the_driven_side_of_each_switch():
     cell = noise.read_cell(SCHEMATIC.read_text())
-    places = {(place.device.name, place.terminal): place for place in noise.candidates(cell)}
-    assert places[("Xstpn", "source")].net == "vcm"
-    assert places[("Xsipn", "drain")].net == "inp"
-    assert places[("Xsacipn", "source")].net == "vcmb"
-    assert ("Xminp", "gate") in places and ("Xminp", "source") in places
-    assert not any(name.startswith("Xgs") for name, _ in places)
+    places = {(place.label, place.terminal): place for place in noise.candidates(cell)}
+    assert places[("Xstpn+Xstpp", "channel")].net == "vcm"
+    assert places[("Xsipn+Xsipp", "channel")].net == "inp"
+    assert places[("Xsacipn+Xsacipp", "channel")].net == "vcmb"
+    assert places[("Xshin+Xship", "current")].ends == ("cin", "cip")
+    assert places[("Xminp", "current")].ends == ("dp", "tail")
+    assert ("Xminp", "gate") in places
+    assert not any(label.startswith(("Xgs", "Xgb", "Xmn", "Xmp", "Xmcmdec")) for label, _ in places)
 
 
 # sizing and the source limit
@@ -83,23 +85,21 @@ def test_source_just_above_twenty_millivolts_fails_and_just_below_passes():
         noise.check_sources([fake_source(1, 0.0201 ** 2 * step), fake_source(0, 0.0199 ** 2 * step)])
 
 
-def switch_group(gds_a, gds_b, vgs=1.8, vth=0.5):
-    devices = [noise.Device(name, "sky130_fd_pr__nfet_01v8_lvt", "a", "s1", "b", "vss", line=0)
-               for name in ("Xa", "Xb")]
-    op = {"xa": {"gds": gds_a, "vgs": vgs, "vth": vth}, "xb": {"gds": gds_b, "vgs": vgs, "vth": vth}}
+def switch(vgs_n, vgs_p, vth=0.5):
+    devices = [noise.Device(name, model, "a", "s1", "b", "vss", line=0)
+               for name, model in (("Xn", "sky130_fd_pr__nfet_01v8_lvt"), ("Xp", "sky130_fd_pr__pfet_01v8_lvt"))]
+    op = {"xn": {"gds": 1e-3, "vgs": vgs_n, "vth": vth}, "xp": {"gds": 2e-5, "vgs": vgs_p, "vth": vth}}
     return devices, op
 
 
-def test_device_below_one_percent_of_its_group_is_off():
-    devices, op = switch_group(1.0, 0.0099)
-    assert [device.name for device in noise.conducting_switches(devices, op)] == ["Xa"]
-    devices, op = switch_group(0.0102, 1.0)
-    assert [device.name for device in noise.conducting_switches(devices, op)] == ["Xa", "Xb"]
+def test_switch_conducts_when_one_device_is_inverted_and_counts_every_device():
+    assert noise.conductance(*switch(0.9, 0.3)) == pytest.approx(1.02e-3)
+    assert noise.conductance(*switch(0.3, 0.9)) == pytest.approx(1.02e-3)
 
 
-def test_group_with_no_inverted_device_gets_no_source():
-    devices, op = switch_group(1e-12, 1e-12, vgs=-0.9, vth=0.5)
-    assert noise.conducting_switches(devices, op) == []
+def test_switch_with_no_inverted_device_gets_no_source():
+    assert noise.conductance(*switch(0.49, -0.9)) == 0.0
+    assert noise.conductance(*switch(-0.9, 0.49)) == 0.0
 
 
 def test_slowest_loop_is_the_slowest_in_either_order():
@@ -137,20 +137,20 @@ def test_static_checks_of_the_schematic(static):
 
 def test_no_source_on_a_device_that_is_off(static):
     _, _, _, result = static
-    names = {(source.place.device.name, source.case) for source in result.sources}
+    names = {(device.name, source.case) for source in result.sources for device in source.place.devices}
     # reset devices are off while the latch integrates, the shorts and anchors while it samples
     assert not any(name.startswith(("Xmr", "Xmcp")) for name, _ in names)
     assert not any(name.startswith(("Xsh", "Xsac")) and case == "sample" for name, case in names)
     assert not any(name.startswith(("Xsi", "Xsr", "Xst")) and case != "sample" for name, case in names)
     assert {"Xminp", "Xminn", "Xshin", "Xship", "Xstpn", "Xsipn"} <= {name for name, _ in names}
-    assert max(source.rms for source in result.sources) < noise.SOURCE_LIMIT
+    assert max(source.gate_rms for source in result.sources) < noise.SOURCE_LIMIT
 
 
 def test_switch_sources_twice_too_large_fail_the_sample_check(static):
     _, _, corner, result = static
     doubled = [replace(source, density=2 * source.density) if source.case == "sample" else source
                for source in result.sources]
-    checks, _ = noise.static_checks(result.capacitances, result.cases, doubled, result.sources, corner.kt)
+    checks, _ = noise.static_checks(result.capacitances, result.cases, doubled, result.kit_sources, corner.kt)
     print(checks[0].line())
     assert not checks[0].passed
 
@@ -158,7 +158,7 @@ def test_switch_sources_twice_too_large_fail_the_sample_check(static):
 def test_latch_sources_twice_too_large_fail_the_integration_check(static):
     _, _, corner, result = static
     doubled = [replace(source, density=2 * source.density) if source.case == "integration" else source
-               for source in result.sources]
+               for source in result.kit_sources]
     checks, _ = noise.static_checks(result.capacitances, result.cases, result.sources, doubled, corner.kt)
     print(checks[2].line())
     assert not checks[2].passed
@@ -166,8 +166,8 @@ def test_latch_sources_twice_too_large_fail_the_integration_check(static):
 
 def test_missing_shorts_fail_the_redistribution_check(static):
     _, _, corner, result = static
-    kept = [source for source in result.sources if not source.place.device.name.startswith("Xsh")]
-    checks, _ = noise.static_checks(result.capacitances, result.cases, kept, kept, corner.kt)
+    kept = [source for source in result.kit_sources if not source.place.label.startswith("Xsh")]
+    checks, _ = noise.static_checks(result.capacitances, result.cases, result.sources, kept, corner.kt)
     print(checks[1].line())
     assert not checks[1].passed
 
@@ -246,6 +246,11 @@ def test_windows_open_five_loop_constants_before_the_sample_and_never_overlap():
     assert long[0][1] - long[0][0] == pytest.approx(6.0 + netlist.BENCH["edge_ns"])
     with pytest.raises(noise.NoiseError, match="overlap"):
         noise.windows(cycles, "sample", 2.1e-9)
+    clock = netlist.CLOCK
+    for case, opening, close in [("redistribution", clock["clk1"]["fall"] + 0.1, clock["clkl"]["fall"]),
+                                 ("integration", clock["clkl"]["rise"] + 0.1, clock["clkl"]["fall"])]:
+        first = noise.windows(cycles, case, 0.2e-9)[0]
+        assert first == pytest.approx((20 + opening, 20 + close))
 
 
 # simulations of the sources
@@ -285,7 +290,8 @@ def sampler(tmp_path, window_ns, count=40, cycles=50, period=12.0):
     sources = []
     for k in range(count):
         device = noise.Device(f"X{k}", "resistor", "0", "0", "0", "0", line=k)
-        sources.append(noise.Source(noise.Candidate(k, device, "drain"), "sample", 4 * kt * resistance, "test"))
+        sources.append(noise.Source(noise.Candidate(k, [device], "channel", "0"), "sample", 4 * kt * resistance,
+                                    "test"))
     spans = [(c * period + period - 1 - window_ns, c * period + period - 1) for c in range(cycles)]
     lines = ["* rc samplers with windowed sources", ".temp 27",
              *noise.window_sources("samplers", sources, spans, 5, tmp_path)]
@@ -318,9 +324,9 @@ def test_window_of_half_a_time_constant_reads_low(tmp_path):
 
 # the probit on the cell with a known injected input noise
 
-def injected_sigma(folder, cell, corner, trip, sigma):
+def injected_sigma(folder, cell, corner, trip, sigma, seed):
     inputs, decisions = noise.ramp(cell, [], corner, folder, trip, noise.SPAN * sigma, noise.DECISIONS, 1e-9,
-                                   seed=1, injected=sigma)
+                                   seed=seed, injected=sigma)
     result = noise.fit(inputs, decisions)
     print(f"noise: injected {1e3 * sigma:.2f} mV, probit sigma {1e3 * result['sigma']:.4f} mV, "
           f"standard error {100 * result['relative_error']:.1f} %")
@@ -334,7 +340,8 @@ def injected(tmp_path_factory):
     corner = noise.corner_from_limits("tt")
     trip, _ = noise.search(cell, corner, folder)
     with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(injected_sigma, folder / f"sigma_{k}", cell, corner, trip, sigma)
+        # the doubled noise draws its own values, so the two ramps are independent
+        runs = [pool.submit(injected_sigma, folder / f"sigma_{k}", cell, corner, trip, sigma, k + 1)
                 for k, sigma in enumerate((1e-3, 2e-3))]
         return [run.result() for run in runs]
 

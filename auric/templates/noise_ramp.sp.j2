@@ -11,26 +11,15 @@
 
 {{ harness.supplies() }}
 {{ harness.clocks() }}
-* differential input, one value a cycle, changed while the SR latch holds
-vramp ramp 0 pwl(0 {{ '%.9f' % cycles[0].input }}
-{% for cycle in cycles[1:] %}
+* inputs, one differential value a cycle, changed while the SR latch holds
+{% for name, sign in [("inp", 1), ("inn", -1)] %}
+vupper_{{ name }} upper_{{ name }} 0 pwl(0 {{ '%.9f' % (bench.vcm + sign * levels[0] / 2) }}
+{% for level in levels[1:] %}
 {% set t = loop.index0 * period + change %}
-+ {{ '%.3f' % t }}n {{ '%.9f' % cycles[loop.index0].input }} {{ '%.3f' % (t + bench.edge_ns) }}n {{ '%.9f' % cycle.input }}
++ {{ '%.3f' % t }}n {{ '%.9f' % (bench.vcm + sign * levels[loop.index0] / 2) }} {{ '%.3f' % (t + bench.edge_ns) }}n {{ '%.9f' % (bench.vcm + sign * level / 2) }}
 {% endfor %}
 + )
-{% if injected %}
-* injected input noise, one value a cycle
-vinjected injected 0 pwl(0 {{ '%.9f' % injected[0] }}
-{% for value in injected[1:] %}
-{% set t = loop.index0 * period + change %}
-+ {{ '%.3f' % t }}n {{ '%.9f' % injected[loop.index0] }} {{ '%.3f' % (t + bench.edge_ns) }}n {{ '%.9f' % value }}
 {% endfor %}
-+ )
-{% else %}
-vinjected injected 0 0
-{% endif %}
-bupper_inp upper_inp 0 v = v(vcm) + (v(ramp) + v(injected)) / 2
-bupper_inn upper_inn 0 v = v(vcm) - (v(ramp) + v(injected)) / 2
 {{ harness.cell("upper", "upper_inp", "upper_inn") }}
 .tran {{ step_ps }}p {{ '%.3f' % end }}n 0 {{ step_ps }}p
 
