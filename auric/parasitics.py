@@ -67,13 +67,8 @@ def mim_ff(line, words):
 
 def read(path):
     path = Path(path)
-    if not path.is_file():
-        raise ParasiticError(f"parasitics: no netlist at {path}")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise ParasiticError(f"parasitics: {path} is empty")
     try:
-        lines = symmetry.logical_lines(text)
+        lines = symmetry.netlist_lines(path)
     except symmetry.SymmetryError as error:
         raise ParasiticError(f"parasitics: {error}") from None
 

@@ -95,19 +95,23 @@ def logical_lines(text):
     return lines
 
 
-def read_netlist(path):
-    """Capacitance between every pair of nets in fF, and every net seen."""
+def netlist_lines(path):
+    """The logical lines of a netlist file, which must exist and hold something."""
     path = Path(path)
     if not path.is_file():
         raise SymmetryError(f"no netlist at {path}")
     text = path.read_text(errors="replace")
     if not text.strip():
         raise SymmetryError(f"{path} is empty")
+    return logical_lines(text)
 
+
+def read_netlist(path):
+    """Capacitance between every pair of nets in fF, and every net seen."""
     couplings = {}
     nets = set()
     count = 0
-    for line in logical_lines(text):
+    for line in netlist_lines(path):
         words = line.lower().split()
         if words[0].startswith("."):
             continue
