@@ -23,7 +23,6 @@ DRIVEN = ("inp", "inn", "refp", "refn", "vcm", "vcmb", "cip", "cin", "crp", "crn
 PROBES = ("xp", "xn", "cip", "cin", "crp", "crn", "dp", "dn", "op", "on")
 OP_VALUES = ("gm", "gds", "id", "vds", "vgs", "vth", "vdsat")
 
-GAMMA = 1.0
 STEP = 10e-12
 SOURCE_LIMIT = 0.020
 AGREEMENT = 0.10
@@ -160,13 +159,11 @@ class Candidate:
     """A place for a noise source.
 
     A sampling switch gets a voltage in series with all its devices, on the net that stays driven while it is
-    off, because the top plates freeze the noise as the switch opens and a series source fades with its
-    conductance. A source per device would put 4kT R of a weak device of a transmission gate on its terminal
-    capacitance, which passes it on above the gate's corner. A switch that conducts while the latch decides
-    gets a current between its two nets, which also spares that terminal capacitance; its window lies
-    inside its on time. A saturated latch device takes its gate density 4kT gamma/gm as the drain current
-    gm v. A voltage in series with the gate would move the charge of the floating top plate and reach the
-    drain about 10 % low. A gate place serves only to refer the integration case to xp - xn.
+    off; a source per device would drive the terminal capacitance of a weak device with its large 4kT R.
+    A switch that conducts while the latch decides gets a current between its two nets. A saturated latch
+    device takes 4kT gamma/gm as the drain current gm v, since a voltage in series with its gate moves the
+    charge of the floating top plate and reached the drain 10 % low. A gate place only refers the
+    integration case to xp - xn.
     """
     index: int
     devices: list

@@ -158,6 +158,18 @@ The hand figure of `auric.equations` adds the top-plate term sqrt(2 kT Ctot)/Ci,
 
 ### Results
 
+The noise row was measured on its own by `signoff sim signoff/comparator.toml noise -j 3` at commit e207442, with rc extraction. It misses 0.8 mV at every corner that gave a value, and `runs/noise-agreement.md` gives every figure with the hand equation beside it.
+
+| Corner | input_noise_mv | Sigma | SE |
+|---|---|---|---|
+| tt | 0.920 mV | 0.735 mV | 15.3 % |
+| ss_hot | 1.443 mV | 1.185 mV | 13.2 % |
+| ss_cold | no value | | |
+| ff_cold | 0.983 mV | 0.799 mV | 14.0 % |
+| ff_hot | 1.196 mV | 0.944 mV | 16.1 % |
+
+At ss_cold ramp cycle 69 had not decided before the latch reset, and the bench fails such a run.
+
 The figures of every row at every corner are in `runs/signoff-comparator.md` and in the datasheet `doc/comparator_datasheet.md`, from the sign-off run of CI at commit a3625e0. The two-core CI run at commit 4e20210, on the same cell, gave the same figures, and the hand checks below use its netlist. The verdict was `SIGNOFF OPEN`: DRC, LVS and extraction pass, the area is 1980 um2, and the nominal threshold, kickback and range rows pass at every corner. The threshold rows with mismatch, the decision time at ss_cold, the supply current and the noise row are open, each with its reason in `signoff/pending`.
 
 ### Hand checks
@@ -201,4 +213,28 @@ The sign-off runs every bench as a separate ngspice run, one thread each, on eve
 | sign-off, spec rows | 18 min 3 s |
 | sign-off, four faults | 2 min 6 s |
 
-The rest of the run (set-up, netlist, layout, DRC, LVS and extraction) took the remaining 25 s. The noise bench, when it comes, will need the windowed noise sources of the plan to stay inside the hour.
+The rest of the run (set-up, netlist, layout, DRC, LVS and extraction) took the remaining 25 s.
+
+The noise bench was timed later, with `parasitics = "rc"` in the cell configuration, by `signoff sim signoff/comparator.toml noise -j 3` on this 8-core machine at commit e207442, while other runs kept its load average near 5. Each ngspice run is single-threaded.
+
+| Corner | One noise run, 200 decisions | Of which the ramp |
+|---|---|---|
+| tt | 6 min 48 s | 6 min 26 s |
+| ss_hot | 6 min 32 s | 6 min 8 s |
+| ss_cold | 6 min 45 s | 6 min 21 s |
+| ff_cold | 6 min 50 s | 6 min 26 s |
+| ff_hot | 6 min 33 s | 6 min 11 s |
+
+The five runs took 13 min 29 s of wall time and 33.3 CPU minutes. The budget on two cores, rebuilt from measured times, halves only the bench points.
+
+| CI step | Two-core time | Source |
+|---|---|---|
+| set-up, netlist, layout, DRC, LVS, extraction | 25 s | CI run of commit 4e20210 |
+| tests before the noise bench | 3 min 20 s | the same run |
+| tests of the noise bench (`tests/test_noise.py`) | about 3 min | 2 min 55 s on this machine at a load average near 20, two ngspice runs at once |
+| spec rows without noise, extraction without wire resistance | 18 min 3 s | CI run of commit 4e20210 |
+| noise, five runs of about 6 min 40 s | about 17 min | the runs above |
+| four faults | 2 min 6 s | CI run of commit 4e20210 |
+| total | about 44 min | |
+
+This holds without wire resistance in the deck benches. With `parasitics = "rc"` the analysis of five plain cycles at tt took 46.1 s against 2.0 s on the extraction without wire resistance with ngspice's default solver, and 11.6 s against 1.6 s with `.option klu`. Model loading (4 s to 5 s a run) does not grow, but the 18 minutes of spec rows would still grow past an hour even with KLU, so CI with rc extraction does not fit until the deck benches get cheaper. The noise bench is not affected, because it joins the pieces of every net. CI has not been run on this branch.
