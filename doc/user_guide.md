@@ -78,6 +78,7 @@ A missing, unknown or garbled key stops the generator with a message that names 
 | `auric mismatch [GROUP.KEY=VALUE ...]` | runs a bench on the schematic with mismatch samples, with sizing overrides | `--corner`, `--samples`, `--bench`, `--workers`, `--folder` |
 | `auric equations` | prints the fitted A_VT, and with `--fit` fits it again | `--fit`, `--folder FOLDER` |
 | `auric loading` | evaluates the total-loading model of Eq. (6) over the SA ADC bits | `--subadc-ff VALUE` |
+| `auric noise` | the noise bench on a netlist at one corner, as the sign-off runs it | `--netlist`, `--corner`, `--folder`, `--decisions`, `--seed` |
 
 Every command works on the checkout that holds the current folder, wherever the package was installed from, and `auric --help` names that checkout. Outside a checkout, the commands fall back to the tree the package lies in, and the help says so.
 
@@ -120,7 +121,7 @@ ngspice has no device noise in a transient, so the noise bench adds a Gaussian s
     auric noise --netlist build/extracted/comparator.spice --corner ss_cold
     auric noise --netlist designs/comparator/comparator.spice --corner tt --decisions 400
 
-A run at one corner takes these steps, each in its own ngspice run in the run folder.
+A run at one corner takes these steps, each in its own ngspice run in the run folder. Their decks come from `auric/templates/noise_*.sp.j2` through the macros of `harness.j2`, like the other benches, but they are rendered at run time into the run folder and not into `benches/`, because each holds the sources, levels and trip point of that netlist and corner.
 
 | Step | What it does |
 |---|---|
