@@ -791,6 +791,14 @@ def group_conductance(op, devices, nets):
     return total
 
 
+def cross_threshold(latch, op):
+    """The higher threshold of the cross-coupled nfets, which the drains must fall by before they take over."""
+    cross = [device for device in latch if base(device.gate) in ("op", "on") and "nfet" in device.model]
+    if not cross:
+        raise NoiseError("noise: no cross-coupled nfet found in the latch")
+    return max(op[device.name.lower()]["vth"] for device in cross)
+
+
 def hand_noise(static_caps, redistribution, integration, places, gammas_of_inputs, temp_c):
     """The hand equation at this corner from the operating points and capacitances of the static cases."""
     caps = static_caps["hold"]
@@ -800,10 +808,7 @@ def hand_noise(static_caps, redistribution, integration, places, gammas_of_input
     side = [device for device in latch if device.is_input and base(device.gate) == "xp"]
     gm = sum(op[device.name.lower()]["gm"] for device in side)
     current = sum(abs(op[device.name.lower()]["id"]) for device in side)
-    cross = [device for device in latch if base(device.gate) in ("op", "on") and "nfet" in device.model]
-    if not cross:
-        raise NoiseError("noise: no cross-coupled nfet found in the latch")
-    threshold = max(op[device.name.lower()]["vth"] for device in cross)
+    threshold = cross_threshold(latch, op)
     integrate = equations.integration_time_s(integration.extra["drain_capacitance"], threshold, current)
     gamma = sum(gammas_of_inputs) / len(gammas_of_inputs)
     switches = devices_of([place for place in places if place.device.is_switch])

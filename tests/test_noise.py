@@ -111,6 +111,41 @@ def test_slowest_loop_is_the_slowest_in_either_order():
     assert forward == backward == pytest.approx(1 / (2 * math.pi * 1e8), rel=0.02)
 
 
+def fake_case(gains):
+    frequency = np.array([1.0, 2.0])
+    return noise.CaseResult({}, frequency, {index: np.array([gain, gain]) for index, gain in gains.items()},
+                            np.zeros(2))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_weakest_sources_under_one_percent_go_in_either_order(order):
+    sources = [fake_source(0, 0.005), fake_source(1, 0.995)][::order]
+    kept, dropped = noise.reaching(sources, {"sample": fake_case({0: 1.0, 1: 1.0})})
+    assert [source.place.index for source in kept] == [1]
+    assert [source.place.index for source, _ in dropped] == [0]
+    sources = [fake_source(0, 0.011), fake_source(1, 0.989)][::order]
+    kept, dropped = noise.reaching(sources, {"sample": fake_case({0: 1.0, 1: 1.0})})
+    assert sorted(source.place.index for source in kept) == [0, 1] and dropped == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cross_threshold_is_the_higher_in_either_order(order):
+    devices = [noise.Device(name, "sky130_fd_pr__nfet_01v8", drain, gate, source, "vss", line=0)
+               for name, drain, gate, source in (("Xa", "op", "on", "dp"), ("Xb", "on", "op", "dn"))][::order]
+    op = {"xa": {"vth": 0.61}, "xb": {"vth": 0.63}}
+    assert noise.cross_threshold(devices, op) == 0.63
+    with pytest.raises(noise.NoiseError, match="cross-coupled"):
+        noise.cross_threshold([], op)
+
+
+def test_static_check_just_past_ten_percent_fails_on_either_side():
+    def check(predicted):
+        return noise.Check("test", predicted, 1.0, 1.0, "V", "reference")
+    assert check(1.099).passed and check(0.901).passed
+    assert not check(1.101).passed and not check(0.899).passed
+    assert "FAIL" in check(1.101).line() and "pass" in check(1.099).line()
+
+
 # static cases on the schematic at tt
 
 @pytest.fixture(scope="module")
