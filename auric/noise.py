@@ -23,7 +23,6 @@ DRIVEN = ("inp", "inn", "refp", "refn", "vcm", "vcmb", "cip", "cin", "crp", "crn
 PROBES = ("xp", "xn", "cip", "cin", "crp", "crn", "dp", "dn", "op", "on")
 OP_VALUES = ("gm", "gds", "id", "vds", "vgs", "vth", "vdsat")
 
-GAMMA = 1.0
 STEP = 10e-12
 SOURCE_LIMIT = 0.020
 AGREEMENT = 0.10
@@ -160,13 +159,11 @@ class Candidate:
     """A place for a noise source.
 
     A sampling switch gets a voltage in series with all its devices, on the net that stays driven while it is
-    off, because the top plates freeze the noise as the switch opens and a series source fades with its
-    conductance. A source per device would put 4kT R of a weak device of a transmission gate on its terminal
-    capacitance, which passes it on above the gate's corner. A switch that conducts while the latch decides
-    gets a current between its two nets, which also spares that terminal capacitance; its window lies
-    inside its on time. A saturated latch device takes its gate density 4kT gamma/gm as the drain current
-    gm v. A voltage in series with the gate would move the charge of the floating top plate and reach the
-    drain about 10 % low. A gate place serves only to refer the integration case to xp - xn.
+    off; a source per device would drive the terminal capacitance of a weak device with its large 4kT R.
+    A switch that conducts while the latch decides gets a current between its two nets. A saturated latch
+    device takes 4kT gamma/gm as the drain current gm v, since a voltage in series with its gate moves the
+    charge of the floating top plate and reached the drain 10 % low. A gate place only refers the
+    integration case to xp - xn.
     """
     index: int
     devices: list
@@ -794,6 +791,14 @@ def group_conductance(op, devices, nets):
     return total
 
 
+def cross_threshold(latch, op):
+    """The higher threshold of the cross-coupled nfets, which the drains must fall by before they take over."""
+    cross = [device for device in latch if base(device.gate) in ("op", "on") and "nfet" in device.model]
+    if not cross:
+        raise NoiseError("noise: no cross-coupled nfet found in the latch")
+    return max(op[device.name.lower()]["vth"] for device in cross)
+
+
 def hand_noise(static_caps, redistribution, integration, places, gammas_of_inputs, temp_c):
     """The hand equation at this corner from the operating points and capacitances of the static cases."""
     caps = static_caps["hold"]
@@ -803,10 +808,7 @@ def hand_noise(static_caps, redistribution, integration, places, gammas_of_input
     side = [device for device in latch if device.is_input and base(device.gate) == "xp"]
     gm = sum(op[device.name.lower()]["gm"] for device in side)
     current = sum(abs(op[device.name.lower()]["id"]) for device in side)
-    cross = [device for device in latch if base(device.gate) in ("op", "on") and "nfet" in device.model]
-    if not cross:
-        raise NoiseError("noise: no cross-coupled nfet found in the latch")
-    threshold = max(op[device.name.lower()]["vth"] for device in cross)
+    threshold = cross_threshold(latch, op)
     integrate = equations.integration_time_s(integration.extra["drain_capacitance"], threshold, current)
     gamma = sum(gammas_of_inputs) / len(gammas_of_inputs)
     switches = devices_of([place for place in places if place.device.is_switch])
