@@ -189,19 +189,17 @@ A batch saves only the model loading of every candidate but the first, less the 
 
 ### Results
 
-The noise row was measured on its own by `signoff sim signoff/comparator.toml noise -j 3` at commit e207442, with rc extraction. It misses 0.8 mV at every corner that gave a value, and `runs/noise-agreement.md` gives every figure with the hand equation beside it.
+The figures of every row at every corner are in `runs/signoff-comparator.md` and in the datasheet `doc/comparator_datasheet.md`, from the CI run of commit 10af449 on a clean clone (`bash .ci/run` with CI=true, an empty HOME and six cores). The verdict was `SIGNOFF OPEN`. DRC, LVS, extraction, the LEF and the lock pass, the area is 2380 um2, and the nominal threshold, kickback and range rows pass at every corner. The faults cr_ci_half and input_switch_in_decide are caught.
 
-| Corner | input_noise_mv | Sigma | SE |
+| Row | First layout (commit 08aae99) | Reworked layout (commit 10af449) | Limit |
 |---|---|---|---|
-| tt | 0.920 mV | 0.735 mV | 15.3 % |
-| ss_hot | 1.443 mV | 1.185 mV | 13.2 % |
-| ss_cold | no value | | |
-| ff_cold | 0.983 mV | 0.799 mV | 14.0 % |
-| ff_hot | 1.196 mV | 0.944 mV | 16.1 % |
+| threshold_error_upper, worst corner | -42.2 to 48.4 mV | -25.3 to 40.1 mV | 30 mV |
+| threshold_error_lower, worst corner | -43.7 to 37.5 mV | -31.1 to 30.5 mV | 30 mV |
+| decision_time | 1.26 ns at tt, no value at ss_cold | 0.915 ns at tt, no value at ss_cold | 2 ns |
+| supply_current | 51.0 uA at tt, 63.1 uA at ff_hot | 37.0 uA at tt, 47.2 uA at ff_hot | 40 uA |
+| noise, 95 % upper bound | not measured | 1.05 mV at tt, 1.54 mV at ss_hot | 0.8 mV |
 
-At ss_cold ramp cycle 69 had not decided before the latch reset, and the bench fails such a run.
-
-The figures of every row at every corner are in `runs/signoff-comparator.md` and in the datasheet `doc/comparator_datasheet.md`, from the sign-off run of CI at commit a3625e0. The two-core CI run at commit 4e20210, on the same cell, gave the same figures, and the hand checks below use its netlist. The verdict was `SIGNOFF OPEN`: DRC, LVS and extraction pass, the area is 1980 um2, and the nominal threshold, kickback and range rows pass at every corner. The threshold rows with mismatch, the decision time at ss_cold, the supply current and the noise row are open, each with its reason in `signoff/pending`.
+The threshold rows with mismatch, the decision time at ss_cold, the supply current at ff_hot and the noise row are open, each with its reason in `signoff/pending`. `runs/noise-agreement.md` compares the hand noise figure with the bench on the first layout, and the agreement row of `signoff/pending` gives the same comparison on the reworked one.
 
 ### Parasitics
 
@@ -238,7 +236,7 @@ A fault that the design cannot catch yet stays in `signoff/pending` with the fig
 
 ### Run time
 
-The sign-off runs every bench as a separate ngspice run, one thread each, on every core it is given. Loading the sky130 models from `libs.tech/combined/sky130.lib.spice` took 3.5 s to 4.6 s in runs of a deck that holds nothing else. The table gives the elapsed time of one run of each bench on the extracted cell at tt, model loading included, read from the logs of the two-core CI run at commit 4e20210, where two runs shared the two cores.
+The sign-off runs every bench as a separate ngspice run, one thread each, on every core it is given. Loading the sky130 models from `libs.tech/combined/sky130.lib.spice` takes 3.5 s to 4.6 s a run. The table gives the elapsed time of one run of each deck bench on the extracted first layout at tt, read from the logs of the two-core CI run at commit 4e20210, and of one noise run on the same layout at commit e207442 (`signoff sim signoff/comparator.toml noise -j 3` on the 8-core machine at a load average near 5).
 
 | Bench | Runs in sign-off | One run at tt |
 |---|---|---|
@@ -249,37 +247,8 @@ The sign-off runs every bench as a separate ngspice run, one thread each, on eve
 | kickback | 5 | 6.1 s |
 | range | 5 | 13.9 s |
 | load | 5 | 1.9 s |
+| noise, 200 decisions | 5 | 6 min 48 s |
 
-`taskset -c 0,1 bash .ci/run` on a clean clone at commit 4e20210, with CI=true and an empty HOME, took 23 min 54 s of wall time and 43.4 CPU minutes, within the 60 minutes that CI allows on two cores.
+The CI run of commit 10af449 on a clean clone took 37 min 8 s of wall time on six cores (`taskset -c 2-7`), of which the tests took 11 min 6 s and the sign-off about 25 min. The same clone on two cores (`taskset -c 0,1`) spent 13 min 5 s in the tests (453 tests, against 3 min 20 s for 258 tests before), and its noise runs took about 12 min each, two at a time, so the two-core run goes past the 60 minutes that CI allows. The budget is open in `signoff/pending` (`auric:review:P2`). The largest terms are the noise bench, the tests that simulate (the noise, batch, bench and review tests) and the 200 threshold runs.
 
-| CI step on two cores | Wall time |
-|---|---|
-| tests (`make test`, 258 tests) | 3 min 20 s |
-| sign-off, spec rows | 18 min 3 s |
-| sign-off, four faults | 2 min 6 s |
-
-The rest of the run (set-up, netlist, layout, DRC, LVS and extraction) took the remaining 25 s.
-
-The noise bench was timed later, with `parasitics = "rc"` in the cell configuration, by `signoff sim signoff/comparator.toml noise -j 3` on this 8-core machine at commit e207442, while other runs kept its load average near 5. Each ngspice run is single-threaded.
-
-| Corner | One noise run, 200 decisions | Of which the ramp |
-|---|---|---|
-| tt | 6 min 48 s | 6 min 26 s |
-| ss_hot | 6 min 32 s | 6 min 8 s |
-| ss_cold | 6 min 45 s | 6 min 21 s |
-| ff_cold | 6 min 50 s | 6 min 26 s |
-| ff_hot | 6 min 33 s | 6 min 11 s |
-
-The five runs took 13 min 29 s of wall time and 33.3 CPU minutes. The budget on two cores, rebuilt from measured times, halves only the bench points.
-
-| CI step | Two-core time | Source |
-|---|---|---|
-| set-up, netlist, layout, DRC, LVS, extraction | 25 s | CI run of commit 4e20210 |
-| tests before the noise bench | 3 min 20 s | the same run |
-| tests of the noise bench (`tests/test_noise.py`) | about 3 min | 2 min 55 s on this machine at a load average near 20, two ngspice runs at once |
-| spec rows without noise, extraction without wire resistance | 18 min 3 s | CI run of commit 4e20210 |
-| noise, five runs of about 6 min 40 s | about 17 min | the runs above |
-| four faults | 2 min 6 s | CI run of commit 4e20210 |
-| total | about 44 min | |
-
-This holds without wire resistance in the deck benches. With `parasitics = "rc"` the analysis of five plain cycles at tt took 46.1 s against 2.0 s on the extraction without wire resistance with ngspice's default solver, and 11.6 s against 1.6 s with `.option klu`. Model loading (4 s to 5 s a run) does not grow, but the 18 minutes of spec rows would still grow past an hour even with KLU, so CI with rc extraction does not fit until the deck benches get cheaper. The noise bench is not affected, because it joins the pieces of every net. CI has not been run on this branch.
+The sign-off extracts capacitance only. With `parasitics = "rc"` a two-cycle threshold deck on the reworked layout, whose extraction has 1973 wire resistors, took 51 s of CPU against about 1.5 s with capacitance only, so the deck benches with wire resistance do not fit in CI (`auric:layout:rc`). The noise bench is not affected, because it joins the pieces of every net.
