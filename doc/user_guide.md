@@ -217,9 +217,9 @@ The coupling from xp to xn is counted twice in Ctot, because a differential sign
 
 ### Hand checks
 
-The nominal trip point can be checked by hand from the extracted netlist with `auric trip build/signoff/comparator/netlists/comparator.spice`. It adds the coupling of each top plate to its own bottom plates to Ci or Cr and subtracts the coupling to the far side's plates, because those move the opposite way when the plates are shorted. On the netlist of the run above it gives 201.97 mV. The threshold bench at tt gave errors of +1.04 mV (upper) and -1.98 mV (lower). Half their difference is the part that scales with the reference, so the bench's trip point is 201.51 mV, and the common part, -0.47 mV, is the latch offset.
+The nominal trip point can be checked by hand from the extracted netlist with `auric trip build/signoff/comparator/netlists/comparator.spice`. It adds the coupling of each top plate to its own bottom plates to Ci or Cr and subtracts the coupling to the far side's plates, because those move the opposite way when the plates are shorted. On the netlist of the CI run of commit 10af449 it gives 203.87 mV. The threshold bench of that run at tt gave errors of +4.58 mV (upper) and -1.78 mV (lower). Half their difference is the part that scales with the reference, so the bench's trip point is 203.18 mV, and the common part, +1.40 mV, is the latch offset. On the first layout (commit 4e20210) the same check gave 201.97 mV against 201.51 mV.
 
-The input capacitance was summed by hand from the same netlist. The capacitance from inp and the Ci bottom plate to every net that does not move with them is 106.5 fF, of which 74.3 fF is Ci itself. The input switch adds about 22 fF of gate capacitance (2.5 um2 of channel), and its junctions about 10 fF (5.5 um2 and 42.6 um of perimeter), so about 139 fF against the 150.3 fF that the load bench measured at tt.
+The input capacitance was summed by hand from the netlist of the first layout (commit 4e20210). The capacitance from inp and the Ci bottom plate to every net that does not move with them is 106.5 fF, of which 74.3 fF is Ci itself. The input switch adds about 22 fF of gate capacitance (2.5 um2 of channel), and its junctions about 10 fF (5.5 um2 and 42.6 um of perimeter), so about 139 fF against the 150.3 fF that the load bench measured at tt.
 
 ### Deliberate faults
 
@@ -230,7 +230,7 @@ Each fault is a patch in `tests/faults/` whose first lines say that it is a deli
 | clock_tail_half | tail width halved in `sizing.toml` | spec:decision_time |
 | latch_input_wide | minn twice as wide as minp | spec:threshold_nominal_upper |
 | cr_ci_half | two Ci units against one Cr unit, trip points at plus and minus Vref/2 | spec:threshold_nominal_upper |
-| input_switch_in_decide | input switches on s2 and s2b in schematic and layout, so inp stays connected while the latch decides | spec:kickback |
+| input_switch_in_decide | input switches on s2 and s2b in schematic and layout, placed beside the shorts so that the s2 lines reach them, so inp stays connected while the latch decides | spec:kickback |
 
 A fault that the design cannot catch yet stays in `signoff/pending` with the figure it reached. The patches `reference_single_device.patch`, `no_common_mode_anchor.patch` and `sr_without_buffers.patch` are used by `tests/test_review.py` only.
 
