@@ -980,8 +980,10 @@ def windows(cycles, case, loop):
     """Open and close times in ns of the noise window of a case in every measured cycle.
 
     A sampling window opens at least five time constants of the slowest sampling loop before the fall of
-    clk1a and never later than the rise of clk1, and closes as clk1a has fallen. The shorts and anchors carry
-    noise from the end of the clk1 fall to the latch reset, and the latch devices while clkl is high.
+    clk1a and never later than the rise of clk1. It closes at the rise of clk2, because the local clock gates
+    open the top-plate switches well after the clk1a pin falls, and a series source injects nothing once its
+    switch is off. The shorts and anchors carry noise from the end of the clk1 fall to the latch reset, and
+    the latch devices while clkl is high.
     """
     period, edge = netlist.BENCH["period_ns"], netlist.BENCH["edge_ns"]
     clock = netlist.CLOCK
@@ -992,7 +994,7 @@ def windows(cycles, case, loop):
         start = k * period
         if case == "sample":
             length = max(5 * loop * 1e9, clock["clk1a"]["fall"] - clock["clk1"]["rise"])
-            found.append((start + clock["clk1a"]["fall"] - length, start + clock["clk1a"]["fall"] + edge))
+            found.append((start + clock["clk1a"]["fall"] - length, start + clock["clk2"]["rise"]))
         elif case == "redistribution":
             found.append((start + clock["clk1"]["fall"] + edge, start + clock["clkl"]["fall"]))
         else:

@@ -277,8 +277,9 @@ def test_windows_open_five_loop_constants_before_the_sample_and_never_overlap():
     short = noise.windows(cycles, "sample", 0.2e-9)
     long = noise.windows(cycles, "sample", 1.2e-9)
     fall = netlist.CLOCK["clk1a"]["fall"]
-    assert short[0][1] - short[0][0] == pytest.approx(fall - netlist.CLOCK["clk1"]["rise"] + netlist.BENCH["edge_ns"])
-    assert long[0][1] - long[0][0] == pytest.approx(6.0 + netlist.BENCH["edge_ns"])
+    rise = netlist.CLOCK["clk2"]["rise"]
+    assert short[0] == pytest.approx((20 + netlist.CLOCK["clk1"]["rise"], 20 + rise))
+    assert long[0] == pytest.approx((20 + fall - 6.0, 20 + rise))
     with pytest.raises(noise.NoiseError, match="overlap"):
         noise.windows(cycles, "sample", 2.1e-9)
     clock = netlist.CLOCK

@@ -150,7 +150,7 @@ Three static checks come before the transient, and each prints both figures. A c
 
 The kit's drain noise of a switch at zero drain voltage is 0.70 to 0.84 of the 4kT/R_on that equilibrium requires (tt, first extraction of this layout), so `.noise` of the sampled charge reads about 17 % below 2kT/Ctot in power. The transient keeps 4kT R_on, which the sample check holds to 2kT/Ctot, and the two checks against `.noise` size every source with the kit's gamma of that device. They therefore check the transfer and the set of sources, and the sample check checks the size of the switch sources.
 
-In the transient the sources are seeded piecewise-linear values, a new Gaussian value every 10 ps with the rms that a `trrandom` source of the same density would have (one-sided density 2 rms^2 10 ps). XSPICE `filesource` elements read them from files in the run folder, so they set no breakpoint, and the run keeps a 10 ps maximum step. A `trrandom` source cuts the step after every one of its 10 ps values, and on a plain RC it took 4.4 times the time points of a `filesource` for the same 20 ns. `filesource` reads only about 500 characters of a line and merely warns about the rest, so the bench writes at most 24 sources a file and fails a run whose log holds that warning. The sampling switches carry noise in a window that opens five time constants of the slowest sampling loop before the fall of clk1a, and never later than the rise of clk1. The shorts and anchors carry noise from the end of the clk1 fall to the latch reset, and the latch devices while clkl is high, so no source acts while its device is off.
+In the transient the sources are seeded piecewise-linear values, a new Gaussian value every 10 ps with the rms that a `trrandom` source of the same density would have (one-sided density 2 rms^2 10 ps). XSPICE `filesource` elements read them from files in the run folder, so they set no breakpoint, and the run keeps a 10 ps maximum step. A `trrandom` source cuts the step after every one of its 10 ps values, and on a plain RC it took 4.4 times the time points of a `filesource` for the same 20 ns. `filesource` reads only about 500 characters of a line and merely warns about the rest, so the bench writes at most 24 sources a file and fails a run whose log holds that warning. The sampling switches carry noise in a window that opens five time constants of the slowest sampling loop before the fall of clk1a, and never later than the rise of clk1. It closes at the rise of clk2, not at the fall of clk1a, because the local clock gates open the top-plate switches later than the pin edge, and a series source injects nothing once its switch is off. The shorts and anchors carry noise from the end of the clk1 fall to the latch reset, and the latch devices while clkl is high, so no source acts while its device is off.
 
 The ramp spans 4 times the hand figure on each side of the searched trip point. A probit fit of the decisions (`auric.probit`) gives sigma and its relative standard error SE, and the bench prints `input_noise_mv` as sigma (1 + 1.65 SE), with `sigma_mv`, `standard_error_percent` and `hand_noise_mv` beside it. The run fails when the ramp misses probabilities below 5 % or above 95 %, when an output is no clean logic level, when the latch outputs have not split before reset, and when a full-scale input decides wrongly.
 
