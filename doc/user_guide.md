@@ -189,7 +189,7 @@ A batch saves only the model loading of every candidate but the first, less the 
 
 ### Results
 
-The figures of every row at every corner are in `runs/signoff-comparator.md` and in the datasheet `doc/comparator_datasheet.md`, from the CI run of commit 10af449 on a clean clone (`bash .ci/run` with CI=true, an empty HOME and six cores). The verdict was `SIGNOFF OPEN`. DRC, LVS, extraction, the LEF and the lock pass, the area is 2380 um2, and the nominal threshold, kickback and range rows pass at every corner. The faults cr_ci_half and input_switch_in_decide are caught.
+The figures of every row at every corner are in `runs/signoff-comparator.md` and in the datasheet `doc/comparator_datasheet.md`, from the CI run of commit 932739f on a clean clone (the deck benches gave the same figures in the CI run of commit 10af449, which the table below names) (`bash .ci/run` with CI=true, an empty HOME and six cores). The verdict was `SIGNOFF OPEN`. DRC, LVS, extraction, the LEF and the lock pass, the area is 2380 um2, and the nominal threshold, kickback and range rows pass at every corner. The faults cr_ci_half and input_switch_in_decide are caught.
 
 | Row | First layout (commit 08aae99) | Reworked layout (commit 10af449) | Limit |
 |---|---|---|---|
@@ -197,7 +197,7 @@ The figures of every row at every corner are in `runs/signoff-comparator.md` and
 | threshold_error_lower, worst corner | -43.7 to 37.5 mV | -31.1 to 30.5 mV | 30 mV |
 | decision_time | 1.26 ns at tt, no value at ss_cold | 0.915 ns at tt, no value at ss_cold | 2 ns |
 | supply_current | 51.0 uA at tt, 63.1 uA at ff_hot | 37.0 uA at tt, 47.2 uA at ff_hot | 40 uA |
-| noise, 95 % upper bound | not measured | 1.05 mV at tt, 1.54 mV at ss_hot | 0.8 mV |
+| noise, 95 % upper bound | not measured | 1.34 mV at tt, 1.67 mV at ss_hot (CI run of commit 932739f, windows closing at the rise of clk2) | 0.8 mV |
 
 The threshold rows with mismatch, the decision time at ss_cold, the supply current at ff_hot and the noise row are open, each with its reason in `signoff/pending`. `runs/noise-agreement.md` compares the hand noise figure with the bench on the first layout, and the agreement row of `signoff/pending` gives the same comparison on the reworked one.
 
