@@ -59,10 +59,10 @@ def corner_row(name, path=LIMITS):
     return table[name]
 
 
-def corner_header(name, path=LIMITS):
+def corner_header(name, path=LIMITS, section_suffix=""):
     """Model, supply and temperature lines of one corner of the specification."""
     corner = corner_row(name, path)
-    lines = [f".lib {models()} {PROCESS_SECTIONS[corner['process']]}"]
+    lines = [f".lib {models()} {PROCESS_SECTIONS[corner['process']]}{section_suffix}"]
     lines.append(f".param vdd={corner['vdd']}")
     lines.append(f".temp {corner['temp']}")
     return "\n".join(lines) + "\n"
@@ -70,11 +70,7 @@ def corner_header(name, path=LIMITS):
 
 def mismatch_header(name, path=LIMITS):
     """Model lines of a corner with mismatch, without a seed; each batch run sets its own with setseed."""
-    corner = corner_row(name, path)
-    lines = [f".lib {models()} {PROCESS_SECTIONS[corner['process']]}_mm"]
-    lines.append(f".param vdd={corner['vdd']}")
-    lines.append(f".temp {corner['temp']}")
-    return "\n".join(lines) + "\n"
+    return corner_header(name, path, "_mm")
 
 
 @dataclass
