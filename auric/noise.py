@@ -976,6 +976,16 @@ def ramp_cycles(trip, half_span, decisions, settle):
     return cycles
 
 
+def full_windows(cycles):
+    """Open and close times in ns of sources that run through every cycle, settling cycles included.
+
+    This is the full form that the windows are compared with: each source carries a new value every STEP
+    from one STEP after the start of the run to its end, so nothing is left out before a sample.
+    """
+    period, step_ns = netlist.BENCH["period_ns"], STEP * 1e9
+    return [(k * period + step_ns, (k + 1) * period) for k in range(len(cycles))]
+
+
 def windows(cycles, case, loop):
     """Open and close times in ns of the noise window of a case in every measured cycle.
 
@@ -1051,23 +1061,24 @@ def window_sources(name, sources, spans, seed, folder):
     return lines
 
 
-def noisy_cell(cell, sources, cycles, loop, folder, seed):
-    """The cell with its sources, seeded piecewise-linear values in windows, read from files."""
+def noisy_cell(cell, sources, cycles, loop, folder, seed, full=False):
+    """The cell with its sources, seeded piecewise-linear values in windows (or through every cycle), from files."""
     places = [source.place for source in sources]
     extra = []
     for offset, case in enumerate(("sample", "redistribution", "integration")):
         members = [source for source in sources if source.case == case]
         if members:
-            extra += window_sources(f"noise_{case}", members, windows(cycles, case, loop), seed + offset, folder)
+            spans = full_windows(cycles) if full else windows(cycles, case, loop)
+            extra += window_sources(f"noise_{case}", members, spans, seed + offset, folder)
     return subcircuit(cell, places, lambda place: f"* {place.name}: {place.label} {place.terminal}", extra)
 
 
-def ramp(cell, sources, corner, folder, trip, half_span, decisions, loop, seed=1, injected=None):
+def ramp(cell, sources, corner, folder, trip, half_span, decisions, loop, seed=1, injected=None, full=False):
     """Run the ramp with every source on and return the inputs and decisions of the ramp cycles."""
     cycles = ramp_cycles(trip, half_span, decisions, netlist.BENCH["settle_cycles"])
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "noisy_cell.spice"
-    path.write_text(noisy_cell(cell, sources, cycles, loop, folder, seed))
+    path.write_text(noisy_cell(cell, sources, cycles, loop, folder, seed, full))
     levels = [cycle.input for cycle in cycles]
     if injected:
         # a known input noise for the tests, one Gaussian value a cycle on top of the ramp
@@ -1114,7 +1125,7 @@ def fit(inputs, decisions):
         raise NoiseError(f"noise: {error}") from None
 
 
-def measure_noise(netlist_text, corner, folder, decisions=DECISIONS, seed=1, say=print):
+def measure_noise(netlist_text, corner, folder, decisions=DECISIONS, seed=1, say=print, full=False):
     """The whole bench at one corner: search, static cases and checks, the ramp and its probit fit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1141,7 +1152,10 @@ def measure_noise(netlist_text, corner, folder, decisions=DECISIONS, seed=1, say
         raise NoiseError(f"noise: {len(failed)} static check{'s' if len(failed) > 1 else ''} failed")
     half_span = SPAN * hand["total"]
     say(f"noise: {decisions} decisions from {1e3 * (trip - half_span):.4f} mV to {1e3 * (trip + half_span):.4f} mV")
-    inputs, decided = ramp(cell, static.sources, corner, folder / "ramp", trip, half_span, decisions, static.loop, seed)
+    if full:
+        say("noise: full sources, a new value every 10 ps through every cycle (study form, not the sign-off's)")
+    inputs, decided = ramp(cell, static.sources, corner, folder / "ramp", trip, half_span, decisions, static.loop,
+                           seed, full=full)
     result = fit(inputs, decided)
     result.update({"hand": hand["total"], "trip": trip})
     return result
@@ -1156,6 +1170,8 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/noise/CORNER)")
     parser.add_argument("--decisions", type=int, default=DECISIONS, help="decisions on the ramp (default 200)")
     parser.add_argument("--seed", type=int, default=1, help="seed of the windowed sources (default 1)")
+    parser.add_argument("--full-sources", action="store_true",
+                        help="run every source through every cycle instead of in its windows, to compare the two")
     args = parser.parse_args(argv)
     try:
         if args.netlist or args.corner:
@@ -1163,15 +1179,15 @@ def main(argv=None):
                 raise NoiseError("noise: give both --netlist and --corner")
             corner = corner_from_limits(args.corner)
             netlist_path = Path(args.netlist)
-            folder = Path(args.folder or ROOT / "build" / "noise" / args.corner)
+            folder = Path(args.folder or ROOT / "build" / "noise" / args.corner).resolve()
         else:
             corner = corner_from_signoff(os.environ)
             netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-            folder = Path(args.folder or os.environ["SIGNOFF_DIR"])
+            folder = Path(args.folder or os.environ["SIGNOFF_DIR"]).resolve()
         if not netlist_path.is_file():
             raise NoiseError(f"noise: no netlist {netlist_path}")
         result = measure_noise(netlist_path.read_text(), corner, folder, args.decisions, args.seed,
-                               say=lambda line: print(line, flush=True))
+                               say=lambda line: print(line, flush=True), full=args.full_sources)
     except NoiseError as error:
         print(error, file=sys.stderr, flush=True)
         return 1
