@@ -163,4 +163,4 @@ Findings of the review of the plan's second part
      - Noise sources that switch on only shortly before the clk1a fall catch part of the sampled noise, because its variance grows as 1 - exp(-2t/tau) from that moment. At the 1.04 ns loop of the first cell at ss_cold, a 0.5 ns window keeps 62 % of the variance, and neither the static checks nor the injected-noise test would notice
      - serious
      - Each sampling window opens five time constants of that corner's slowest sampling loop before the clk1a fall, and never later than the rise of clk1, and closes at the rise of clk2, after the local clock gates have opened the top-plate switches; the shorts and anchors carry noise from the fall of clk1 to the latch reset
-     - ``test_windowed_rc_sampler_reads_kt_over_c`` (windows of five time constants give kT/C within 10 %), ``test_window_of_half_a_time_constant_reads_low`` (the failing case), ``test_windows_open_five_loop_constants_before_the_sample_and_never_overlap``, and the bench's line that prints the slowest sampling loop and the window at every corner (0.974 ns and 4.869 ns at ss_cold); windowed against ``trrandom`` sources on the cell at ss_cold is not covered yet, see ``auric:review:P4``
+     - ``test_windowed_rc_sampler_reads_kt_over_c`` (windows of five time constants give kT/C within 10 %), ``test_window_of_half_a_time_constant_reads_low`` (the failing case), ``test_windows_open_five_loop_constants_before_the_sample_and_never_overlap``, and the bench's line that prints the slowest sampling loop and the window at every corner (0.974 ns and 4.869 ns at ss_cold); and runs/noise-windows.md, where windowed and full sources on the extracted cell at ss_cold agree within the fit's standard error at two seeds (0.872 against 0.971 mV and 0.962 against 0.996 mV), a study run from the command line and not part of CI
