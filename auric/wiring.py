@@ -35,9 +35,10 @@ SNAP_UM = 0.01
 
 # Nets of the hand model. The first inverter of every local clock gate drives switch gates itself
 # (s1b, s1ab, s2b) or only the second inverter (slb), so the clock list holds every gate node.
-COUPLINGS = {"xp-xn": ("xp", "xn")}
+COUPLINGS = {"xp-xn": ("xp", "xn"), "xp-cip": ("xp", "cip"), "xp-crp": ("xp", "crp")}
 BOTTOM_PLATES = ("cip", "cin", "crp", "crn")
-NETS = ("xp", "xn", "xp-xn", *parasitics.SWITCH_CLOCKS, *parasitics.LATCH_NODES, *BOTTOM_PLATES)
+LOGIC = ("tail", "opb", "opd", "qi", "qbi", "q")
+NETS = ("xp", "xn", *COUPLINGS, *parasitics.SWITCH_CLOCKS, *parasitics.LATCH_NODES, *BOTTOM_PLATES, *LOGIC)
 
 
 class WiringError(ValueError):
@@ -134,6 +135,11 @@ CHOICE = {
     "dp": ("input_row",),
     "dn": ("input_row",),
     **{net: ("array_span", "switch_fingers") for net in BOTTOM_PLATES},
+    "xp-cip": ("array_span",),
+    "xp-crp": ("array_span",),
+    "tail": ("input_row",),
+    # the buffers and the SR latch are not searched, so their wiring is one figure
+    **{net: () for net in LOGIC if net != "tail"},
 }
 
 
@@ -186,15 +192,31 @@ def read_space(text, source):
     return ranges, ties
 
 
-def draw(count, seed, base, ranges, ties):
-    """Latin hypercube sizings over the ranges, every other size as in base (flat dicts)."""
-    for dotted in [*ranges, *ties, *ties.values()]:
+def read_choices(text, source):
+    """Sizes of the search space that take one of a list of values."""
+    try:
+        choices = tomllib.loads(text).get("choice", {})
+    except tomllib.TOMLDecodeError as error:
+        raise WiringError(f"wiring: {source} does not parse: {error}") from None
+    for dotted, values in choices.items():
+        if (not isinstance(values, list) or not values
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values)):
+            raise WiringError(f"wiring: {source} choice {dotted} = {values!r} is not a list of values")
+    return choices
+
+
+def draw(count, seed, base, ranges, ties, choices=None):
+    """Latin hypercube sizings over the ranges and choices, every other size as in base (flat dicts)."""
+    choices = choices or {}
+    for dotted in [*ranges, *choices, *ties, *ties.values()]:
         if dotted not in base:
             raise WiringError(f"wiring: the search space names {dotted}, which the sizing does not hold")
-    points = qmc.LatinHypercube(d=len(ranges), rng=seed).random(count)
+    points = qmc.LatinHypercube(d=len(ranges) + len(choices), rng=seed).random(count)
     drawn = []
     for point in points:
         values = dict(base)
+        for (dotted, options), share in zip(choices.items(), point[len(ranges):]):
+            values[dotted] = options[min(len(options) - 1, int(share * len(options)))]
         for (dotted, (low, high)), share in zip(ranges.items(), point):
             if dotted.rsplit(".", 1)[-1] in sizing.COUNT_KEYS:
                 values[dotted] = min(int(high), int(low) + int(share * (int(high) - int(low) + 1)))
@@ -345,10 +367,11 @@ def run_sizings(count, seed, work=WORK, say=print):
     base_text = git("show", f"HEAD:{sizing.SIZING_PATH.relative_to(ROOT).as_posix()}").decode()
     space_text = git("show", f"HEAD:{SPACE.relative_to(ROOT).as_posix()}").decode()
     ranges, ties = read_space(space_text, f"{SPACE.relative_to(ROOT)} at HEAD")
+    choices = read_choices(space_text, f"{SPACE.relative_to(ROOT)} at HEAD")
     base = flatten(sizing.check(tomllib.loads(base_text)))
     sizings = {COMMITTED: base}
     sizings.update({f"lhs{index}": values
-                    for index, values in enumerate(draw(count, seed, base, ranges, ties), start=1)})
+                    for index, values in enumerate(draw(count, seed, base, ranges, ties, choices), start=1)})
 
     # Copy the project once a sizing
     folders = {}
@@ -363,7 +386,7 @@ def run_sizings(count, seed, work=WORK, say=print):
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(extract, name, folders[name], values, commands, say) for name, values in sizings.items()]
         samples = [job.result() for job in jobs]
-    return samples, list(ranges)
+    return samples, [*ranges, *choices]
 
 
 # Fit

@@ -156,6 +156,22 @@ def test_generator_hash_follows_every_source(tmp_path):
     assert wiring.generator_hash(folder) == before
 
 
+def test_drawn_choices_take_every_listed_value_and_no_other():
+    text = (ROOT / "designs" / "comparator" / "space.toml").read_text()
+    ranges, ties = wiring.read_space(text, "space.toml")
+    choices = wiring.read_choices(text, "space.toml")
+    base = wiring.flatten(sizing.load())
+    drawn = wiring.draw(16, 1, base, ranges, ties, choices)
+    for dotted, options in choices.items():
+        assert {values[dotted] for values in drawn} == set(options)
+        assert all(values[dotted.replace("input_n", "input_p")] == values[dotted] for values in drawn)
+
+
+def test_garbled_choice_fails():
+    with pytest.raises(wiring.WiringError, match="not a list"):
+        wiring.read_choices('[choice]\n"latch.input_n.fingers" = 4\n', "space")
+
+
 def test_drawn_sizings_stay_in_the_space():
     ranges, ties = wiring.read_space((ROOT / "designs" / "comparator" / "space.toml").read_text(), "space.toml")
     base = wiring.flatten(sizing.load())
