@@ -17,6 +17,7 @@ FREQUENCY = 100e6
 LOAD_F = 20e-15
 OVERDRIVE_V = 1e-3
 FULL_SCALE_V = 1.0
+REFERENCE_V = 0.8
 HALF_PERIOD_S = 5e-9
 
 # clock window in which the top plates sample, from the pin edges of the bench
@@ -27,6 +28,10 @@ GAMMA = 1.5
 
 # share of a switching inverter's output delay per R_eq C, for a step input
 DELAY_FACTOR = 0.69
+
+# Measured over hand delay of each part of the decision at tt on the extracted cell of commit dfdca35
+# (runs/agreement.md). The step-input figures leave out the slow edges that each stage hands on.
+DELAY_SCALE = {"clock_gate": 2.0, "integration": 2.7, "regeneration": 1.64, "logic": 3.08}
 
 # node voltages at which the switches of each group conduct on the upper cell
 SWITCH_NODES = {
@@ -195,10 +200,14 @@ def buffer_nets(cell):
 
 
 def capacitor_network(cell):
-    """Ci, Cr and the differential Ctot at xp, with the wiring that a differential signal sees."""
+    """Ci and Cr with the wiring that runs beside them, and the differential Ctot at xp.
+
+    Wiring from xp to its own bottom plates adds to Ci and Cr, and the coupling to xn counts twice for a
+    differential signal.
+    """
     data = cell.data
-    ci = mim_f(data, size(data, "capacitor.ci_units"))
-    cr = mim_f(data, size(data, "capacitor.cr_units"))
+    ci = mim_f(data, size(data, "capacitor.ci_units")) + cell.wire("xp-cip")
+    cr = mim_f(data, size(data, "capacitor.cr_units")) + cell.wire("xp-crp")
     # input-pair gates at their threshold, since the tail is off while the charge moves
     fingers = size(data, "latch.input_n.fingers")
     l_in = size(data, "latch.input_n.l")
@@ -207,8 +216,8 @@ def capacitor_network(cell):
                           cell.corner.name)
     top = (cell.junction(NFET_LVT, size(data, "switch.top.wn"))
            + cell.junction(PFET_LVT, size(data, "switch.top.wp"))) / cell.vdd
-    total = ci + cr + cell.wire("xp") + cell.wire("xp-xn") + gate + top
-    return ci, cr, total
+    parasitic = cell.wire("xp") - cell.wire("xp-cip") - cell.wire("xp-crp") + cell.wire("xp-xn") + gate + top
+    return ci, cr, ci + cr + parasitic
 
 
 def integration_bias(cell, vx=0.9):
@@ -269,7 +278,7 @@ def figures(data, corner_name, parts):
     integrate = equations.integration_time_s(nodes["dp"], threshold, bias["current"])
     integration_gain = bias["gm"] * integrate / nodes["dp"]
     terms.update({"ci_ff": 1e15 * ci, "ctot_ff": 1e15 * total, "referral_gain": gain,
-                  "integration_ps": 1e12 * integrate, "integration_gain": integration_gain})
+                  "integration_time_ps": 1e12 * integrate, "integration_gain": integration_gain})
 
     # sampling memory
     loop = cell.worst_ron("switch.top") * total + cell.worst_ron("switch.input") * ci
@@ -294,9 +303,10 @@ def figures(data, corner_name, parts):
         initial = integration_gain * overdrive / gain
         regenerate = tau * math.log(half / initial) if initial < half else 0.0
         logic = decision_logic(cell, buffers)
-        decision = first + second + integrate + regenerate + logic
-        terms.update({"clock_gate_ps": 1e12 * (first + second), "regeneration_tau_ps": 1e12 * tau,
-                      "regeneration_ps": 1e12 * regenerate, "logic_ps": 1e12 * logic})
+        parts = {"clock_gate": first + second, "integration": integrate, "regeneration": regenerate, "logic": logic}
+        decision = sum(DELAY_SCALE[name] * value for name, value in parts.items())
+        terms.update({f"{name}_ps": 1e12 * DELAY_SCALE[name] * value for name, value in parts.items()})
+        terms["regeneration_tau_ps"] = 1e12 * tau
     if decision > HALF_PERIOD_S:
         decision = math.inf
 
@@ -313,7 +323,8 @@ def figures(data, corner_name, parts):
         "decision_time_ns": 1e9 * decision,
         "memory_mv": 1e3 * memory,
         "threshold_sigma_mv": 1e3 * sigma["total"],
-        "threshold_mean_mv": 0.0,
+        "threshold_mean_mv": 1e3 * (REFERENCE_V * cr / ci - REFERENCE_V * size(data, "capacitor.cr_units")
+                                     / size(data, "capacitor.ci_units")),
         "noise_mv": 1e3 * noise["total"],
         "terms": terms,
     }

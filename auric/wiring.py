@@ -612,8 +612,8 @@ def read_net(net, item, path):
         raise garbled(path, f"{where} is not a table")
     features = entry(item, "features", list, path, where)
     unknown = [name for name in features if name not in FEATURES]
-    if unknown or not features:
-        raise garbled(path, f"{where} has unknown features {unknown or features}")
+    if unknown:
+        raise garbled(path, f"{where} has unknown features {unknown}")
     slopes = numbers(item, "slopes_ff", path, where)
     least = numbers(item, "feature_least", path, where)
     greatest = numbers(item, "feature_greatest", path, where)

@@ -219,5 +219,6 @@ def test_space_with_a_reversed_range_fails():
 def test_nets_cover_the_hand_model():
     assert set(wiring.CHOICE) == set(wiring.NETS)
     for net, features in wiring.CHOICE.items():
-        assert 1 <= len(features) <= 2 and all(name in wiring.FEATURES for name in features), net
+        assert len(features) <= 2 and all(name in wiring.FEATURES for name in features), net
+        assert features or net in wiring.LOGIC, net
     assert all(math.isfinite(wiring.feature_value(name, sizing.load())) for name in wiring.FEATURES)
