@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/comparator.toml
 
-.PHONY: all setup netlist layout rules signoff datasheet test clean
+.PHONY: all setup netlist layout rules signoff datasheet devices test clean
 
 all: signoff
 
@@ -17,6 +17,14 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e ".[test]"
 	touch $@
+
+# simulate the per-um device figures of the hand model at every corner
+DEVICE_TABLE := build/devices/device-table.json
+
+devices: $(DEVICE_TABLE)
+
+$(DEVICE_TABLE): auric/devices.py signoff/comparator.limits.toml | setup
+	$(PY) -m auric.devices --table
 
 # render the cell netlist, the bench decks and the symbol
 netlist: setup
@@ -40,7 +48,7 @@ datasheet: setup
 	$(PY) -m auric.views --datasheet
 	$(PY) -m auric.report
 
-test: netlist layout
+test: netlist layout devices
 	$(PY) -m pytest -q
 
 clean:

@@ -22,6 +22,8 @@ COMMANDS = {
     "equations": ("auric.equations", "A_VT fit and hand equations"),
     "noise": ("auric.noise", "input-referred noise of the comparator on a netlist, the sign-off's noise bench"),
     "wiring": ("auric.wiring", "fit the wiring capacitance of each net over laid-out sizings"),
+    "devices": ("auric.devices", "per-um device figures at every corner for the hand model"),
+    "hand": ("auric.hand", "hand figures of every row for a sizing, or a scan over the search space"),
 }
 
 

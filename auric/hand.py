@@ -31,7 +31,7 @@ DELAY_FACTOR = 0.69
 
 # Measured over hand delay of each part of the decision at tt on the extracted cell of commit dfdca35
 # (runs/agreement.md). The step-input figures leave out the slow edges that each stage hands on.
-DELAY_SCALE = {"clock_gate": 2.0, "integration": 2.7, "regeneration": 1.64, "logic": 3.08}
+DELAY_SCALE = {"clock_gate": 1.95, "integration": 3.0, "regeneration": 1.67, "logic": 3.10}
 
 # node voltages at which the switches of each group conduct on the upper cell
 SWITCH_NODES = {
@@ -387,12 +387,68 @@ def noise_terms(cell, ci, cr, total, integrate, gm, temp):
     return equations.comparator_noise_v(ci, cr, total, temp, networks, pair)
 
 
+# limits of the binding rows that the hand model predicts
+LIMITS = {"supply_current_ua": 40.0, "decision_time_ns": 2.0, "threshold_error_mv": 30.0, "noise_mv": 0.8}
+
+
+def worst_figures(data, parts=None):
+    """Each row's worst hand figure over the corners, with the threshold error as |mean| + 3 sigma."""
+    worst = {name: 0.0 for name in LIMITS}
+    where = {}
+    for name in simulate.corners():
+        result = predict(data, name, parts)
+        result["threshold_error_mv"] = abs(result["threshold_mean_mv"]) + 3 * result["threshold_sigma_mv"]
+        for row in LIMITS:
+            if result[row] > worst[row] or row not in where:
+                worst[row], where[row] = result[row], name
+    return worst, where
+
+
+def scan(count, seed, say=print):
+    """Hand figures of sizings drawn over the search space, and how many meet each row."""
+    from auric import wiring
+    text = wiring.SPACE.read_text()
+    ranges, ties = wiring.read_space(text, "space.toml")
+    choices = wiring.read_choices(text, "space.toml")
+    base = wiring.flatten(sizing.load())
+    rows = []
+    for values in wiring.draw(count, seed, base, ranges, ties, choices):
+        try:
+            worst, where = worst_figures(wiring.unflatten(values))
+        except equations.EquationError as error:
+            say(f"hand: a drawn sizing failed: {error}")
+            continue
+        rows.append((values, worst, where))
+    say(f"hand: {len(rows)} of {count} drawn sizings have every figure (seed {seed})")
+    for row, limit in LIMITS.items():
+        met = sum(1 for _, worst, _ in rows if worst[row] <= limit)
+        least = min(rows, key=lambda item: item[1][row])
+        say(f"hand: {row} at most {limit:g}: {met} sizings, least {least[1][row]:.4g} at {least[2][row]}")
+    feasible = [item for item in rows if all(item[1][row] <= limit for row, limit in LIMITS.items())]
+    say(f"hand: {len(feasible)} sizings meet every row")
+    front = sorted(rows, key=lambda item: item[1]["noise_mv"])
+    best = []
+    for item in front:
+        if not best or item[1]["supply_current_ua"] < best[-1][1]["supply_current_ua"]:
+            best.append(item)
+    say("hand: least noise for each supply current (worst corner of each row)")
+    for _, worst, where in best:
+        say("hand:   " + ", ".join(f"{row} {worst[row]:.4g} ({where[row]})" for row in LIMITS))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="auric hand", description="Hand figures of every comparator row for a sizing.")
     parser.add_argument("--sizing", default=str(sizing.SIZING_PATH), help="sizing file (default: the committed one)")
     parser.add_argument("--corner", action="append", help="corner of the specification (default: every corner)")
+    parser.add_argument("--scan", type=int, metavar="N",
+                        help="draw N sizings over designs/comparator/space.toml and count those that meet each row")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the drawn sizings (default 1)")
     args = parser.parse_args(argv)
     try:
+        if args.scan:
+            scan(args.scan, args.seed)
+            return 0
         data = sizing.load(Path(args.sizing))
         names = args.corner or list(simulate.corners())
         for name in names:

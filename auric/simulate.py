@@ -30,7 +30,7 @@ BENCH_FIGURES = {
 
 PARAMETER_PREFIX = "auric_"
 MARKER = "auric batch"
-ERROR_LINE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|simulation interrupted",
+ERROR_LINE = re.compile(r"^\s*(pp)?error\b|simulation\(s\) aborted|timestep too small|simulation interrupted",
                         re.IGNORECASE)
 # a measure that fails prints an error line too, but leaves the circuit and the next runs alone
 MEASURE_ERROR = re.compile(r"^\s*error:\s*measure\b", re.IGNORECASE)
@@ -122,7 +122,8 @@ def run(deck, folder, timeout=600):
     process = execute(deck, folder, timeout)
     if process.timed_out:
         raise SimulationError(f"simulate: ngspice ran past {timeout} s in {folder}")
-    errors = [line for line in process.output.splitlines() if line.lstrip().lower().startswith("error")]
+    # a .control line that does not parse prints PPerror and the run goes on
+    errors = [line for line in process.output.splitlines() if line.lstrip().lower().startswith(("error", "pperror"))]
     if process.returncode != 0 or errors:
         reason = errors[0].strip() if errors else f"exit {process.returncode}"
         raise SimulationError(f"simulate: ngspice failed in {folder}: {reason}")

@@ -8,8 +8,8 @@ set -euo pipefail
 corner=$1
 folder=build/study/decision-$corner
 
-# run the bench as the sign-off does
-signoff sim signoff/comparator.toml decision --corner "$corner" > /dev/null
+# run the bench as the sign-off does; a row that fails still leaves its deck
+signoff sim signoff/comparator.toml decision --corner "$corner" > /dev/null || echo "stages: the decision row failed at $corner"
 rm -rf "$folder"
 cp -r "build/signoff/comparator.sim.decision/spec/decision/$corner" "$folder"
 cd "$folder"
@@ -37,7 +37,7 @@ PY
 ngspice -b run.sp > stages.log 2>&1
 python3 - <<'PY'
 import re
-times = dict(re.findall(r"^(m_\w+)\s*=\s*(\S+)", open("stages.log").read(), re.M))
+times = dict(re.findall(r"^(m_\w+)\s*=\s*([-+0-9.eE]+)\s*$", open("stages.log").read(), re.M))
 edge = float(times.pop("m_clkl"))
 for name, value in times.items():
     print(f"{name[2:]:5s} {1e12 * (float(value) - edge):8.1f} ps")

@@ -346,3 +346,10 @@ def test_unknown_bench_and_corner_fail(tmp_path):
         simulate.simulate_batch("noise", CANDIDATES, "tt", tmp_path)
     with pytest.raises(simulate.SimulationError, match="hot_typical"):
         simulate.simulate_batch("threshold", CANDIDATES, "hot_typical", tmp_path)
+
+
+def test_a_control_line_that_does_not_parse_fails_the_run(monkeypatch, tmp_path):
+    output = "PPerror: syntax error in line segment\n   (1 +\nv(a) = 1.000000e+00\n"
+    monkeypatch.setattr(simulate, "execute", lambda *args, **kwargs: simulate.Process(output, 0, 0.1, False, tmp_path / "run.log"))
+    with pytest.raises(simulate.SimulationError, match="PPerror"):
+        simulate.run("* deck\n.end\n", tmp_path)
