@@ -43,14 +43,15 @@ SWITCH_NODES = {
     "switch.anchor": (0.9,),
 }
 
-# measured relative error of each figure, from runs/agreement.md
+# largest relative error of each figure against ngspice on the extracted cell over the five corners
+# (runs/agreement.md); the mean threshold error is known only to a few mV
 ERROR = {
-    "supply_current_ua": 0.15,
-    "decision_time_ns": 0.30,
-    "memory_mv": 0.50,
-    "threshold_sigma_mv": 0.30,
-    "threshold_mean_mv": 1.0,
-    "noise_mv": 0.30,
+    "supply_current_ua": 0.19,
+    "decision_time_ns": 0.05,
+    "memory_mv": 0.5,
+    "threshold_sigma_mv": 0.41,
+    "threshold_mean_mv": 3.0,
+    "noise_mv": 0.58,
 }
 
 
@@ -268,6 +269,8 @@ def figures(data, corner_name, parts):
     charge = sum(clocks.values()) + latch_charge + sum(buffers.values())
     supply = FREQUENCY * charge
     terms["clock_ua"] = 1e6 * FREQUENCY * sum(clocks.values())
+    terms.update({f"clock_{net}_ua": 1e6 * FREQUENCY * charge for net, charge in clocks.items()})
+    terms["clock_wiring_ua"] = 1e6 * FREQUENCY * vdd * sum(cell.wire(net) for net in clocks)
     terms["latch_ua"] = 1e6 * FREQUENCY * (latch_charge + sum(buffers.values()))
 
     # capacitors and integration
@@ -277,6 +280,8 @@ def figures(data, corner_name, parts):
     threshold = cell.table.vth(NFET, size(data, "latch.cross_n.l"), corner_name)
     integrate = equations.integration_time_s(nodes["dp"], threshold, bias["current"])
     integration_gain = bias["gm"] * integrate / nodes["dp"]
+    terms.update({"drain_ff": 1e15 * nodes["dp"], "output_ff": 1e15 * nodes["op"], "gm_over_id": bias["gm"] / bias["current"],
+                  "tail_ua": 2e6 * bias["current"]})
     terms.update({"ci_ff": 1e15 * ci, "ctot_ff": 1e15 * total, "referral_gain": gain,
                   "integration_time_ps": 1e12 * integrate, "integration_gain": integration_gain})
 
