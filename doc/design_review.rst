@@ -159,6 +159,16 @@ Findings of the review of the plan's second part
      - Severity
      - Fix
      - Covered by
+   * - P3
+     - Wiring terms fitted on one layout cannot show how wiring grows with the devices, and those of the first layout (106 fF on the clock nets, 40.7 fF on xp) would have made the hand model reject cells that meet the current and noise rows before any simulation, with no count of such rejects
+     - serious
+     - The wiring of every net is fitted on 21 sizings drawn over the search space, each laid out by ``auric.layout`` and extracted by ``signoff extract``. The fit stores a hash of the layout generator, so a changed generator fails a test until the fit is made again. The search screens with a slack equal to the hand model's measured error and passes a fixed share of its rejects to simulation
+     - ``runs/wiring-fit.toml`` with its command (``python -m auric.wiring --fit --sizings 20 --seed 1``), ``tests/test_wiring.py`` (``test_fixture_matches_the_layout_generator`` among them), and ``runs/agreement.md`` for the errors that set the slack; the false-reject rate belongs to the search benchmark, which is not run yet
+   * - Minor
+     - No hand current budget was closed before the search, so three seeds could have been run against rows that no sizing can meet together
+     - minor
+     - A feasibility chain by hand comes before the search: noise sets Ci and the integration charge, memory at ss_cold sets the switches, and the switches and wiring set the current at ff_hot
+     - ``runs/feasibility.md``, which finds that this topology cannot meet noise and supply current together and lists the topology changes for the search to explore, and ``python -m auric.hand --scan 2000 --seed 1``
    * - P4
      - Noise sources that switch on only shortly before the clk1a fall catch part of the sampled noise, because its variance grows as 1 - exp(-2t/tau) from that moment. At the 1.04 ns loop of the first cell at ss_cold, a 0.5 ns window keeps 62 % of the variance, and neither the static checks nor the injected-noise test would notice
      - serious

@@ -124,3 +124,37 @@ def test_switch_row_four_finger_short(tmp_path):
     print(f"probe: drc {check['status']} after {time.monotonic() - started:.1f} s in all")
     assert check["status"] == "pass", f"drc in the copy: {errors}"
     assert not errors
+
+
+def set_input_fingers(copy, count):
+    path = copy / "designs" / "comparator" / "sizing.toml"
+    text = path.read_text()
+    for side in ("input_p", "input_n"):
+        section = re.search(rf"^\[latch\.{side}\]\n(?:(?!\[).*\n)*", text, flags=re.M)
+        if section is None:
+            pytest.fail(f"{path} has no [latch.{side}] table")
+        body, changed = re.subn(r"^fingers = \S+$", f"fingers = {count}", section.group(0), flags=re.M)
+        if changed != 1:
+            pytest.fail(f"[latch.{side}] in {path} has {changed} lines of fingers")
+        text = text[: section.start()] + body + text[section.end():]
+    path.write_text(text)
+
+
+def lay_out_and_extract(tmp_path, count):
+    copy = tmp_path / "checkout"
+    print(f"probe: copied {copy_checkout(copy)} files to {copy}")
+    set_input_fingers(copy, count)
+    print(f"probe: latch.input_p and latch.input_n set to {count} fingers")
+    for module in ("auric.netlist", "auric.layout"):
+        done = step([sys.executable, "-m", module], copy, module)
+        assert done.returncode == 0, f"{module} exited with {done.returncode}, see {copy / module}.log"
+    done = step(["signoff", "extract", "signoff/comparator.toml"], copy, "extract")
+    assert done.returncode == 0, f"signoff extract exited with {done.returncode}, see {copy / 'extract.log'}"
+
+
+def test_input_pair_of_six_fingers_matches_its_layout(tmp_path):
+    lay_out_and_extract(tmp_path, 6)
+
+
+def test_input_pair_of_two_fingers_lays_out(tmp_path):
+    lay_out_and_extract(tmp_path, 2)
