@@ -80,7 +80,10 @@ A missing, unknown or garbled key stops the generator with a message that names 
 | `auric benchmark` | measures batch ngspice against one process per candidate in CPU seconds and writes `runs/batch-benchmark.md` | `--candidates`, `--seed`, `--corner`, `--processes`, `--copies`, `--timeout`, `--folder`, `--out` |
 | `auric equations` | prints the fitted A_VT, and with `--fit` fits it again | `--fit`, `--folder FOLDER` |
 | `auric loading` | evaluates the total-loading model of Eq. (6) over the SA ADC bits | `--subadc-ff VALUE` |
-| `auric noise` | the noise bench on a netlist at one corner, as the sign-off runs it | `--netlist`, `--corner`, `--folder`, `--decisions`, `--seed` |
+| `auric noise` | the noise bench on a netlist at one corner, as the sign-off runs it | `--netlist`, `--corner`, `--folder`, `--decisions`, `--seed`, `--full-sources` |
+| `auric devices` | simulates the per-um device figures of the hand model at every corner into `build/devices/device-table.json` (`make devices`), or prints a summary of it | `--table`, `--output FILE` |
+| `auric wiring` | lays out and extracts sizings drawn over the search space and fits the wiring of every net into `runs/wiring-fit.toml`, or refits from the stored figures | `--fit`, `--refit`, `--sizings N`, `--seed N` |
+| `auric hand` | prints the hand figure of every row for a sizing at every corner, or scans sizings drawn over the search space | `--sizing FILE`, `--corner NAME`, `--scan N`, `--seed N` |
 
 Every command works on the checkout that holds the current folder, wherever the package was installed from, and `auric --help` names that checkout. Outside a checkout, the commands fall back to the tree the package lies in, and the help says so.
 
@@ -182,6 +185,20 @@ A candidate fails with its reason, never as a pass or a zero, in each of these c
 On the threshold and decision benches the batch prints the same figures as a deck of each candidate alone, to the last printed digit or within one unit of it (`tests/test_batch.py` and `runs/batch-benchmark.md`).
 
 A batch saves only the model loading of every candidate but the first, less the reset of each. In the benchmark of `runs/batch-benchmark.md` (20 candidates at tt, made with `python -m auric.benchmark` at commit 415540f), the batch ran 1.52 times (threshold) and 1.48 times (decision) as many candidate-corner simulations per CPU second as one process per candidate, against a goal of 10. A threshold deck of one candidate spent 8.3 of its 18.9 CPU s outside the analysis, so no batch of that bench can reach more than 1.79 times (1.62 for the decision bench), and the batch spent 12.4 CPU s a candidate against those 10.6 s of analysis. The candidates are not placed side by side in one transient, because with three copies of the cell in one deck the analysis took 20.9 s a copy against 11.8 s for one copy alone.
+
+### Hand model
+
+`auric hand` gives the figure of every binding row for one sizing in about 2 ms a corner, for a first look at a sizing and for the first level of the search. It adds up the charge that each local clock net, the StrongARM drains and outputs and the buffers draw from vdd in a cycle, the decision time as four parts (the clock gates, the integration to the threshold of the cross-coupled nfet, the regeneration and the output logic), the residue of a full-scale history on the top plates after the 4.4 ns sampling window, the threshold sigma as the root sum of squares of the input pair and the cross-coupled pairs, and the noise equation of the noise bench. Its parts come from three places.
+
+| Source | Made by | What it holds |
+|---|---|---|
+| `build/devices/device-table.json` | `make devices` (`python -m auric.devices --table`, about 2 min on two cores) | on-resistance, gate charge, junction charge, drain current, gm and gate capacitance of the four device types per um at every corner |
+| `runs/wiring-fit.toml` | `python -m auric.wiring --fit --sizings 20 --seed 1` | the wiring of every net as a linear fit over 21 sizings drawn over `designs/comparator/space.toml`, each laid out and run through `signoff extract` |
+| `runs/avt-fit.toml` | `python -m auric.equations --fit` | A_VT of the input pair and the cross-coupled devices |
+
+The wiring fit records a hash of `auric/layout`, and `tests/test_wiring.py` fails when the generator changes without a refit. The layout generator draws the input pair with 4 or 8 fingers only, so the search space offers those two counts.
+
+`runs/agreement.md` compares every hand figure with ngspice on the extracted cell. Noise and offset agree within 30 % at tt and ss_cold, the decision time within 5 % at the corners not used to set its four delay factors, and the supply current reads 11 % to 19 % low. `auric hand --scan 2000 --seed 1` counts the drawn sizings that meet each row by hand, and `runs/feasibility.md` uses it with the hand terms to show that this topology cannot meet the noise and supply current rows together.
 
 ## Sign-off
 
