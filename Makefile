@@ -45,3 +45,10 @@ test: netlist layout
 
 clean:
 	rm -rf build
+
+# search the sizing with seeds 1, 2 and 3, each with one worker
+.PHONY: study
+study: setup
+	$(PY) -m auric.search --seed 1
+	$(PY) -m auric.search --seed 2
+	$(PY) -m auric.search --seed 3

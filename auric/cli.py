@@ -21,6 +21,7 @@ COMMANDS = {
     "views": ("auric.views", "write the xschem symbol and, after a sign-off run, the datasheet"),
     "equations": ("auric.equations", "A_VT fit and hand equations"),
     "noise": ("auric.noise", "input-referred noise of the comparator on a netlist, the sign-off's noise bench"),
+    "search": ("auric.search", "sizing search with the hand model, batch ngspice and the layout in the loop"),
 }
 
 

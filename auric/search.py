@@ -1,0 +1,1281 @@
+"""Sizing search."""
+
+import argparse
+import copy
+import csv
+import importlib
+import importlib.util
+import json
+import math
+import os
+import shlex
+import shutil
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from auric import ROOT, simulate, sizing
+
+SPACE = ROOT / "designs" / "comparator" / "space.toml"
+LIMITS = ROOT / "signoff" / "comparator.limits.toml"
+CONFIG = "signoff/comparator.toml"
+RUNS = ROOT / "runs"
+BUILD = ROOT / "build" / "search"
+
+# widths and lengths move on a 10 nm grid, as sizing.toml writes them
+STEP_UM = 0.01
+
+# guard bands
+NOISE_TARGET_MV = 0.46
+THRESHOLD_SIGMAS = 3 + 1.65 * 0.375
+# Decision time and supply current are held this far under their limits, which covers the largest difference
+# found between level 2 and the sign-off figures of the same sizing (see the summary of each study).
+DECISION_MARGIN = 0.10
+SUPPLY_MARGIN = 0.10
+# the overdrive of the decision bench, which a residue of the previous cycle must stay under
+MEMORY_LIMIT_MV = 1.0
+
+SIMULATED_CORNERS = ("tt", "ss_cold", "ff_hot")
+SHORT_CORNERS = ("tt",)
+LEVEL2_BENCHES = ("threshold", "decision", "power")
+LEVEL3_BENCHES = ("threshold", "decision", "power", "kickback", "range", "load")
+MISMATCH_SAMPLES = 40
+NOISE_DECISIONS = 400
+
+# every fifth level-1 reject, by count, goes on to level 2
+REJECT_SHARE = 5
+
+HAND_FIGURES = ("supply_current_ua", "decision_time_ns", "memory_mv", "threshold_sigma_mv", "threshold_mean_mv",
+                "noise_mv")
+WIRED_NETS = ("xp", "xn", "s1", "s1b", "s1a", "s1ab", "s2", "s2b", "sl", "slb", "op", "on", "dp", "dn")
+
+# figures of the search at each corner, each taken from the highest level that measured it
+POSITIVE = {"supply_current_ua", "decision_time_ns", "memory_mv", "noise_mv", "upper_sigma_mv", "lower_sigma_mv",
+            "kickback_mv", "wrong_decisions", "area_um2"}
+CELL_CORNER = "cell"
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+def limits(path=LIMITS):
+    data = tomllib.loads(Path(path).read_text())
+    rows = {row["name"]: row for row in data["spec"]}
+    return [corner["name"] for corner in data["corner"]], rows
+
+
+# search space
+
+@dataclass(frozen=True)
+class Variable:
+    name: str
+    least: float
+    greatest: float
+    count: bool
+
+    def suggest(self, trial):
+        if self.count:
+            return trial.suggest_int(self.name, int(self.least), int(self.greatest))
+        return round(trial.suggest_float(self.name, self.least, self.greatest, step=STEP_UM), 2)
+
+
+@dataclass
+class Space:
+    variables: list
+    ties: dict
+    base: dict
+
+    def sizing(self, values):
+        """The committed sizing with the searched sizes put in and the tied ones copied."""
+        data = copy.deepcopy(self.base)
+        for variable in self.variables:
+            assign(data, variable.name, values[variable.name])
+        for target, source in self.ties.items():
+            assign(data, target, sizing.lookup(data, source))
+        return sizing.check(data)
+
+    def sizes(self, data):
+        names = [variable.name for variable in self.variables] + list(self.ties)
+        return {name: sizing.lookup(data, name) for name in names}
+
+
+def assign(data, dotted, value):
+    *groups, leaf = dotted.split(".")
+    node = sizing.lookup(data, ".".join(groups)) if groups else data
+    if not isinstance(node, dict) or leaf not in node:
+        raise SearchError(f"search: the sizing has no {dotted}")
+    node[leaf] = value
+
+
+def load_space(path=SPACE, base=None):
+    """Variables and ties of the search space; every size not named stays as in the committed sizing."""
+    path = Path(path)
+    base = sizing.load() if base is None else base
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SearchError(f"search: can't read {path}: {error}") from error
+    unknown = sorted(set(data) - {"range", "tie"})
+    if unknown:
+        raise SearchError(f"search: {path} has a table [{unknown[0]}] that the search does not know")
+    if not data.get("range"):
+        raise SearchError(f"search: {path} has no [range]")
+    variables = []
+    for name, bounds in data["range"].items():
+        try:
+            current = sizing.lookup(base, name)
+        except sizing.SizingError as error:
+            raise SearchError(f"search: {path}: {error}") from error
+        if not isinstance(current, (int, float)) or isinstance(current, bool):
+            raise SearchError(f"search: {path}: {name} is not a size")
+        if (not isinstance(bounds, list) or len(bounds) != 2
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in bounds)):
+            raise SearchError(f"search: {path}: {name} must be [least, greatest]")
+        least, greatest = bounds
+        count = name.rsplit(".", 1)[-1] in sizing.COUNT_KEYS
+        if count and not all(isinstance(value, int) for value in bounds):
+            raise SearchError(f"search: {path}: {name} is a count and takes whole bounds")
+        if not least < greatest:
+            raise SearchError(f"search: {path}: {name} has least {least} not below greatest {greatest}")
+        variables.append(Variable(name, least, greatest, count))
+    names = {variable.name for variable in variables}
+    ties = {}
+    for target, source in data.get("tie", {}).items():
+        if target in names:
+            raise SearchError(f"search: {path}: {target} is both searched and tied")
+        for dotted in (target, source):
+            try:
+                sizing.lookup(base, dotted)
+            except sizing.SizingError as error:
+                raise SearchError(f"search: {path}: {error}") from error
+        ties[target] = source
+    return Space(variables, ties, base)
+
+
+# figures and rows
+
+def key(name, corner):
+    return f"{name}@{corner}"
+
+
+def split_key(text):
+    name, _, corner = text.partition("@")
+    return name, corner
+
+
+@dataclass(frozen=True)
+class Row:
+    """A binding row as the search holds it: a target under the limit and the figures it reads at a corner."""
+    name: str
+    target: float
+    unit: str
+    figures: tuple
+    magnitude: bool = False
+
+    def value(self, figures, slack):
+        """The row's figure at one corner, each hand figure given the benefit of its own error."""
+        parts = []
+        for name in self.figures:
+            value = abs(figures[name]) if self.magnitude or name.endswith("_mean_mv") else figures[name]
+            parts.append(value / (1 + slack.get(name, 0.0)))
+        if len(parts) == 2:
+            return parts[0] + THRESHOLD_SIGMAS * parts[1]
+        return parts[0]
+
+
+def rows(path=LIMITS):
+    """Every binding row of the specification with its guard band, and the memory screen of level 1."""
+    _, spec = limits(path)
+
+    def greatest(name):
+        if name not in spec or "max" not in spec[name]:
+            raise SearchError(f"search: the specification has no upper limit for {name}")
+        return float(spec[name]["max"])
+
+    return (
+        Row("noise", NOISE_TARGET_MV, "mV", ("noise_mv",)),
+        Row("threshold_error_upper", greatest("threshold_error_upper"), "mV", ("upper_mean_mv", "upper_sigma_mv")),
+        Row("threshold_error_lower", greatest("threshold_error_lower"), "mV", ("lower_mean_mv", "lower_sigma_mv")),
+        Row("threshold_nominal_upper", greatest("threshold_nominal_upper"), "mV", ("upper_nominal_mv",), True),
+        Row("threshold_nominal_lower", greatest("threshold_nominal_lower"), "mV", ("lower_nominal_mv",), True),
+        Row("decision_time", greatest("decision_time") * (1 - DECISION_MARGIN), "ns", ("decision_time_ns",)),
+        Row("supply_current", greatest("supply_current") * (1 - SUPPLY_MARGIN), "uA", ("supply_current_ua",)),
+        Row("kickback", greatest("kickback"), "mV", ("kickback_mv",)),
+        Row("range", greatest("range"), "decisions", ("wrong_decisions",)),
+        Row("area", greatest("area"), "um2", ("area_um2",)),
+        Row("memory", MEMORY_LIMIT_MV, "mV", ("memory_mv",)),
+    )
+
+
+def evidence(levels):
+    """Figures at each corner from the highest level that has them, and the slack of those from level 1.
+
+    levels maps a level (1, 2 or 3) to (figures, slack). A decision time simulated at a corner replaces the hand
+    memory figure there, because the decision bench runs after a full-scale cycle of the other sign.
+    """
+    figures, slack = {}, {}
+    for level in sorted(levels):
+        values, errors = levels[level]
+        for text, value in values.items():
+            figures[text] = value
+            slack[text] = errors.get(split_key(text)[0], 0.0)
+        if level > 1:
+            for text in values:
+                name, corner = split_key(text)
+                if name == "decision_time_ns":
+                    figures.pop(key("memory_mv", corner), None)
+    return figures, slack
+
+
+def judge(figures, slack, table):
+    """Margin of each row (target minus its worst corner), None for a row that no figure bears on."""
+    corners = sorted({split_key(text)[1] for text in figures})
+    margins, worst = {}, {}
+    for row in table:
+        values = []
+        for corner in corners:
+            names = [key(name, corner) for name in row.figures]
+            if row.name == "area":
+                names = [key("area_um2", CELL_CORNER)]
+            if all(name in figures for name in names):
+                at = {split_key(name)[0]: figures[name] for name in names}
+                errors = {split_key(name)[0]: slack.get(name, 0.0) for name in names}
+                values.append((row.value(at, errors), corner))
+            if row.name == "area":
+                break
+        if not values:
+            margins[row.name] = None
+            continue
+        value, corner = max(values, key=lambda item: (item[0], item[1]))
+        worst[row.name] = (value, corner)
+        margins[row.name] = row.target - value
+    return margins, worst
+
+
+def feasible(margins):
+    return all(margin is None or margin >= 0 for margin in margins.values())
+
+
+def objectives(figures):
+    """Worst supply current and worst noise over the corners, as measured, without slack."""
+    result = []
+    for name in ("supply_current_ua", "noise_mv"):
+        values = [value for text, value in figures.items() if split_key(text)[0] == name]
+        if not values:
+            raise SearchError(f"search: no {name} to rank the candidate by")
+        result.append(max(values))
+    return result
+
+
+def constraints(margins, table, failed):
+    """Optuna's constraint value of each row, at most zero when the row is met; a failed candidate violates one."""
+    values = {}
+    for row in table:
+        margin = margins.get(row.name)
+        scale = row.target if row.target > 0 else 1.0
+        values[row.name] = 0.0 if margin is None else -margin / scale
+    values["failed"] = 1.0 if failed else 0.0
+    return values
+
+
+def check_figure(name, value, where):
+    """A figure must be a finite number, and a quantity that can't be negative must not be."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        return f"{where} gave {name} = {value!r}, not a finite number"
+    if name in POSITIVE and value < 0:
+        return f"{where} gave a negative {name} ({value:g})"
+    return None
+
+
+# level 1: hand model
+
+def hand_level(hand, data, corners):
+    """Hand figures at every corner and their slack, or the reason the model gave none."""
+    missing = [name for name in HAND_FIGURES if name not in hand.ERROR]
+    if missing:
+        raise SearchError(f"search: the hand model's ERROR has no {missing[0]}")
+    figures = {}
+    for corner in corners:
+        try:
+            predicted = hand.predict(data, corner)
+        except Exception as error:
+            # the hand model's EquationError, and any other fault of its own, fails the candidate alone
+            return None, f"hand model at {corner}: {type(error).__name__}: {error}"
+        if not isinstance(predicted, dict):
+            return None, f"hand model at {corner} gave {type(predicted).__name__}, not a dict"
+        for name in HAND_FIGURES:
+            if name not in predicted:
+                return None, f"hand model at {corner} gave no {name}"
+            problem = check_figure(name, predicted[name], f"hand model at {corner}")
+            if problem:
+                return None, problem
+        value = {name: float(predicted[name]) for name in HAND_FIGURES}
+        figures[key("supply_current_ua", corner)] = value["supply_current_ua"]
+        figures[key("decision_time_ns", corner)] = value["decision_time_ns"]
+        figures[key("memory_mv", corner)] = value["memory_mv"]
+        figures[key("noise_mv", corner)] = value["noise_mv"]
+        for side in ("upper", "lower"):
+            figures[key(f"{side}_mean_mv", corner)] = value["threshold_mean_mv"]
+            figures[key(f"{side}_nominal_mv", corner)] = value["threshold_mean_mv"]
+            figures[key(f"{side}_sigma_mv", corner)] = value["threshold_sigma_mv"]
+    return figures, None
+
+
+def hand_slack(hand):
+    """Relative error of each search figure that level 1 gives."""
+    error = {name: float(value) for name, value in hand.ERROR.items()}
+    for name, value in error.items():
+        if not math.isfinite(value) or value < 0:
+            raise SearchError(f"search: the hand model's error of {name} is {value!r}")
+    return {
+        "supply_current_ua": error["supply_current_ua"],
+        "decision_time_ns": error["decision_time_ns"],
+        "memory_mv": error["memory_mv"],
+        "noise_mv": error["noise_mv"],
+        "upper_mean_mv": error["threshold_mean_mv"],
+        "lower_mean_mv": error["threshold_mean_mv"],
+        "upper_nominal_mv": error["threshold_mean_mv"],
+        "lower_nominal_mv": error["threshold_mean_mv"],
+        "upper_sigma_mv": error["threshold_sigma_mv"],
+        "lower_sigma_mv": error["threshold_sigma_mv"],
+    }
+
+
+# level 2: batch ngspice on the schematic with the fitted wiring
+
+BENCH_NAMES = {
+    "threshold": {"upper_error_mv": ("upper_mean_mv", "upper_nominal_mv"),
+                  "lower_error_mv": ("lower_mean_mv", "lower_nominal_mv")},
+    "decision": {"decision_time_ns": ("decision_time_ns",)},
+    "power": {"supply_current_ua": ("supply_current_ua",)},
+}
+
+
+def with_wiring(data, wiring):
+    """The sizing with a grounded capacitor in farads on each wired net, which the cell template writes."""
+    wired = copy.deepcopy(data)
+    wired["wiring"] = {}
+    for net in WIRED_NETS:
+        value = wiring.capacitance(net, data)
+        problem = check_figure("capacitance", value, f"wiring of {net}")
+        if problem:
+            raise SearchError(problem)
+        if value > 1e-12:
+            raise SearchError(f"wiring of {net} is {value:g} F, not a capacitance in farads")
+        wired["wiring"][net] = float(value)
+    return wired
+
+
+@dataclass
+class Level2:
+    figures: dict
+    reasons: dict
+    runs: int
+    cpu_seconds: float
+
+
+def simulated_level(candidates, wiring, corners, folder, workers, timeout, run=simulate.simulate_batch):
+    """Figures of each candidate from batch decks, one a bench and corner, or the first reason it failed."""
+    figures = {label: {} for label in candidates}
+    reasons = {}
+    wired = {}
+    for label, data in candidates.items():
+        try:
+            wired[label] = with_wiring(data, wiring)
+        except Exception as error:
+            reasons[label] = f"wiring: {type(error).__name__}: {error}" if not isinstance(error, SearchError) \
+                else str(error)
+    runs, cpu = 0, 0.0
+    for corner in corners:
+        for bench in LEVEL2_BENCHES:
+            batch_candidates = {label: data for label, data in wired.items() if label not in reasons}
+            if not batch_candidates:
+                continue
+            where = f"{bench} at {corner}"
+            try:
+                batch = run(bench, batch_candidates, corner, Path(folder) / f"{bench}-{corner}", workers, timeout)
+            except Exception as error:
+                for label in batch_candidates:
+                    reasons.setdefault(label, f"{where}: {type(error).__name__}: {error}")
+                continue
+            runs += len(batch_candidates)
+            cpu += batch.cpu_seconds
+            outcomes = {outcome.label: outcome for outcome in batch.outcomes}
+            for label in batch_candidates:
+                outcome = outcomes.get(label)
+                if outcome is None:
+                    reasons.setdefault(label, f"{where}: the batch returned no outcome")
+                    continue
+                if outcome.failed:
+                    reasons.setdefault(label, f"{where}: {outcome.reason}")
+                    continue
+                for printed, names in BENCH_NAMES[bench].items():
+                    problem = (f"{where}: {printed} was not printed" if printed not in outcome.figures
+                               else check_figure(printed, outcome.figures[printed], where))
+                    if problem:
+                        reasons.setdefault(label, problem)
+                        break
+                    for name in names:
+                        figures[label][key(name, corner)] = float(outcome.figures[printed])
+    return Level2(figures, reasons, runs, cpu)
+
+
+# level 3: layout in the loop, measured by signoff
+
+@dataclass
+class Command:
+    returncode: int | None
+    cpu_seconds: float
+    timed_out: bool
+    log: Path
+
+
+def run_command(arguments, cwd, log, timeout):
+    """Run a command with its output in a log, and count the CPU time of it and the children it waited for."""
+    log = Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as stream:
+        stream.write("$ " + shlex.join(str(part) for part in arguments) + "\n")
+        stream.flush()
+        try:
+            child = subprocess.Popen([str(part) for part in arguments], cwd=cwd, stdin=subprocess.DEVNULL,
+                                     stdout=stream, stderr=subprocess.STDOUT, start_new_session=True)
+        except OSError as error:
+            stream.write(f"{error}\n")
+            return Command(None, 0.0, False, log)
+        ended = {}
+
+        def reap():
+            _, status, usage = os.wait4(child.pid, 0)
+            ended["code"] = os.waitstatus_to_exitcode(status)
+            ended["cpu"] = usage.ru_utime + usage.ru_stime
+
+        reaper = threading.Thread(target=reap)
+        reaper.start()
+        reaper.join(timeout)
+        timed_out = reaper.is_alive()
+        if timed_out:
+            # the whole session, so that ngspice and Magic under the command stop too
+            os.killpg(child.pid, 9)
+            reaper.join()
+        child.returncode = ended["code"]
+    return Command(ended["code"], ended["cpu"], timed_out, log)
+
+
+def toml_text(data, prefix=""):
+    """The sizing as TOML, every device group a table."""
+    lines = []
+    plain = {name: value for name, value in data.items() if not isinstance(value, dict)}
+    if plain:
+        lines.append(f"[{prefix}]")
+        lines += [f"{name} = {value!r}" for name, value in plain.items()]
+        lines.append("")
+    for name, value in data.items():
+        if isinstance(value, dict):
+            lines.append(toml_text(value, f"{prefix}.{name}" if prefix else name))
+    return "\n".join(lines)
+
+
+def sizing_file(data, title):
+    text = f"# {title}\n# Generated by auric.search; do not edit.\n\n" + toml_text(data).rstrip() + "\n"
+    if tomllib.loads(text) != data:
+        raise SearchError("search: the sizing does not read back as written")
+    return text
+
+
+# signoff rows and the search figures they give
+SIGNOFF_ROWS = {
+    "supply_current": "supply_current_ua",
+    "decision_time": "decision_time_ns",
+    "threshold_nominal_upper": "upper_nominal_mv",
+    "threshold_nominal_lower": "lower_nominal_mv",
+    "kickback": "kickback_mv",
+    "range": "wrong_decisions",
+    "noise": "noise_mv",
+}
+SAMPLED_ROWS = {"threshold_error_upper": "upper", "threshold_error_lower": "lower"}
+BENCH_ROWS = {
+    "threshold": ("threshold_nominal_upper", "threshold_nominal_lower"),
+    "decision": ("decision_time",),
+    "power": ("supply_current",),
+    "kickback": ("kickback",),
+    "range": ("range",),
+    "load": (),
+    "noise": ("noise",),
+}
+
+
+def read_values(path):
+    """Values of a signoff values.csv as {(row, corner): [(value, where), ...]}; a garbled line fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SearchError(f"signoff wrote no {path}")
+    values = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise SearchError(f"{path} has no row, where and value columns")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError) as error:
+                raise SearchError(f"{path} line {reader.line_num}: {line['value']!r} is not a number") from error
+            corner = (line["where"] or "").split(",")[0].strip()
+            values.setdefault((line["row"], corner), []).append((value, line["where"]))
+    return values
+
+
+def sampled(values, row, corner, samples):
+    """Mean and sigma of a 3sigma row from its two values, mean minus and plus three sigma, of the given samples."""
+    found = values.get((row, corner), [])
+    wheres = {where for _, where in found}
+    if len(found) != 2 or wheres != {f"{corner}, 3sigma of {samples} samples"}:
+        return None
+    low, high = sorted(value for value, _ in found)
+    return (low + high) / 2, (high - low) / 6
+
+
+def layout_area(log):
+    """Area that auric.layout reports for the cell's bounding box."""
+    for line in reversed(Path(log).read_text(errors="replace").splitlines()):
+        words = line.split()
+        if len(words) >= 2 and words[0] == "layout:" and words[-1] == "um2":
+            try:
+                return float(words[-2])
+            except ValueError:
+                return None
+    return None
+
+
+@dataclass
+class Layout:
+    figures: dict
+    reason: str | None
+    runs: int
+    cpu_seconds: float
+    folder: Path
+
+
+class LayoutLevel:
+    """Lay a candidate out in a copy of the project and measure it with signoff, as the sign-off does."""
+
+    def __init__(self, corners, benches=LEVEL3_BENCHES, samples=MISMATCH_SAMPLES, noise=False, cores=2,
+                 timeout=14400, run=run_command, root=ROOT):
+        self.corners = list(corners)
+        self.benches = list(benches) + (["noise"] if noise else [])
+        self.samples = samples if "threshold" in self.benches else 0
+        self.noise = noise
+        self.cores = cores
+        self.timeout = timeout
+        self.run = run
+        self.root = Path(root)
+
+    def sim(self, benches, out, samples=None):
+        command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(self.corners), "-j", str(self.cores),
+                   "--out", f"build/search-sim/{out}"]
+        return command + (["--samples", str(samples)] if samples is not None else [])
+
+    def steps(self):
+        python = sys.executable
+        steps = [
+            ("netlist", [python, "-m", "auric.netlist"]),
+            ("views", [python, "-m", "auric.views"]),
+            ("layout", [python, "-m", "auric.layout"]),
+            ("extract", ["signoff", "extract", CONFIG]),
+        ]
+        # only the threshold rows have samples, and signoff sim draws them for every bench it is given
+        if "threshold" in self.benches:
+            steps.append(("threshold", self.sim(["threshold"], "threshold", self.samples)))
+        others = [bench for bench in self.benches if bench != "threshold"]
+        if others:
+            steps.append(("benches", self.sim(others, "benches")))
+        return steps
+
+    def prepare(self, data, folder):
+        """A copy of the committed project with the candidate's sizing in place."""
+        project = Path(folder) / "project"
+        if project.exists():
+            shutil.rmtree(project)
+        project.mkdir(parents=True)
+        archive = subprocess.run(["git", "archive", "HEAD"], cwd=self.root, capture_output=True)
+        if archive.returncode != 0:
+            raise SearchError(f"git archive HEAD failed: {archive.stderr.decode(errors='replace').strip()}")
+        unpacked = subprocess.run(["tar", "-x", "-C", str(project)], input=archive.stdout, capture_output=True)
+        if unpacked.returncode != 0:
+            raise SearchError(f"tar failed: {unpacked.stderr.decode(errors='replace').strip()}")
+        (project / "designs" / "comparator" / "sizing.toml").write_text(
+            sizing_file(data, "Comparator sizing of a search candidate"))
+        # the noise bench runs .venv/bin/python from the project's root
+        venv = self.root / ".venv"
+        if venv.is_dir():
+            (project / ".venv").symlink_to(venv)
+        if self.noise:
+            config = project / CONFIG
+            text = config.read_text()
+            command = 'command = ".venv/bin/python -m auric.noise"'
+            if command not in text:
+                raise SearchError(f"the noise bench command of {CONFIG} is not {command}")
+            config.write_text(text.replace(command, command[:-1] + f' --decisions {NOISE_DECISIONS}"'))
+        return project
+
+    def __call__(self, data, folder):
+        folder = Path(folder)
+        cpu = 0.0
+        try:
+            project = self.prepare(data, folder)
+        except (OSError, SearchError, sizing.SizingError) as error:
+            return Layout({}, f"copy of the project: {error}", 0, cpu, folder)
+        figures, reasons = {}, []
+        for name, arguments in self.steps():
+            result = self.run(arguments, project, folder / f"{name}.log", self.timeout)
+            cpu += result.cpu_seconds
+            if result.timed_out:
+                reasons.append(f"{name}: time-out after {self.timeout:g} s (log {result.log})")
+                break
+            # a missed row makes signoff sim exit non-zero, so its figures decide, not its exit status
+            if name not in ("threshold", "benches"):
+                if result.returncode != 0:
+                    reasons.append(f"{name} exited with {result.returncode} (log {result.log})")
+                    break
+                if name == "layout":
+                    area = layout_area(result.log)
+                    if area is None:
+                        reasons.append(f"layout printed no area (log {result.log})")
+                        break
+                    figures[key("area_um2", CELL_CORNER)] = area
+                continue
+            # each signoff sim call is read whatever the one before gave, so that its figures are on record
+            spec = project / "build" / "search-sim" / name / "spec"
+            try:
+                values = read_values(spec / "values.csv")
+            except SearchError as error:
+                reasons.append(f"{name}: signoff sim exited with {result.returncode}, {error}")
+                continue
+            reason = self.read(name, values, spec, figures, result.log)
+            if reason:
+                reasons.append(reason)
+        return Layout(figures, reasons[0] if reasons else None, self.count(project), cpu, folder)
+
+    def count(self, project):
+        """Runs of signoff sim, each a bench at a corner or one mismatch sample of it."""
+        folder = project / "build" / "search-sim"
+        return sum(1 for _ in folder.glob("*/spec/*/*/run.log")) if folder.is_dir() else 0
+
+    def read(self, step, values, spec, figures, log):
+        """Put the figures of one signoff sim call into figures, and give the first that is missing."""
+        benches = ["threshold"] if step == "threshold" else [bench for bench in self.benches if bench != "threshold"]
+        problems = []
+        for bench in benches:
+            for corner in self.corners:
+                if bench == "threshold" and self.samples:
+                    for row, side in SAMPLED_ROWS.items():
+                        found = sampled(values, row, corner, self.samples)
+                        if found is None:
+                            problems.append(f"signoff sim gave no {row} of {self.samples} samples at {corner} "
+                                            f"(see {spec / bench})")
+                            continue
+                        figures[key(f"{side}_mean_mv", corner)], figures[key(f"{side}_sigma_mv", corner)] = found
+                for row in BENCH_ROWS[bench]:
+                    found = values.get((row, corner), [])
+                    name = SIGNOFF_ROWS[row]
+                    if len(found) != 1:
+                        problems.append(f"signoff sim gave no {row} at {corner} (see {spec / bench / corner})"
+                                        if not found else f"signoff sim gave {len(found)} values of {row} at {corner}")
+                        continue
+                    problem = check_figure(name, found[0][0], f"signoff sim at {corner}")
+                    if problem:
+                        problems.append(problem)
+                        continue
+                    if bench == "noise":
+                        # the row holds the upper confidence bound, and the guard band is on the point estimate
+                        figures[key("noise_bound_mv", corner)] = found[0][0]
+                        point = printed(log).get(("noise", corner), {}).get("sigma_mv")
+                        problem = check_figure("sigma_mv", point, f"signoff sim noise at {corner}")
+                        if problem:
+                            problems.append(problem)
+                            continue
+                        figures[key("noise_mv", corner)] = point
+                        continue
+                    figures[key(name, corner)] = found[0][0]
+        return problems[0] if problems else None
+
+
+def printed(log):
+    """Figures of each run that signoff sim printed as 'BENCH CORNER: name=value, ...'."""
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        head, colon, rest = line.partition(": ")
+        words = head.split()
+        if not colon or len(words) != 2:
+            continue
+        values = {}
+        for part in rest.split(", "):
+            name, equals, text = part.partition("=")
+            try:
+                values[name.strip()] = float(text)
+            except ValueError:
+                continue
+        if values:
+            found[(words[0], words[1])] = values
+    return found
+
+
+# study
+
+@dataclass
+class Settings:
+    seed: int
+    batches: int
+    batch_size: int
+    finalists: int
+    corners: tuple
+    folder: Path
+    csv_path: Path
+    summary_path: Path
+    workers: int = 2
+    timeout: float = 600
+    worker: int = 0
+    noise: bool = False
+    short: bool = False
+    command: str = ""
+
+    @property
+    def study_name(self):
+        return f"comparator-seed{self.seed}"
+
+    @property
+    def journal(self):
+        return self.folder / "journal.log"
+
+    @property
+    def sampler_seed(self):
+        # another worker on the same study draws its own candidates
+        return self.seed + 1000 * self.worker
+
+    @property
+    def trials(self):
+        return self.batches * self.batch_size
+
+    def fixed(self):
+        """Settings that a resumed study must share with the one in the journal."""
+        return {"seed": self.seed, "batch_size": self.batch_size, "corners": list(self.corners)}
+
+
+def journal_storage(path):
+    import optuna
+    from optuna.storages.journal import JournalFileBackend
+
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    return optuna.storages.JournalStorage(JournalFileBackend(str(path)))
+
+
+def open_study(settings):
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    sampler = optuna.samplers.NSGAIISampler(population_size=settings.batch_size, seed=settings.sampler_seed)
+    study = optuna.create_study(storage=journal_storage(settings.journal), sampler=sampler,
+                                study_name=settings.study_name, directions=["minimize", "minimize"],
+                                load_if_exists=True)
+    held = study.user_attrs.get("settings")
+    if held is None:
+        study.set_user_attr("settings", settings.fixed())
+    elif held != settings.fixed():
+        raise SearchError(f"search: {settings.journal} holds a study with {held}, not {settings.fixed()}; "
+                          "start it afresh with --fresh or give the same settings")
+    return study
+
+
+def run_trials(settings, study, space, evaluate, say=print):
+    """Ask the study for batches until it holds its count of trials, evaluate each batch and tell the results.
+
+    A worker first takes up the trials that it left running, so that a resumed study loses none. The count is
+    read from the study, so several workers on one journal stop together near it.
+    """
+    import optuna
+
+    from optuna.trial import TrialState
+
+    label = f"worker {settings.worker}"
+    while True:
+        trials = study.get_trials(deepcopy=False)
+        left = [trial for trial in trials if trial.state == TrialState.RUNNING
+                and trial.user_attrs.get("worker") == label]
+        if left:
+            batch = [optuna.trial.Trial(study, trial._trial_id) for trial in left[:settings.batch_size]]
+            say(f"search: {label} takes up {len(batch)} trials it left running")
+        else:
+            room = settings.trials - len(trials)
+            if room <= 0:
+                return
+            batch = []
+            for _ in range(min(settings.batch_size, room)):
+                trial = study.ask()
+                trial.set_user_attr("worker", label)
+                batch.append(trial)
+        sizes = {trial.number: {variable.name: variable.suggest(trial) for variable in space.variables}
+                 for trial in batch}
+        # an interrupted batch stays running, and this worker takes it up again when the study resumes
+        results = evaluate(sizes, study)
+        for trial in batch:
+            attributes, values = results[trial.number]
+            for name, value in attributes.pop("constraints", {}).items():
+                trial.set_constraint(name, value)
+            for name, value in attributes.items():
+                trial.set_user_attr(name, value)
+            if values is None:
+                study.tell(trial, state=TrialState.FAIL)
+            else:
+                study.tell(trial, values)
+        say(progress(study, settings))
+
+
+def trial_entries(study):
+    """Each finished trial as the reports see it, with its level-3 record merged in."""
+    from optuna.trial import TrialState
+
+    layouts = {name: value for name, value in study.user_attrs.items() if name.startswith("layout:")}
+    entries = []
+    for trial in study.get_trials(deepcopy=False):
+        attributes = dict(trial.user_attrs)
+        entry = {
+            "trial": trial.number,
+            "state": trial.state.name.lower(),
+            "worker": attributes.get("worker", ""),
+            "batch": attributes.get("batch", ""),
+            "level": attributes.get("level", 0 if trial.state != TrialState.COMPLETE else 1),
+            "screen": attributes.get("screen", ""),
+            "sent_on": attributes.get("sent_on", False),
+            "feasible": bool(attributes.get("feasible", False)) and trial.state == TrialState.COMPLETE,
+            "reason": attributes.get("reason") or ("" if trial.state != TrialState.RUNNING else "still running"),
+            "sizes": attributes.get("sizes", dict(trial.params)),
+            "figures": {level: attributes.get(f"figures{level}", {}) for level in (1, 2)},
+            "margins": attributes.get("margins", {}),
+            "objectives": list(trial.values) if trial.values else None,
+            "cost": {1: (attributes.get("runs1", 0), attributes.get("cpu1", 0.0)),
+                     2: (attributes.get("runs2", 0), attributes.get("cpu2", 0.0)),
+                     3: (0, 0.0)},
+            "feasible2": bool(attributes.get("feasible", False)) and attributes.get("level") == 2,
+        }
+        layout = layouts.get(f"layout:{trial.number}")
+        if layout:
+            entry["level"] = 3
+            entry["figures"][3] = layout["figures"]
+            entry["margins"] = layout["margins"]
+            entry["feasible"] = layout["feasible"]
+            entry["reason"] = layout["reason"] or ""
+            entry["objectives"] = layout["objectives"]
+            entry["cost"][3] = (layout["runs"], layout["cpu"])
+        entries.append(entry)
+    return entries
+
+
+def ranked(entries, table):
+    """Entries best first: feasible ones, the highest level, the first Pareto front, then the least sum of each
+    objective over its target, then the sizes; the order in which the trials came plays no part."""
+    targets = {row.name: row.target for row in table}
+    scored = [entry for entry in entries if entry["objectives"]]
+
+    def front(entry, group):
+        mine = entry["objectives"]
+        beaten = 0
+        for other in group:
+            theirs = other["objectives"]
+            if all(b <= a for a, b in zip(mine, theirs)) and any(b < a for a, b in zip(mine, theirs)):
+                beaten = 1
+                break
+        return beaten
+
+    def order(entry):
+        group = [other for other in scored
+                 if other["feasible"] == entry["feasible"] and other["level"] == entry["level"]]
+        supply, noise = entry["objectives"]
+        return (not entry["feasible"], -entry["level"], front(entry, group),
+                supply / targets["supply_current"] + noise / targets["noise"],
+                tuple(sorted((name, float(value)) for name, value in entry["sizes"].items())))
+
+    return sorted(scored, key=order)
+
+
+def best(entries, table):
+    order = ranked(entries, table)
+    return order[0] if order and order[0]["feasible"] else None
+
+
+def progress(study, settings):
+    entries = trial_entries(study)
+    table = rows()
+    done = [entry for entry in entries if entry["state"] != "running"]
+    simulated = sum(1 for entry in done if entry["level"] >= 2)
+    feasible = [entry for entry in done if entry["feasible"]]
+    line = (f"search: seed {settings.seed}, {len(done)} of {settings.trials} trials done, {simulated} simulated, "
+            f"{len(feasible)} feasible")
+    top = best(done, table)
+    if top:
+        supply, noise = top["objectives"]
+        line += f"; best trial {top['trial']} (level {top['level']}): {supply:.2f} uA, {noise:.3f} mV"
+    else:
+        line += "; none feasible yet"
+    return line
+
+
+@dataclass
+class Search:
+    """The three levels, each run on the candidates that passed the one below."""
+    settings: Settings
+    space: Space
+    hand: object
+    wiring: object
+    simulate: object = simulate.simulate_batch
+    layout: object = None
+    table: tuple = field(default_factory=rows)
+    all_corners: tuple = field(default_factory=lambda: tuple(limits()[0]))
+
+    def __post_init__(self):
+        self.slack = hand_slack(self.hand)
+
+    def evaluate(self, batch, study):
+        """Attributes and objectives of each trial of a batch, keyed by trial number."""
+        from optuna.trial import TrialState
+
+        rejects = sum(1 for trial in study.get_trials(deepcopy=False)
+                      if trial.state == TrialState.COMPLETE and trial.user_attrs.get("screen") == "reject")
+        first = min(batch)
+        results, level1, candidates = {}, {}, {}
+        for number in sorted(batch):
+            attributes = {"batch": first, "level": 1}
+            try:
+                data = self.space.sizing(batch[number])
+            except (SearchError, sizing.SizingError) as error:
+                attributes.update(screen="failed", reason=f"sizing: {error}", feasible=False)
+                results[number] = (attributes, None)
+                continue
+            attributes["sizes"] = self.space.sizes(data)
+            started = time.process_time()
+            figures, reason = hand_level(self.hand, data, self.all_corners)
+            attributes["cpu1"] = time.process_time() - started
+            attributes["runs1"] = len(self.all_corners)
+            if reason:
+                attributes.update(screen="failed", reason=f"level 1: {reason}", feasible=False)
+                results[number] = (attributes, None)
+                continue
+            attributes["figures1"] = figures
+            margins, _ = judge(*evidence({1: (figures, self.slack)}), self.table)
+            if feasible(margins):
+                attributes["screen"] = "pass"
+                candidates[number] = data
+            else:
+                attributes["screen"] = "reject"
+                attributes["sent_on"] = (rejects + 1) % REJECT_SHARE == 0
+                rejects += 1
+                if attributes["sent_on"]:
+                    candidates[number] = data
+            level1[number] = (attributes, figures, margins)
+        simulated = None
+        if candidates:
+            folder = self.settings.folder / f"w{self.settings.worker}-trials{first:04d}"
+            simulated = simulated_level({f"t{number}": data for number, data in candidates.items()}, self.wiring,
+                                        self.settings.corners, folder, self.settings.workers, self.settings.timeout,
+                                        self.simulate)
+        for number, (attributes, figures, margins) in level1.items():
+            levels = {1: (figures, self.slack)}
+            reason = None
+            if number in candidates:
+                label = f"t{number}"
+                attributes["level"] = 2
+                attributes["runs2"] = simulated.runs / len(candidates)
+                attributes["cpu2"] = simulated.cpu_seconds / len(candidates)
+                attributes["figures2"] = simulated.figures[label]
+                levels[2] = (simulated.figures[label], {})
+                reason = simulated.reasons.get(label)
+                margins, _ = judge(*evidence(levels), self.table)
+            failed = reason is not None
+            attributes["reason"] = f"level 2: {reason}" if failed else ""
+            attributes["margins"] = margins
+            attributes["feasible"] = not failed and feasible(margins) and attributes["level"] == 2
+            attributes["constraints"] = constraints(margins, self.table, failed)
+            results[number] = (attributes, objectives(evidence(levels)[0]))
+        return results
+
+    def finalists(self, study):
+        """The best trials that passed level 2 and have not been laid out, as many as the settings ask."""
+        entries = [entry for entry in trial_entries(study) if entry["level"] == 2 and entry["feasible"]]
+        return [entry for entry in ranked(entries, self.table)][:self.settings.finalists]
+
+    def lay_out(self, study, entry, say=print):
+        number = entry["trial"]
+        trial = study.get_trials(deepcopy=False)[number]
+        data = self.space.sizing({variable.name: trial.user_attrs["sizes"][variable.name]
+                                  for variable in self.space.variables})
+        folder = self.settings.folder / f"layout-trial{number}"
+        say(f"search: level 3 on trial {number} in {folder}")
+        outcome = self.layout(data, folder)
+        levels = {1: (trial.user_attrs["figures1"], self.slack), 2: (trial.user_attrs["figures2"], {}),
+                  3: (outcome.figures, {})}
+        figures, slack = evidence(levels)
+        margins, _ = judge(figures, slack, self.table)
+        record = {
+            "figures": outcome.figures, "margins": margins, "reason": f"level 3: {outcome.reason}" if outcome.reason
+            else "", "feasible": outcome.reason is None and feasible(margins), "objectives": objectives(figures),
+            "runs": outcome.runs, "cpu": outcome.cpu_seconds, "folder": str(outcome.folder),
+        }
+        study.set_user_attr(f"layout:{number}", record)
+        verdict = "feasible" if record["feasible"] else f"not feasible {record['reason']}".rstrip()
+        say(f"search: level 3 on trial {number}: {verdict}, {record['objectives'][0]:.2f} uA, "
+            f"{record['objectives'][1]:.3f} mV, {outcome.runs} runs, {outcome.cpu_seconds:.0f} CPU s")
+        return record
+
+
+# reports
+
+def csv_rows(entries, table):
+    """One row a trial: sizes, level reached, figures of each level, margins and failure reason."""
+    sizes = sorted({name for entry in entries for name in entry["sizes"]})
+    figures = {level: sorted({name for entry in entries for name in entry["figures"].get(level, {})})
+               for level in (1, 2, 3)}
+    header = (["trial", "worker", "batch", "state", "level", "screen", "sent_on", "feasible", "reason",
+               "supply_current_ua", "noise_mv"] + sizes + [f"margin_{row.name}" for row in table]
+              + [f"level{level}_{name}" for level in (1, 2, 3) for name in figures[level]]
+              + [f"level{level}_{what}" for level in (1, 2, 3) for what in ("runs", "cpu_s")])
+    lines = [header]
+    for entry in sorted(entries, key=lambda item: item["trial"]):
+        objectives_ = entry["objectives"] or ["", ""]
+        line = [entry["trial"], entry["worker"], entry["batch"], entry["state"], entry["level"], entry["screen"],
+                entry["sent_on"], entry["feasible"], entry["reason"], *[number(value) for value in objectives_]]
+        line += [entry["sizes"].get(name, "") for name in sizes]
+        line += [number(entry["margins"].get(row.name)) for row in table]
+        line += [number(entry["figures"].get(level, {}).get(name)) for level in (1, 2, 3) for name in figures[level]]
+        for level in (1, 2, 3):
+            runs, cpu = entry["cost"][level]
+            line += [number(runs), f"{cpu:.3f}"]
+        lines.append(line)
+    return lines
+
+
+def number(value):
+    if value is None or value == "":
+        return ""
+    if isinstance(value, bool):
+        return str(value)
+    return f"{value:.6g}"
+
+
+def write_csv(path, entries, table):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        csv.writer(stream).writerows(csv_rows(entries, table))
+
+
+def commit(root=ROOT):
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (no git checkout)"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def totals(entries):
+    counts = {level: [0, 0.0, 0] for level in (1, 2, 3)}
+    for entry in entries:
+        for level in (1, 2, 3):
+            runs, cpu = entry["cost"][level]
+            if runs or cpu:
+                counts[level][0] += runs
+                counts[level][1] += cpu
+                counts[level][2] += 1
+    return counts
+
+
+def summary(settings, entries, table, revision, base):
+    """The summary of a study in Markdown."""
+    top = best(entries, table)
+    finished = [entry for entry in entries if entry["state"] != "running"]
+    corners_ = ", ".join(settings.corners)
+    lines = [f"# Sizing search, seed {settings.seed}", "",
+             f"Generated by `{settings.command}` at commit {revision}; do not edit.", ""]
+    level3 = "left out (--short)" if settings.short else (
+        f"run on the best {settings.finalists} of level 2" + (" with the noise bench" if settings.noise
+                                                              else ", without the noise bench"))
+    lines += [
+        f"The study ran {len(finished)} trials in batches of {settings.batch_size} with NSGA-II (sampler seed "
+        f"{settings.sampler_seed}), from the journal `{settings.journal.relative_to(ROOT) if settings.journal.is_relative_to(ROOT) else settings.journal}`. "
+        f"Level 1 is the hand model at every corner, level 2 batch ngspice on the schematic with the fitted wiring "
+        f"at {corners_}, and level 3 was {level3}.", ""]
+    if settings.short:
+        lines += ["This is the short form: level 3 (layout in the loop) was left out, so no figure here comes "
+                  "from a layout.", ""]
+    if top is None:
+        lines += ["No trial was feasible.", ""]
+    else:
+        supply, noise = top["objectives"]
+        lines += [f"## Best feasible sizing", "",
+                  f"Trial {top['trial']} is the best feasible one, at level {top['level']}, with a worst supply "
+                  f"current of {supply:.2f} uA and a worst noise of {noise:.3f} mV.", "",
+                  "| Size | Searched | Committed |", "|---|---|---|"]
+        for name, value in sorted(top["sizes"].items()):
+            lines.append(f"| {name} | {value:g} | {sizing.lookup(base, name):g} |")
+        lines += ["", "| Row | Target | Margin |", "|---|---|---|"]
+        for row in table:
+            margin = top["margins"].get(row.name)
+            lines.append(f"| {row.name} | {row.target:.4g} {row.unit} | "
+                         + ("not judged at this level" if margin is None else f"{margin:.4g} {row.unit}") + " |")
+        lines += ["", "Figures of the trial at each level (level 1 from the hand model):", "",
+                  "| Level | Figure | Corner | Value |", "|---|---|---|---|"]
+        for level in (1, 2, 3):
+            for name, value in sorted(top["figures"].get(level, {}).items()):
+                figure, corner = split_key(name)
+                lines.append(f"| {level} | {figure} | {corner} | {value:.4g} |")
+        lines.append("")
+    counts = totals(entries)
+    lines += ["## Cost", "",
+              "| Level | Candidates | Candidate-corner runs | CPU s |", "|---|---|---|---|",
+              f"| 1, hand model | {counts[1][2]} | {counts[1][0]:.0f} (no simulation) | {counts[1][1]:.2f} |",
+              f"| 2, batch ngspice | {counts[2][2]} | {counts[2][0]:.0f} | {counts[2][1]:.1f} |",
+              f"| 3, layout and signoff sim | {counts[3][2]} | {counts[3][0]:.0f} | {counts[3][1]:.1f} |", ""]
+    rejects = [entry for entry in finished if entry["screen"] == "reject"]
+    sent = [entry for entry in rejects if entry["sent_on"]]
+    false = [entry for entry in sent if entry["level"] >= 2 and not entry["reason"]
+             and all(margin is None or margin >= 0 for margin in entry["margins"].values())]
+    failed = [entry for entry in finished if entry["reason"]]
+    lines += ["## Screen and failures", "",
+              f"Level 1 rejected {len(rejects)} trials and sent every {REJECT_SHARE}th of them on to level 2 anyway "
+              f"({len(sent)}). Of those, {len(false)} met every row at level 2, so the measured false-reject rate "
+              f"is {len(false)} of {len(sent)}" + (f" ({100 * len(false) / len(sent):.0f} %)." if sent else "."),
+              f"{len(failed)} trials failed at some level, each with its reason in the CSV.", ""]
+    laid = [entry for entry in entries if 3 in entry["figures"] and entry["figures"][3]]
+    if laid:
+        lines += ["## Level 2 against level 3", "",
+                  "The margins on decision time and supply current must cover these differences.", "",
+                  "| Trial | Figure | Corner | Level 2 | Level 3 | Difference |", "|---|---|---|---|---|---|"]
+        for entry in laid:
+            for name, value in sorted(entry["figures"][2].items()):
+                figure, corner = split_key(name)
+                if figure in ("supply_current_ua", "decision_time_ns") and name in entry["figures"][3]:
+                    other = entry["figures"][3][name]
+                    lines.append(f"| {entry['trial']} | {figure} | {corner} | {value:.4g} | {other:.4g} | "
+                                 f"{100 * (value - other) / other:+.1f} % |")
+        lines.append("")
+    lines += ["## Guard bands", "",
+              f"Noise is held to a point estimate of {NOISE_TARGET_MV} mV, each threshold error to |mean| + "
+              f"{THRESHOLD_SIGMAS:.4g} sigma within its limit, decision time to {100 * DECISION_MARGIN:.0f} % and "
+              f"supply current to {100 * SUPPLY_MARGIN:.0f} % under their limits. Level 1 gives each hand figure "
+              "the benefit of the hand model's own measured error.", ""]
+    return "\n".join(lines)
+
+
+def write_reports(settings, study, table, base, say=print):
+    entries = trial_entries(study)
+    write_csv(settings.csv_path, entries, table)
+    settings.summary_path.write_text(summary(settings, entries, table, commit(), base))
+    say(f"search: wrote {settings.csv_path} ({len(entries)} trials) and {settings.summary_path}")
+    return entries
+
+
+# command
+
+def load_module(name):
+    """A module by name, or from a Python file."""
+    if name.endswith(".py"):
+        path = Path(name).resolve()
+        spec = importlib.util.spec_from_file_location(path.stem, path)
+        if spec is None or not path.is_file():
+            raise SearchError(f"search: no file {path}")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module
+    return importlib.import_module(name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="auric search",
+                                     description="Search the comparator sizing with the layout in the loop.")
+    parser.add_argument("--seed", type=int, required=True, help="seed of the study and its sampler")
+    parser.add_argument("--batches", type=int, default=10, help="batches of the study (default 10)")
+    parser.add_argument("--batch-size", type=int, default=12, help="trials a batch, the NSGA-II population (default 12)")
+    parser.add_argument("--finalists", type=int, default=2,
+                        help="best trials of level 2 that go on to level 3 (default 2; 0 leaves level 3 out)")
+    parser.add_argument("--corners", default=",".join(SIMULATED_CORNERS),
+                        help=f"corners of level 2 (default {','.join(SIMULATED_CORNERS)})")
+    parser.add_argument("--noise", action="store_true",
+                        help=f"run the noise bench at level 3 with {NOISE_DECISIONS} decisions (about 20 min a corner)")
+    parser.add_argument("--short", action="store_true",
+                        help="two batches of 8 at tt and no level 3, for CI")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice processes at once (default 2)")
+    parser.add_argument("--worker", type=int, default=0, help="number of this worker on a shared journal (default 0)")
+    parser.add_argument("--timeout", type=float, default=600, help="seconds a level-2 run may take (default 600)")
+    parser.add_argument("--fresh", action="store_true", help="delete the study's journal and start again")
+    parser.add_argument("--out", help="folder of the journal and runs (default build/search/seedN)")
+    parser.add_argument("--hand", default="auric.hand", help="hand model, a module or a .py file (default auric.hand)")
+    parser.add_argument("--wiring", default="auric.wiring",
+                        help="wiring fit, a module or a .py file with load() (default auric.wiring)")
+    args = parser.parse_args(argv)
+    command = "auric search " + shlex.join(argv if argv is not None else sys.argv[1:])
+    if args.short:
+        args.batches, args.batch_size, args.finalists = 2, 8, 0
+        args.corners = ",".join(SHORT_CORNERS)
+    name = f"seed{args.seed}" + ("-short" if args.short else "")
+    folder = Path(args.out) if args.out else BUILD / name
+    reports = folder if args.short or args.out else RUNS
+    settings = Settings(
+        seed=args.seed, batches=args.batches, batch_size=args.batch_size, finalists=args.finalists,
+        corners=tuple(corner.strip() for corner in args.corners.split(",") if corner.strip()), folder=folder,
+        csv_path=reports / f"search-seed{args.seed}.csv", summary_path=reports / f"search-seed{args.seed}.md",
+        workers=args.workers, timeout=args.timeout, worker=args.worker, noise=args.noise, short=args.short,
+        command=command)
+    try:
+        corners_, _ = limits()
+        unknown = [corner for corner in settings.corners if corner not in corners_]
+        if unknown or not settings.corners:
+            raise SearchError(f"search: no corner {unknown[0] if unknown else '(none given)'} in the specification")
+        if settings.batch_size < 2 or settings.batches < 1 or settings.finalists < 0:
+            raise SearchError("search: a batch holds at least 2 trials and a study at least one batch")
+        hand = load_module(args.hand)
+        wiring = load_module(args.wiring).load()
+        space = load_space()
+        if args.fresh and settings.journal.exists():
+            settings.journal.unlink()
+        level3 = LayoutLevel(corners_, noise=args.noise, cores=args.workers)
+        search = Search(settings, space, hand, wiring, layout=level3)
+        print(f"search: seed {settings.seed}, {settings.batches} batches of {settings.batch_size}, level 2 at "
+              f"{', '.join(settings.corners)}, hand model {args.hand}, wiring {args.wiring}", flush=True)
+        if settings.short:
+            print("search: short form, level 3 (layout in the loop) is left out", flush=True)
+        study = open_study(settings)
+        say = lambda line: print(line, flush=True)  # noqa: E731
+        run_trials(settings, study, space, search.evaluate, say)
+        if settings.finalists:
+            chosen = search.finalists(study)
+            if not chosen:
+                say("search: no trial passed level 2, so level 3 has no finalist")
+            for entry in chosen:
+                if f"layout:{entry['trial']}" not in study.user_attrs:
+                    search.lay_out(study, entry, say)
+        elif not settings.short:
+            say("search: --finalists 0, level 3 is left out")
+        entries = write_reports(settings, study, search.table, space.base, say)
+    except ImportError as error:
+        print(f"search: can't import a level's model: {error}", file=sys.stderr)
+        return 1
+    except (SearchError, sizing.SizingError, simulate.SimulationError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    top = best(entries, search.table)
+    if top is None:
+        print("search: no feasible sizing")
+        return 1
+    print(f"search: best feasible trial {top['trial']} at level {top['level']}: "
+          f"{top['objectives'][0]:.2f} uA, {top['objectives'][1]:.3f} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
