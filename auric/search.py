@@ -77,8 +77,11 @@ class Variable:
     least: float
     greatest: float
     count: bool
+    choices: tuple = ()
 
     def suggest(self, trial):
+        if self.choices:
+            return trial.suggest_categorical(self.name, list(self.choices))
         if self.count:
             return trial.suggest_int(self.name, int(self.least), int(self.greatest))
         return round(trial.suggest_float(self.name, self.least, self.greatest, step=STEP_UM), 2)
@@ -120,19 +123,30 @@ def load_space(path=SPACE, base=None):
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SearchError(f"search: can't read {path}: {error}") from error
-    unknown = sorted(set(data) - {"range", "tie"})
+    unknown = sorted(set(data) - {"range", "choice", "tie"})
     if unknown:
         raise SearchError(f"search: {path} has a table [{unknown[0]}] that the search does not know")
     if not data.get("range"):
         raise SearchError(f"search: {path} has no [range]")
     variables = []
-    for name, bounds in data["range"].items():
+    for name, bounds in list(data["range"].items()) + list(data.get("choice", {}).items()):
         try:
             current = sizing.lookup(base, name)
         except sizing.SizingError as error:
             raise SearchError(f"search: {path}: {error}") from error
         if not isinstance(current, (int, float)) or isinstance(current, bool):
             raise SearchError(f"search: {path}: {name} is not a size")
+        if any(variable.name == name for variable in variables):
+            raise SearchError(f"search: {path}: {name} is given twice")
+        if name in data.get("choice", {}):
+            count = name.rsplit(".", 1)[-1] in sizing.COUNT_KEYS
+            if (not isinstance(bounds, list) or len(bounds) < 2 or len(set(bounds)) != len(bounds)
+                    or not all(isinstance(value, int if count else (int, float)) and not isinstance(value, bool)
+                               for value in bounds)):
+                raise SearchError(f"search: {path}: {name} must list two or more distinct "
+                                  + ("whole counts" if count else "sizes"))
+            variables.append(Variable(name, min(bounds), max(bounds), count, tuple(bounds)))
+            continue
         if (not isinstance(bounds, list) or len(bounds) != 2
                 or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in bounds)):
             raise SearchError(f"search: {path}: {name} must be [least, greatest]")
@@ -489,14 +503,15 @@ def sizing_file(data, title):
 
 
 # signoff rows and the search figures they give
+# signoff rows, the bench figure each judges, and the search figure it gives
 SIGNOFF_ROWS = {
-    "supply_current": "supply_current_ua",
-    "decision_time": "decision_time_ns",
-    "threshold_nominal_upper": "upper_nominal_mv",
-    "threshold_nominal_lower": "lower_nominal_mv",
-    "kickback": "kickback_mv",
-    "range": "wrong_decisions",
-    "noise": "noise_mv",
+    "supply_current": ("power", "supply_current_ua", "supply_current_ua"),
+    "decision_time": ("decision", "decision_time_ns", "decision_time_ns"),
+    "threshold_nominal_upper": ("threshold", "upper_error_mv", "upper_nominal_mv"),
+    "threshold_nominal_lower": ("threshold", "lower_error_mv", "lower_nominal_mv"),
+    "kickback": ("kickback", "kickback_mv", "kickback_mv"),
+    "range": ("range", "wrong_decisions", "wrong_decisions"),
+    "noise": ("noise", "input_noise_mv", "noise_bound_mv"),
 }
 SAMPLED_ROWS = {"threshold_error_upper": "upper", "threshold_error_lower": "lower"}
 BENCH_ROWS = {
@@ -667,11 +682,17 @@ class LayoutLevel:
         return sum(1 for _ in folder.glob("*/spec/*/*/run.log")) if folder.is_dir() else 0
 
     def read(self, step, values, spec, figures, log):
-        """Put the figures of one signoff sim call into figures, and give the first that is missing."""
+        """Put the figures of one signoff sim call into figures, and give the first that is missing.
+
+        A row's figure comes from values.csv, or from the line that signoff printed for its run where the
+        figures file leaves the row out, as it does for a row of which some run gave no value.
+        """
         benches = ["threshold"] if step == "threshold" else [bench for bench in self.benches if bench != "threshold"]
+        lines = printed(log)
         problems = []
         for bench in benches:
             for corner in self.corners:
+                line_values, line = lines.get((bench, corner), ({}, None))
                 if bench == "threshold" and self.samples:
                     for row, side in SAMPLED_ROWS.items():
                         found = sampled(values, row, corner, self.samples)
@@ -681,47 +702,50 @@ class LayoutLevel:
                             continue
                         figures[key(f"{side}_mean_mv", corner)], figures[key(f"{side}_sigma_mv", corner)] = found
                 for row in BENCH_ROWS[bench]:
+                    _, printed_name, name = SIGNOFF_ROWS[row]
                     found = values.get((row, corner), [])
-                    name = SIGNOFF_ROWS[row]
-                    if len(found) != 1:
-                        problems.append(f"signoff sim gave no {row} at {corner} (see {spec / bench / corner})"
-                                        if not found else f"signoff sim gave {len(found)} values of {row} at {corner}")
+                    if len(found) > 1:
+                        problems.append(f"signoff sim gave {len(found)} values of {row} at {corner}")
                         continue
-                    problem = check_figure(name, found[0][0], f"signoff sim at {corner}")
+                    value = found[0][0] if found else line_values.get(printed_name)
+                    if value is None:
+                        problems.append(f"signoff sim: {line}" if line else
+                                        f"signoff sim gave no {row} at {corner} (see {spec / bench / corner})")
+                        continue
+                    problem = check_figure(name, value, f"signoff sim at {corner}")
                     if problem:
                         problems.append(problem)
                         continue
-                    if bench == "noise":
-                        # the row holds the upper confidence bound, and the guard band is on the point estimate
-                        figures[key("noise_bound_mv", corner)] = found[0][0]
-                        point = printed(log).get(("noise", corner), {}).get("sigma_mv")
-                        problem = check_figure("sigma_mv", point, f"signoff sim noise at {corner}")
-                        if problem:
-                            problems.append(problem)
-                            continue
-                        figures[key("noise_mv", corner)] = point
+                    figures[key(name, corner)] = value
+                if bench == "noise" and key("noise_bound_mv", corner) in figures:
+                    # the row holds the upper confidence bound, and the guard band is on the point estimate
+                    point = line_values.get("sigma_mv")
+                    problem = check_figure("sigma_mv", point, f"signoff sim noise at {corner}")
+                    if problem:
+                        problems.append(problem)
                         continue
-                    figures[key(name, corner)] = found[0][0]
+                    figures[key("noise_mv", corner)] = point
         return problems[0] if problems else None
 
 
 def printed(log):
-    """Figures of each run that signoff sim printed as 'BENCH CORNER: name=value, ...'."""
+    """What signoff sim printed for each run, as {(bench, corner): (figures, line)}."""
     found = {}
     for line in Path(log).read_text(errors="replace").splitlines():
         head, colon, rest = line.partition(": ")
         words = head.split()
-        if not colon or len(words) != 2:
+        if not colon or len(words) != 2 or words[0] in ("row", "$"):
             continue
         values = {}
         for part in rest.split(", "):
             name, equals, text = part.partition("=")
+            if not equals:
+                continue
             try:
                 values[name.strip()] = float(text)
             except ValueError:
                 continue
-        if values:
-            found[(words[0], words[1])] = values
+        found[(words[0], words[1])] = (values, line.strip())
     return found
 
 

@@ -154,8 +154,9 @@ def values_csv(rows):
 class FakeSignoff:
     """A stand-in for the commands of level 3 that writes what signoff would have."""
 
-    def __init__(self, values, timeout_on=None, exit_on=None, area=2380.0):
+    def __init__(self, values, timeout_on=None, exit_on=None, area=2380.0, printed=None):
         self.values = values
+        self.printed = printed or {}
         self.timeout_on = timeout_on
         self.exit_on = exit_on
         self.area = area
@@ -166,6 +167,7 @@ class FakeSignoff:
         self.calls.append(step)
         Path(log).parent.mkdir(parents=True, exist_ok=True)
         text = f"layout: 42.12 x 56.51 um, {self.area} um2\n" if step == "layout" else ""
+        text += "".join(line + "\n" for line in self.printed.get(step, []))
         Path(log).write_text(text)
         if step == self.timeout_on:
             return search.Command(None, 1.0, True, Path(log))
@@ -245,7 +247,19 @@ def test_printed_noise_point_estimate_is_read(tmp_path):
     log = tmp_path / "benches.log"
     log.write_text("noise tt: input_noise_mv=0.61, sigma_mv=0.52, standard_error_percent=9.1\n"
                    "row noise, met: 0.61 mV rms (at most 0.8) at tt\n")
-    assert search.printed(log)[("noise", "tt")]["sigma_mv"] == 0.52
+    assert search.printed(log)[("noise", "tt")][0]["sigma_mv"] == 0.52
+
+
+def test_figure_left_out_of_values_is_read_from_its_printed_line(tmp_path):
+    values = good_values()
+    values["benches"] = [row for row in values["benches"] if row[0] != "decision_time"]
+    lines = ["decision tt: upper_offset=0.0045837, decision_time_ns=0.91521",
+             "decision ss_cold: the measure upper_plus, upper_plus_held and 9 more found nothing, and other "
+             "figures rest on it; see build/search-sim/benches/spec/decision/ss_cold/run.log"]
+    outcome, _ = layout_level(tmp_path, values, printed={"benches": lines})
+    assert outcome.figures["decision_time_ns@tt"] == 0.91521
+    assert "decision_time_ns@ss_cold" not in outcome.figures
+    assert outcome.reason.startswith("signoff sim: decision ss_cold: the measure upper_plus")
 
 
 # guard bands
@@ -383,7 +397,7 @@ def test_best_is_none_without_a_feasible_trial():
 def test_space_ties_and_counts():
     space = search.load_space()
     names = {variable.name: variable for variable in space.variables}
-    assert names["latch.input_n.fingers"].count and not names["latch.input_n.w"].count
+    assert names["latch.input_n.fingers"].choices == (4, 8) and not names["latch.input_n.w"].count
     values = {name: variable.greatest for name, variable in names.items()}
     data = space.sizing(values)
     assert data["latch"]["input_p"] == data["latch"]["input_n"]
@@ -396,8 +410,11 @@ def test_space_ties_and_counts():
     ('[range]\n"latch.tail.w" = [2.0, 1.0]\n', "not below greatest"),
     ('[range]\n"latch.tail.nothing" = [1.0, 2.0]\n', "latch.tail.nothing"),
     ('[range]\n"latch.input_n.fingers" = [2.0, 8]\n', "whole bounds"),
+    ('[range]\n"latch.tail.w" = [1.0, 2.0]\n[choice]\n"latch.input_n.fingers" = [4, 4.5]\n', "whole counts"),
+    ('[range]\n"latch.tail.w" = [1.0, 2.0]\n[choice]\n"latch.tail.w" = [1.0, 2.0]\n', "given twice"),
+    ('[range]\n"latch.tail.w" = [1.0, 2.0]\n[choice]\n"latch.tail.l" = [0.15]\n', "two or more"),
     ('[range]\n"latch.tail.w" = [1.0]\n', "least, greatest"),
-    ('[choice]\n"latch.kind" = ["nmos", "pmos"]\n', "[choice]"),
+    ('[topology]\n"latch.kind" = ["nmos", "pmos"]\n', "[topology]"),
     ('[range\n', "can't read"),
 ])
 def test_garbled_space_is_refused(text, words, tmp_path):
