@@ -32,10 +32,12 @@ STEP_UM = 0.01
 # guard bands
 NOISE_TARGET_MV = 0.46
 THRESHOLD_SIGMAS = 3 + 1.65 * 0.375
-# Decision time and supply current are held this far under their limits, which covers the largest difference
-# found between level 2 and the sign-off figures of the same sizing (see the summary of each study).
-DECISION_MARGIN = 0.10
-SUPPLY_MARGIN = 0.10
+# Decision time and supply current from levels 1 and 2 are held this far under their limits. Level 2 fell
+# short of the sign-off figures of the committed sizing by up to 15.3 % and 8.0 % (runs/search-agreement.md).
+# Level 3 gives the sign-off's own figures, which are held to the limits.
+DECISION_MARGIN = 0.16
+SUPPLY_MARGIN = 0.08
+PREDICTION_MARGIN = {"decision_time_ns": DECISION_MARGIN, "supply_current_ua": SUPPLY_MARGIN}
 # the overdrive of the decision bench, which a residue of the previous cycle must stay under
 MEMORY_LIMIT_MV = 1.0
 
@@ -52,6 +54,10 @@ REJECT_SHARE = 5
 HAND_FIGURES = ("supply_current_ua", "decision_time_ns", "memory_mv", "threshold_sigma_mv", "threshold_mean_mv",
                 "noise_mv")
 WIRED_NETS = ("xp", "xn", "s1", "s1b", "s1a", "s1ab", "s2", "s2b", "sl", "slb", "op", "on", "dp", "dn")
+# p and n images of the nets of the cell
+MIRROR = {"xp": "xn", "cip": "cin", "crp": "crn", "op": "on", "dp": "dn", "opb": "onb", "opd": "ond", "q": "qb",
+          "qi": "qbi"}
+MIRROR |= {n: p for p, n in MIRROR.items()}
 
 # figures of the search at each corner, each taken from the highest level that measured it
 POSITIVE = {"supply_current_ua", "decision_time_ns", "memory_mv", "noise_mv", "upper_sigma_mv", "lower_sigma_mv",
@@ -191,12 +197,12 @@ class Row:
     figures: tuple
     magnitude: bool = False
 
-    def value(self, figures, slack):
-        """The row's figure at one corner, each hand figure given the benefit of its own error."""
+    def value(self, figures, factors):
+        """The row's figure at one corner, each figure times its factor from evidence()."""
         parts = []
         for name in self.figures:
             value = abs(figures[name]) if self.magnitude or name.endswith("_mean_mv") else figures[name]
-            parts.append(value / (1 + slack.get(name, 0.0)))
+            parts.append(value * factors.get(name, 1.0))
         if len(parts) == 2:
             return parts[0] + THRESHOLD_SIGMAS * parts[1]
         return parts[0]
@@ -217,8 +223,8 @@ def rows(path=LIMITS):
         Row("threshold_error_lower", greatest("threshold_error_lower"), "mV", ("lower_mean_mv", "lower_sigma_mv")),
         Row("threshold_nominal_upper", greatest("threshold_nominal_upper"), "mV", ("upper_nominal_mv",), True),
         Row("threshold_nominal_lower", greatest("threshold_nominal_lower"), "mV", ("lower_nominal_mv",), True),
-        Row("decision_time", greatest("decision_time") * (1 - DECISION_MARGIN), "ns", ("decision_time_ns",)),
-        Row("supply_current", greatest("supply_current") * (1 - SUPPLY_MARGIN), "uA", ("supply_current_ua",)),
+        Row("decision_time", greatest("decision_time"), "ns", ("decision_time_ns",)),
+        Row("supply_current", greatest("supply_current"), "uA", ("supply_current_ua",)),
         Row("kickback", greatest("kickback"), "mV", ("kickback_mv",)),
         Row("range", greatest("range"), "decisions", ("wrong_decisions",)),
         Row("area", greatest("area"), "um2", ("area_um2",)),
@@ -227,26 +233,31 @@ def rows(path=LIMITS):
 
 
 def evidence(levels):
-    """Figures at each corner from the highest level that has them, and the slack of those from level 1.
+    """Figures at each corner from the highest level that has them, and the factor that each is judged with.
 
-    levels maps a level (1, 2 or 3) to (figures, slack). A decision time simulated at a corner replaces the hand
-    memory figure there, because the decision bench runs after a full-scale cycle of the other sign.
+    levels maps a level (1, 2 or 3) to (figures, errors), errors being the relative error of each figure of the
+    hand model. A hand figure is divided by one plus its error, and a predicted decision time or supply current
+    by one minus its margin. A decision time simulated at a corner replaces the hand memory figure there,
+    because the decision bench runs after a full-scale cycle of the other sign.
     """
-    figures, slack = {}, {}
+    figures, factors = {}, {}
     for level in sorted(levels):
         values, errors = levels[level]
         for text, value in values.items():
+            name = split_key(text)[0]
             figures[text] = value
-            slack[text] = errors.get(split_key(text)[0], 0.0)
+            factors[text] = 1 / (1 + errors.get(name, 0.0))
+            if level < 3:
+                factors[text] /= 1 - PREDICTION_MARGIN.get(name, 0.0)
         if level > 1:
             for text in values:
                 name, corner = split_key(text)
                 if name == "decision_time_ns":
                     figures.pop(key("memory_mv", corner), None)
-    return figures, slack
+    return figures, factors
 
 
-def judge(figures, slack, table):
+def judge(figures, factors, table):
     """Margin of each row (target minus its worst corner), None for a row that no figure bears on."""
     corners = sorted({split_key(text)[1] for text in figures})
     margins, worst = {}, {}
@@ -258,8 +269,8 @@ def judge(figures, slack, table):
                 names = [key("area_um2", CELL_CORNER)]
             if all(name in figures for name in names):
                 at = {split_key(name)[0]: figures[name] for name in names}
-                errors = {split_key(name)[0]: slack.get(name, 0.0) for name in names}
-                values.append((row.value(at, errors), corner))
+                scale = {split_key(name)[0]: factors.get(name, 1.0) for name in names}
+                values.append((row.value(at, scale), corner))
             if row.name == "area":
                 break
         if not values:
@@ -276,7 +287,7 @@ def feasible(margins):
 
 
 def objectives(figures):
-    """Worst supply current and worst noise over the corners, as measured, without slack."""
+    """Worst supply current and worst noise over the corners, as predicted or measured, without margins."""
     result = []
     for name in ("supply_current_ua", "noise_mv"):
         values = [value for text, value in figures.items() if split_key(text)[0] == name]
@@ -309,7 +320,7 @@ def check_figure(name, value, where):
 # level 1: hand model
 
 def hand_level(hand, data, corners):
-    """Hand figures at every corner and their slack, or the reason the model gave none."""
+    """Hand figures at every corner, or the reason the model gave none."""
     missing = [name for name in HAND_FIGURES if name not in hand.ERROR]
     if missing:
         raise SearchError(f"search: the hand model's ERROR has no {missing[0]}")
@@ -317,6 +328,8 @@ def hand_level(hand, data, corners):
     for corner in corners:
         try:
             predicted = hand.predict(data, corner)
+        except ImportError as error:
+            raise SearchError(f"search: the hand model can't load its parts: {error}") from error
         except Exception as error:
             # the hand model's EquationError, and any other fault of its own, fails the candidate alone
             return None, f"hand model at {corner}: {type(error).__name__}: {error}"
@@ -371,17 +384,49 @@ BENCH_NAMES = {
 
 
 def with_wiring(data, wiring):
-    """The sizing with a grounded capacitor in farads on each wired net, which the cell template writes."""
-    wired = copy.deepcopy(data)
-    wired["wiring"] = {}
-    for net in WIRED_NETS:
+    """The sizing with the fitted wiring in farads, which the cell template writes as capacitors.
+
+    A net's fit is its whole wiring, so each coupling that the fit gives ("xp-xn") is written between its two
+    nets and taken off their grounded part. The fit holds one side of some matched pairs, and the other side
+    gets the same value.
+    """
+    nets = tuple(getattr(wiring, "nets", WIRED_NETS))
+    missing = [net for net in WIRED_NETS if net not in nets]
+    if missing:
+        raise SearchError(f"the wiring fit has no net {missing[0]}")
+    values = {}
+    for net in nets:
         value = wiring.capacitance(net, data)
         problem = check_figure("capacitance", value, f"wiring of {net}")
         if problem:
             raise SearchError(problem)
         if value > 1e-12:
             raise SearchError(f"wiring of {net} is {value:g} F, not a capacitance in farads")
-        wired["wiring"][net] = float(value)
+        values[net] = float(value)
+    grounded = {net: value for net, value in values.items() if "-" not in net}
+    for net in list(grounded):
+        image = MIRROR.get(net)
+        if image and image not in grounded:
+            grounded[image] = grounded[net]
+    couplings = {}
+    for mirrored in (False, True):
+        for name, value in values.items():
+            if "-" not in name:
+                continue
+            pair = tuple(name.split("-"))
+            if mirrored:
+                pair = tuple(MIRROR.get(net, net) for net in pair)
+            if len(pair) != 2 or not all(net in grounded for net in pair):
+                raise SearchError(f"the wiring fit couples {name}, and the search knows no such pair of nets")
+            couplings.setdefault(frozenset(pair), (pair, value))
+    for pair, value in couplings.values():
+        for net in pair:
+            grounded[net] -= value
+    negative = [net for net, value in grounded.items() if value < 0]
+    if negative:
+        raise SearchError(f"the wiring fit gives {negative[0]} less wiring than its couplings")
+    wired = copy.deepcopy(data)
+    wired["wiring"] = grounded | {f"{a}__{b}": value for (a, b), value in couplings.values()}
     return wired
 
 
@@ -1041,8 +1086,8 @@ class Search:
         outcome = self.layout(data, folder)
         levels = {1: (trial.user_attrs["figures1"], self.slack), 2: (trial.user_attrs["figures2"], {}),
                   3: (outcome.figures, {})}
-        figures, slack = evidence(levels)
-        margins, _ = judge(figures, slack, self.table)
+        margins, _ = judge(*evidence(levels), self.table)
+        figures = evidence(levels)[0]
         record = {
             "figures": outcome.figures, "margins": margins, "reason": f"level 3: {outcome.reason}" if outcome.reason
             else "", "feasible": outcome.reason is None and feasible(margins), "objectives": objectives(figures),
@@ -1171,10 +1216,13 @@ def summary(settings, entries, table, revision, base):
              and all(margin is None or margin >= 0 for margin in entry["margins"].values())]
     failed = [entry for entry in finished if entry["reason"]]
     lines += ["## Screen and failures", "",
-              f"Level 1 rejected {len(rejects)} trials and sent every {REJECT_SHARE}th of them on to level 2 anyway "
-              f"({len(sent)}). Of those, {len(false)} met every row at level 2, so the measured false-reject rate "
-              f"is {len(false)} of {len(sent)}" + (f" ({100 * len(false) / len(sent):.0f} %)." if sent else "."),
-              f"{len(failed)} trials failed at some level, each with its reason in the CSV.", ""]
+              f"Level 1 rejected {len(rejects)} trials, and {len(sent)} of them (one in {REJECT_SHARE}, by count) went "
+              f"on to level 2 anyway. {len(false)} of those met every row at level 2, which is the measured "
+              f"false-reject rate" + (f" ({100 * len(false) / len(sent):.0f} %)." if sent else ", not measured "
+                                      "in this study."),
+              "",
+              f"{len(failed)} trials failed at some level. The CSV gives the reason of each."
+              + "".join(f"\n- Trial {entry['trial']}: {entry['reason']}" for entry in failed[:10]), ""]
     laid = [entry for entry in entries if 3 in entry["figures"] and entry["figures"][3]]
     if laid:
         lines += ["## Level 2 against level 3", "",
@@ -1189,10 +1237,11 @@ def summary(settings, entries, table, revision, base):
                                  f"{100 * (value - other) / other:+.1f} % |")
         lines.append("")
     lines += ["## Guard bands", "",
-              f"Noise is held to a point estimate of {NOISE_TARGET_MV} mV, each threshold error to |mean| + "
-              f"{THRESHOLD_SIGMAS:.4g} sigma within its limit, decision time to {100 * DECISION_MARGIN:.0f} % and "
-              f"supply current to {100 * SUPPLY_MARGIN:.0f} % under their limits. Level 1 gives each hand figure "
-              "the benefit of the hand model's own measured error.", ""]
+              f"Noise is held to a point estimate of {NOISE_TARGET_MV} mV at every corner, and each threshold error "
+              f"to |mean| + {THRESHOLD_SIGMAS:.4g} sigma within its limit. A decision time or supply current from "
+              f"level 1 or 2 is held {100 * DECISION_MARGIN:.0f} % or {100 * SUPPLY_MARGIN:.0f} % under its limit, "
+              "while level 3 gives the sign-off's own figures, which are held to the limits. Level 1 gives each hand "
+              "figure the benefit of the hand model's own measured error.", ""]
     return "\n".join(lines)
 
 
@@ -1202,6 +1251,59 @@ def write_reports(settings, study, table, base, say=print):
     settings.summary_path.write_text(summary(settings, entries, table, commit(), base))
     say(f"search: wrote {settings.csv_path} ({len(entries)} trials) and {settings.summary_path}")
     return entries
+
+
+# agreement of level 2 with the sign-off
+
+AGREEMENT = RUNS / "search-agreement.md"
+AGREEMENT_FIGURES = ("supply_current_ua", "decision_time_ns", "upper_nominal_mv", "lower_nominal_mv")
+
+
+def agreement(wiring, folder, workers, timeout, command, corners=SIMULATED_CORNERS, layout=None, run=None,
+              say=print):
+    """Level 2 and level 3 on the committed sizing, side by side, as the report that sets the margins."""
+    data = sizing.load()
+    say(f"search: level 2 on the committed sizing at {', '.join(corners)}")
+    level2 = simulated_level({"committed": data}, wiring, corners, Path(folder) / "level2", workers, timeout,
+                             run or simulate.simulate_batch)
+    say(f"search: level 2 took {level2.cpu_seconds:.0f} CPU s" + (f", {level2.reasons['committed']}"
+                                                                   if "committed" in level2.reasons else ""))
+    say("search: level 3 on the committed sizing")
+    layout = layout or LayoutLevel(corners, benches=("threshold", "decision", "power"), samples=0, cores=workers)
+    level3 = layout(data, Path(folder) / "level3")
+    say(f"search: level 3 took {level3.cpu_seconds:.0f} CPU s" + (f", {level3.reason}" if level3.reason else ""))
+    first, second = level2.figures["committed"], level3.figures
+    lines = ["# Level 2 against the sign-off", "",
+             f"Generated by `{command}` at commit {commit()}; do not edit.", "",
+             "The committed sizing was simulated at level 2 of the search (batch ngspice on the schematic, with the "
+             "wiring fit of `runs/wiring-fit.toml` written into the cell as capacitors) and at level 3 (its layout "
+             "in a copy of the project, `signoff extract` and `signoff sim`, which give the sign-off's own "
+             "figures). The difference is level 2 minus level 3, over level 3.", "",
+             "| Figure | Corner | Level 2 | Level 3 | Difference |", "|---|---|---|---|---|"]
+    shortfall = {}
+    for name in AGREEMENT_FIGURES:
+        for corner in corners:
+            one, other = first.get(key(name, corner)), second.get(key(name, corner))
+            text = [f"{value:.4g}" if value is not None else "no value" for value in (one, other)]
+            difference = ""
+            if one is not None and other is not None:
+                if name.endswith("_mv"):
+                    difference = f"{one - other:+.2f} mV"
+                else:
+                    difference = f"{100 * (one - other) / other:+.1f} %"
+                    shortfall[name] = max(shortfall.get(name, 0.0), (other - one) / other)
+            lines.append(f"| {name} | {corner} | {text[0]} | {text[1]} | {difference} |")
+    lines.append("")
+    for what, reason in (("Level 2", level2.reasons.get("committed")), ("Level 3", level3.reason)):
+        if reason:
+            lines += [f"{what} gave no value where the table says so: {reason}.", ""]
+    for name, margin in (("decision_time_ns", DECISION_MARGIN), ("supply_current_ua", SUPPLY_MARGIN)):
+        if name in shortfall:
+            lines.append(f"Level 2 fell short of level 3 by at most {100 * shortfall[name]:.1f} % in {name}, and "
+                         f"the search holds a predicted {name} {100 * margin:.0f} % under its limit.")
+    AGREEMENT.write_text("\n".join(lines).rstrip() + "\n")
+    say(f"search: wrote {AGREEMENT}")
+    return shortfall
 
 
 # command
@@ -1222,7 +1324,9 @@ def load_module(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="auric search",
                                      description="Search the comparator sizing with the layout in the loop.")
-    parser.add_argument("--seed", type=int, required=True, help="seed of the study and its sampler")
+    parser.add_argument("--seed", type=int, help="seed of the study and its sampler")
+    parser.add_argument("--agreement", action="store_true",
+                        help=f"compare level 2 with level 3 on the committed sizing and write {AGREEMENT.name}")
     parser.add_argument("--batches", type=int, default=10, help="batches of the study (default 10)")
     parser.add_argument("--batch-size", type=int, default=12, help="trials a batch, the NSGA-II population (default 12)")
     parser.add_argument("--finalists", type=int, default=2,
@@ -1243,6 +1347,16 @@ def main(argv=None):
                         help="wiring fit, a module or a .py file with load() (default auric.wiring)")
     args = parser.parse_args(argv)
     command = "auric search " + shlex.join(argv if argv is not None else sys.argv[1:])
+    if args.agreement:
+        try:
+            shortfall = agreement(load_module(args.wiring).load(), BUILD / "agreement", args.workers, args.timeout,
+                                  command, say=lambda line: print(line, flush=True))
+        except (ImportError, SearchError, simulate.SimulationError, sizing.SizingError) as error:
+            print(f"search: {error}", file=sys.stderr)
+            return 1
+        return 0 if {"decision_time_ns", "supply_current_ua"} <= set(shortfall) else 1
+    if args.seed is None:
+        parser.error("--seed is required")
     if args.short:
         args.batches, args.batch_size, args.finalists = 2, 8, 0
         args.corners = ",".join(SHORT_CORNERS)

@@ -61,7 +61,7 @@ def fake_batch(figures=None, failures=None, raises=None):
             raise simulate.SimulationError(raises[bench])
         outcomes = []
         for label, data in candidates.items():
-            assert set(data["wiring"]) == set(search.WIRED_NETS)
+            assert set(search.WIRED_NETS) <= set(data["wiring"])
             failure = (failures or {}).get((label, bench, corner))
             if failure:
                 outcomes.append(simulate.Outcome(label, reason=failure))
@@ -98,6 +98,17 @@ def test_hand_level_failure_names_its_reason(failure, words):
     figures, reason = search.hand_level(FailingHand(failure), sizing.load(), CORNERS)
     assert figures is None
     assert "at ss_cold" in reason and words in reason
+
+
+def test_hand_model_that_can_not_load_its_parts_stops_the_search():
+    class Unready:
+        ERROR = HAND.ERROR
+
+        def predict(self, data, corner):
+            raise ImportError("cannot import name 'devices' from 'auric'")
+
+    with pytest.raises(search.SearchError, match="can't load its parts"):
+        search.hand_level(Unready(), sizing.load(), CORNERS)
 
 
 def test_hand_model_without_an_error_for_a_figure_is_refused():
@@ -144,6 +155,41 @@ def test_simulated_level_garbled_wiring_fails(tmp_path):
 
     result = search.simulated_level({"t0": sizing.load()}, Broken(), ("tt",), tmp_path, 1, 600, fake_batch())
     assert "wiring of xp" in result.reasons["t0"] and "farads" in result.reasons["t0"]
+
+
+class CoupledWiring:
+    nets = ("xp", "xn", "xp-xn", "xp-cip", "s1", "s1b", "s1a", "s1ab", "s2", "s2b", "sl", "slb", "op", "on", "dp",
+            "dn", "cip", "cin", "opb")
+    values = {"xp": 26.0, "xn": 25.0, "xp-xn": 3.0, "xp-cip": 5.0, "cip": 39.0, "cin": 38.0, "opb": 1.2}
+
+    def capacitance(self, net, data):
+        return self.values.get(net, 2.0) * 1e-15
+
+
+def test_couplings_are_written_between_their_nets():
+    wired = search.with_wiring(sizing.load(), CoupledWiring())["wiring"]
+    femto = {net: round(value * 1e15, 9) for net, value in wired.items()}
+    assert femto["xp__xn"] == 3.0 and femto["xp__cip"] == 5.0 and femto["xn__cin"] == 5.0
+    assert femto["xp"] == 26.0 - 3.0 - 5.0 and femto["xn"] == 25.0 - 3.0 - 5.0
+    assert femto["cip"] == 39.0 - 5.0 and femto["cin"] == 38.0 - 5.0
+    assert femto["onb"] == femto["opb"] == 1.2
+    assert "xn__xp" not in femto
+
+
+def test_wiring_fit_without_a_net_of_the_search_is_refused():
+    class Short(CoupledWiring):
+        nets = tuple(net for net in CoupledWiring.nets if net != "slb")
+
+    with pytest.raises(search.SearchError, match="no net slb"):
+        search.with_wiring(sizing.load(), Short())
+
+
+def test_coupling_larger_than_its_net_is_refused():
+    class Large(CoupledWiring):
+        values = dict(CoupledWiring.values, **{"xp-cip": 30.0})
+
+    with pytest.raises(search.SearchError, match="less wiring than its couplings"):
+        search.with_wiring(sizing.load(), Large())
 
 
 def values_csv(rows):
@@ -280,8 +326,8 @@ def inside():
 
 EDGES = {
     "noise": ("noise_mv", 0.46),
-    "decision_time": ("decision_time_ns", 2.0 * (1 - search.DECISION_MARGIN)),
-    "supply_current": ("supply_current_ua", 40.0 * (1 - search.SUPPLY_MARGIN)),
+    "decision_time": ("decision_time_ns", 2.0),
+    "supply_current": ("supply_current_ua", 40.0),
     "kickback": ("kickback_mv", 10.0),
     "area": ("area_um2", 2500.0),
     "memory": ("memory_mv", 1.0),
@@ -329,14 +375,21 @@ def test_range_with_one_wrong_decision_is_infeasible():
     assert margins["range"] == -1.0 and not search.feasible(margins)
 
 
+PREDICTED = {"decision_time": ("decision_time_ns", 2.0, search.DECISION_MARGIN),
+             "supply_current": ("supply_current_ua", 40.0, search.SUPPLY_MARGIN)}
+
+
+@pytest.mark.parametrize("row", sorted(PREDICTED))
+@pytest.mark.parametrize("level", [1, 2, 3])
 @pytest.mark.parametrize("step, expected", [(-1e-6, True), (1e-6, False)])
-def test_hand_figure_screens_with_its_own_error(step, expected):
-    figures = inside()
-    error = HAND.ERROR["supply_current_ua"]
-    target = TARGETS["supply_current"].target
-    figures["supply_current_ua@ff_hot"] = target * (1 + error) + step
-    slack = {name: HAND.ERROR["supply_current_ua"] for name in figures if name.startswith("supply_current_ua")}
-    margins, _ = search.judge(figures, slack, TABLE)
+def test_predicted_figure_is_held_to_its_margin(row, level, step, expected):
+    name, limit, margin = PREDICTED[row]
+    error = HAND.ERROR[name] if level == 1 else 0.0
+    edge = limit * (1 + error) * (1 - margin if level < 3 else 1)
+    figures = {f"{name}@ff_hot": edge + step, f"{name}@tt": 0.5 * edge}
+    levels = {level: (figures, search.hand_slack(HAND) if level == 1 else {})}
+    margins, _ = search.judge(*search.evidence(levels), TABLE)
+    print(f"search: {row} of {edge + step:.7g} at level {level}, margin {margins[row]:.3g}", flush=True)
     assert search.feasible(margins) is expected
 
 
@@ -344,11 +397,12 @@ def test_simulated_figure_replaces_hand_figure_and_its_slack():
     hand = inside()
     hand["supply_current_ua@tt"] = 40.0
     simulated = {"supply_current_ua@tt": 35.0, "decision_time_ns@tt": 1.0}
-    figures, slack = search.evidence({1: (hand, search.hand_slack(HAND)), 2: (simulated, {})})
-    assert figures["supply_current_ua@tt"] == 35.0 and slack["supply_current_ua@tt"] == 0.0
+    figures, factors = search.evidence({1: (hand, search.hand_slack(HAND)), 2: (simulated, {})})
+    assert figures["supply_current_ua@tt"] == 35.0
+    assert factors["supply_current_ua@tt"] == pytest.approx(1 / (1 - search.SUPPLY_MARGIN))
     assert "memory_mv@tt" not in figures and "memory_mv@ss_hot" in figures
-    margins, _ = search.judge(figures, slack, TABLE)
-    assert margins["supply_current"] == pytest.approx(36.0 - 35.0)
+    margins, _ = search.judge(figures, factors, TABLE)
+    assert margins["supply_current"] == pytest.approx(40.0 - 35.0 / (1 - search.SUPPLY_MARGIN))
 
 
 def test_unjudged_rows_give_no_margin():
