@@ -438,8 +438,12 @@ class Level2:
     cpu_seconds: float
 
 
-def simulated_level(candidates, wiring, corners, folder, workers, timeout, run=simulate.simulate_batch):
-    """Figures of each candidate from batch decks, one a bench and corner, or the first reason it failed."""
+def simulated_level(candidates, wiring, corners, folder, workers, timeout, run=simulate.simulate_batch,
+                    keep_going=False):
+    """Figures of each candidate from batch decks, one a bench and corner, and the first reason it failed.
+
+    A candidate that failed leaves the later decks unless keep_going is set.
+    """
     figures = {label: {} for label in candidates}
     reasons = {}
     wired = {}
@@ -452,7 +456,7 @@ def simulated_level(candidates, wiring, corners, folder, workers, timeout, run=s
     runs, cpu = 0, 0.0
     for corner in corners:
         for bench in LEVEL2_BENCHES:
-            batch_candidates = {label: data for label, data in wired.items() if label not in reasons}
+            batch_candidates = {label: data for label, data in wired.items() if keep_going or label not in reasons}
             if not batch_candidates:
                 continue
             where = f"{bench} at {corner}"
@@ -1265,7 +1269,7 @@ def agreement(wiring, folder, workers, timeout, command, corners=SIMULATED_CORNE
     data = sizing.load()
     say(f"search: level 2 on the committed sizing at {', '.join(corners)}")
     level2 = simulated_level({"committed": data}, wiring, corners, Path(folder) / "level2", workers, timeout,
-                             run or simulate.simulate_batch)
+                             run or simulate.simulate_batch, keep_going=True)
     say(f"search: level 2 took {level2.cpu_seconds:.0f} CPU s" + (f", {level2.reasons['committed']}"
                                                                    if "committed" in level2.reasons else ""))
     say("search: level 3 on the committed sizing")

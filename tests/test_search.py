@@ -134,6 +134,14 @@ def test_simulated_level_failure_names_its_reason(failure, words, tmp_path):
     assert result.figures["t0"]["supply_current_ua@tt"] == 25.0
 
 
+@pytest.mark.parametrize("keep_going, benches", [(False, 1), (True, 3)])
+def test_failed_candidate_leaves_later_decks_unless_told(keep_going, benches, tmp_path):
+    run = fake_batch(failures={("t0", "threshold", "tt"): "measure upper_error_mv failed"})
+    result = search.simulated_level({"t0": sizing.load()}, WIRING, ("tt",), tmp_path, 1, 600, run, keep_going)
+    assert len(run.calls) == benches
+    assert result.reasons["t0"] == "threshold at tt: measure upper_error_mv failed"
+
+
 def test_simulated_level_missing_figure_fails(tmp_path):
     run = fake_batch(figures={"decision": {"delay_ns": 0.9}})
     result = search.simulated_level({"t0": sizing.load()}, WIRING, ("tt",), tmp_path, 1, 600, run)
