@@ -5,7 +5,6 @@ import copy
 import csv
 import importlib
 import importlib.util
-import json
 import math
 import os
 import shlex
@@ -29,8 +28,12 @@ BUILD = ROOT / "build" / "search"
 # widths and lengths move on a 10 nm grid, as sizing.toml writes them
 STEP_UM = 0.01
 
-# guard bands
+# Guard bands against the scatter of the sign-off's own figures. A true noise of 0.535 mV passes the
+# 200-decision upper bound at 95 %, and a 400-decision point estimate must then be at most 0.46 mV. A noise
+# figure of the hand model is a true noise and is held to the first. The 3-sigma figure of 40 samples
+# scatters by about 0.375 sigma.
 NOISE_TARGET_MV = 0.46
+NOISE_TRUE_MV = 0.535
 THRESHOLD_SIGMAS = 3 + 1.65 * 0.375
 # Decision time and supply current from levels 1 and 2 are held this far under their limits. Level 2 fell
 # short of the sign-off figures of the committed sizing by up to 15.3 % and 8.0 % (runs/search-agreement.md).
@@ -63,6 +66,7 @@ MIRROR |= {n: p for p, n in MIRROR.items()}
 POSITIVE = {"supply_current_ua", "decision_time_ns", "memory_mv", "noise_mv", "upper_sigma_mv", "lower_sigma_mv",
             "kickback_mv", "wrong_decisions", "area_um2"}
 CELL_CORNER = "cell"
+INFINITE = {"decision_time_ns"}
 
 
 class SearchError(RuntimeError):
@@ -236,8 +240,9 @@ def evidence(levels):
     """Figures at each corner from the highest level that has them, and the factor that each is judged with.
 
     levels maps a level (1, 2 or 3) to (figures, errors), errors being the relative error of each figure of the
-    hand model. A hand figure is divided by one plus its error, and a predicted decision time or supply current
-    by one minus its margin. A decision time simulated at a corner replaces the hand memory figure there,
+    hand model. A hand figure is divided by one plus its error, a predicted decision time or supply current
+    by one minus its margin, and a predicted noise is scaled from the true-noise bound to the target of a
+    measured point estimate. A decision time simulated at a corner replaces the hand memory figure there,
     because the decision bench runs after a full-scale cycle of the other sign.
     """
     figures, factors = {}, {}
@@ -249,6 +254,8 @@ def evidence(levels):
             factors[text] = 1 / (1 + errors.get(name, 0.0))
             if level < 3:
                 factors[text] /= 1 - PREDICTION_MARGIN.get(name, 0.0)
+                if name == "noise_mv":
+                    factors[text] *= NOISE_TARGET_MV / NOISE_TRUE_MV
         if level > 1:
             for text in values:
                 name, corner = split_key(text)
@@ -309,8 +316,14 @@ def constraints(margins, table, failed):
 
 
 def check_figure(name, value, where):
-    """A figure must be a finite number, and a quantity that can't be negative must not be."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    """A figure must be a finite number, and a quantity that can't be negative must not be.
+
+    A decision time may be infinite, for a latch that the hand model finds never decides right, and then
+    misses its row.
+    """
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+        return f"{where} gave {name} = {value!r}, not a finite number"
+    if math.isinf(value) and not (name in INFINITE and value > 0):
         return f"{where} gave {name} = {value!r}, not a finite number"
     if name in POSITIVE and value < 0:
         return f"{where} gave a negative {name} ({value:g})"
@@ -351,6 +364,17 @@ def hand_level(hand, data, corners):
             figures[key(f"{side}_nominal_mv", corner)] = value["threshold_mean_mv"]
             figures[key(f"{side}_sigma_mv", corner)] = value["threshold_sigma_mv"]
     return figures, None
+
+
+def check_hand(hand, data, corners):
+    """Stop before the study when the hand model gives no figures for the committed sizing.
+
+    A model that can't run there (no device table, say) would otherwise fail every candidate one by one.
+    """
+    figures, reason = hand_level(hand, data, corners)
+    if reason:
+        raise SearchError(f"search: the hand model gives no figures for the committed sizing, {reason}")
+    return figures
 
 
 def hand_slack(hand):
@@ -1241,7 +1265,8 @@ def summary(settings, entries, table, revision, base):
                                  f"{100 * (value - other) / other:+.1f} % |")
         lines.append("")
     lines += ["## Guard bands", "",
-              f"Noise is held to a point estimate of {NOISE_TARGET_MV} mV at every corner, and each threshold error "
+              f"Noise is held to a 400-decision point estimate of {NOISE_TARGET_MV} mV at every corner, or a "
+              f"predicted true noise of {NOISE_TRUE_MV} mV, and each threshold error "
               f"to |mean| + {THRESHOLD_SIGMAS:.4g} sigma within its limit. A decision time or supply current from "
               f"level 1 or 2 is held {100 * DECISION_MARGIN:.0f} % or {100 * SUPPLY_MARGIN:.0f} % under its limit, "
               "while level 3 gives the sign-off's own figures, which are held to the limits. Level 1 gives each hand "
@@ -1383,6 +1408,7 @@ def main(argv=None):
         hand = load_module(args.hand)
         wiring = load_module(args.wiring).load()
         space = load_space()
+        check_hand(hand, space.base, corners_)
         if args.fresh and settings.journal.exists():
             settings.journal.unlink()
         level3 = LayoutLevel(corners_, noise=args.noise, cores=args.workers)

@@ -48,6 +48,10 @@ class FailingHand:
             figures["decision_time_ns"] = float("nan")
         if self.failure == "negative":
             figures["supply_current_ua"] = -3.0
+        if self.failure == "infinite":
+            figures["noise_mv"] = float("inf")
+        if self.failure == "never":
+            figures["decision_time_ns"] = float("inf")
         return figures
 
 
@@ -92,12 +96,21 @@ def settings(tmp_path, **changes):
     ("missing", "gave no noise_mv"),
     ("nan", "decision_time_ns = nan, not a finite number"),
     ("negative", "negative supply_current_ua"),
+    ("infinite", "noise_mv = inf, not a finite number"),
 ])
 def test_hand_level_failure_names_its_reason(failure, words):
     print(f"search: hand model that fails with {failure} at ss_cold", flush=True)
     figures, reason = search.hand_level(FailingHand(failure), sizing.load(), CORNERS)
     assert figures is None
     assert "at ss_cold" in reason and words in reason
+
+
+def test_decision_time_that_never_comes_misses_its_row():
+    figures, reason = search.hand_level(FailingHand("never"), sizing.load(), CORNERS)
+    assert reason is None
+    margins, worst = search.judge(*search.evidence({1: (figures, search.hand_slack(HAND))}), TABLE)
+    assert margins["decision_time"] == float("-inf") and worst["decision_time"][1] == "ss_cold"
+    assert not search.feasible(margins)
 
 
 def test_hand_model_that_can_not_load_its_parts_stops_the_search():
@@ -109,6 +122,12 @@ def test_hand_model_that_can_not_load_its_parts_stops_the_search():
 
     with pytest.raises(search.SearchError, match="can't load its parts"):
         search.hand_level(Unready(), sizing.load(), CORNERS)
+
+
+def test_hand_model_without_figures_for_the_committed_sizing_stops_the_search():
+    with pytest.raises(search.SearchError, match="committed sizing, hand model at ss_cold: EquationError"):
+        search.check_hand(FailingHand("error"), sizing.load(), CORNERS)
+    assert search.check_hand(HAND, sizing.load(), CORNERS)["noise_mv@tt"] > 0
 
 
 def test_hand_model_without_an_error_for_a_figure_is_refused():
@@ -398,6 +417,15 @@ def test_predicted_figure_is_held_to_its_margin(row, level, step, expected):
     levels = {level: (figures, search.hand_slack(HAND) if level == 1 else {})}
     margins, _ = search.judge(*search.evidence(levels), TABLE)
     print(f"search: {row} of {edge + step:.7g} at level {level}, margin {margins[row]:.3g}", flush=True)
+    assert search.feasible(margins) is expected
+
+
+@pytest.mark.parametrize("level, edge", [(1, 0.535 * (1 + HAND.ERROR["noise_mv"])), (3, 0.46)])
+@pytest.mark.parametrize("step, expected", [(-1e-6, True), (1e-6, False)])
+def test_predicted_noise_is_held_to_the_true_noise_bound(level, edge, step, expected):
+    figures = {"noise_mv@ss_hot": edge + step, "noise_mv@tt": 0.5 * edge}
+    levels = {level: (figures, search.hand_slack(HAND) if level == 1 else {})}
+    margins, _ = search.judge(*search.evidence(levels), TABLE)
     assert search.feasible(margins) is expected
 
 
