@@ -1436,10 +1436,11 @@ def main(argv=None):
     except (SearchError, sizing.SizingError, simulate.SimulationError) as error:
         print(error, file=sys.stderr)
         return 1
+    # a study that found no feasible sizing has still run, and says so in its summary
     top = best(entries, search.table)
     if top is None:
-        print("search: no feasible sizing")
-        return 1
+        print(f"search: no feasible sizing in {len(entries)} trials")
+        return 0
     print(f"search: best feasible trial {top['trial']} at level {top['level']}: "
           f"{top['objectives'][0]:.2f} uA, {top['objectives'][1]:.3f} mV")
     return 0
