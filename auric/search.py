@@ -17,6 +17,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import optuna
+from optuna.storages.journal import JournalFileBackend
+from optuna.trial import TrialState
+
 from auric import ROOT, simulate, sizing
 
 SPACE = ROOT / "designs" / "comparator" / "space.toml"
@@ -474,9 +478,11 @@ def simulated_level(candidates, wiring, corners, folder, workers, timeout, run=s
     for label, data in candidates.items():
         try:
             wired[label] = with_wiring(data, wiring)
+        except SearchError as error:
+            reasons[label] = str(error)
         except Exception as error:
-            reasons[label] = f"wiring: {type(error).__name__}: {error}" if not isinstance(error, SearchError) \
-                else str(error)
+            # a fault of the wiring fit fails the candidate, as a failed deck does
+            reasons[label] = f"wiring: {type(error).__name__}: {error}"
     runs, cpu = 0, 0.0
     for corner in corners:
         for bench in LEVEL2_BENCHES:
@@ -559,7 +565,7 @@ def toml_text(data, prefix=""):
     lines = []
     plain = {name: value for name, value in data.items() if not isinstance(value, dict)}
     if plain:
-        lines.append(f"[{prefix}]")
+        lines += [f"[{prefix}]"] if prefix else []
         lines += [f"{name} = {value!r}" for name, value in plain.items()]
         lines.append("")
     for name, value in data.items():
@@ -575,7 +581,6 @@ def sizing_file(data, title):
     return text
 
 
-# signoff rows and the search figures they give
 # signoff rows, the bench figure each judges, and the search figure it gives
 SIGNOFF_ROWS = {
     "supply_current": ("power", "supply_current_ua", "supply_current_ua"),
@@ -864,16 +869,11 @@ class Settings:
 
 
 def journal_storage(path):
-    import optuna
-    from optuna.storages.journal import JournalFileBackend
-
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     return optuna.storages.JournalStorage(JournalFileBackend(str(path)))
 
 
 def open_study(settings):
-    import optuna
-
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     sampler = optuna.samplers.NSGAIISampler(population_size=settings.batch_size, seed=settings.sampler_seed)
     study = optuna.create_study(storage=journal_storage(settings.journal), sampler=sampler,
@@ -894,10 +894,6 @@ def run_trials(settings, study, space, evaluate, say=print):
     A worker first takes up the trials that it left running, so that a resumed study loses none. The count is
     read from the study, so several workers on one journal stop together near it.
     """
-    import optuna
-
-    from optuna.trial import TrialState
-
     label = f"worker {settings.worker}"
     while True:
         trials = study.get_trials(deepcopy=False)
@@ -934,8 +930,6 @@ def run_trials(settings, study, space, evaluate, say=print):
 
 def trial_entries(study):
     """Each finished trial as the reports see it, with its level-3 record merged in."""
-    from optuna.trial import TrialState
-
     layouts = {name: value for name, value in study.user_attrs.items() if name.startswith("layout:")}
     entries = []
     for trial in study.get_trials(deepcopy=False):
@@ -1038,8 +1032,6 @@ class Search:
 
     def evaluate(self, batch, study):
         """Attributes and objectives of each trial of a batch, keyed by trial number."""
-        from optuna.trial import TrialState
-
         rejects = sum(1 for trial in study.get_trials(deepcopy=False)
                       if trial.state == TrialState.COMPLETE and trial.user_attrs.get("screen") == "reject")
         first = min(batch)
