@@ -450,6 +450,13 @@ def test_unjudged_rows_give_no_margin():
     assert search.constraints(margins, TABLE, failed=True)["failed"] == 1.0
 
 
+def test_infinite_violation_is_capped():
+    margins = {"decision_time": float("-inf"), "memory": -26.0, "noise": 0.1}
+    values = search.constraints(margins, TABLE, failed=False)
+    assert values["decision_time"] == search.CONSTRAINT_CAP
+    assert values["memory"] == 26.0 and values["noise"] < 0
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_corner_is_taken_whichever_order(order):
     pairs = [("supply_current_ua@tt", 30.0), ("supply_current_ua@ff_hot", 33.0)][::order]
