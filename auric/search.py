@@ -1014,10 +1014,28 @@ def progress(study, settings):
     top = best(done, table)
     if top:
         supply, noise = top["objectives"]
-        line += f"; best trial {top['trial']} (level {top['level']}): {supply:.2f} uA, {noise:.3f} mV"
-    else:
-        line += "; none feasible yet"
+        return line + f"; best trial {top['trial']} (level {top['level']}): {supply:.2f} uA, {noise:.3f} mV"
+    near = closest(done, table)
+    if near:
+        supply, noise = near["objectives"]
+        missed = sorted(name for name, margin in near["margins"].items() if margin is not None and margin < 0)
+        line += (f"; closest trial {near['trial']} (level {near['level']}): {supply:.2f} uA, {noise:.3f} mV, "
+                 f"misses {', '.join(missed) or 'none'}" + (" and failed" if near["reason"] else ""))
     return line
+
+
+def closest(entries, table):
+    """The trial that misses the fewest rows and then the least in sum, failed ones last."""
+    targets = {row.name: row.target if row.target > 0 else 1.0 for row in table}
+
+    def order(entry):
+        missed = {name: -margin / targets[name] for name, margin in entry["margins"].items()
+                  if margin is not None and margin < 0}
+        return (bool(entry["reason"]), len(missed), sum(min(value, CONSTRAINT_CAP) for value in missed.values()),
+                tuple(sorted((name, float(value)) for name, value in entry["sizes"].items())))
+
+    scored = [entry for entry in entries if entry["objectives"] and entry["margins"]]
+    return min(scored, key=order) if scored else None
 
 
 @dataclass

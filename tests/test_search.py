@@ -485,6 +485,14 @@ def test_ranking_does_not_depend_on_arrival(first, second):
     assert forward == backward
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_closest_trial_misses_the_fewest_rows(order):
+    one = dict(entry(0, 30.0, 0.4, 2.0, feasible=False), margins={"noise": -0.1, "memory": -2.0}, reason="")
+    two = dict(entry(1, 35.0, 0.5, 2.5, feasible=False), margins={"noise": -0.3, "memory": 0.5}, reason="")
+    three = dict(entry(2, 20.0, 0.3, 1.5, feasible=False), margins={"noise": 0.1}, reason="level 2: time-out")
+    assert search.closest([one, two, three][::order], TABLE)["trial"] == 1
+
+
 def test_best_is_none_without_a_feasible_trial():
     assert search.best([entry(0, 30.0, 0.4, 2.0, feasible=False)], TABLE) is None
 
