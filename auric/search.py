@@ -1231,6 +1231,8 @@ def summary(settings, entries, table, runs, base):
         f"{settings.sampler_seed}), from the journal `{settings.journal.relative_to(ROOT) if settings.journal.is_relative_to(ROOT) else settings.journal}`. "
         f"Level 1 is the hand model at every corner, level 2 batch ngspice on the schematic with the fitted wiring "
         f"at {corners_}, and level 3 was {level3}.", ""]
+    lines += [f"`{settings.csv_path.name}` beside this file holds every trial with its sizes, level, figures, "
+              "margins and reason.", ""]
     if settings.short:
         lines += ["This is the short form: level 3 (layout in the loop) was left out, so no figure here comes "
                   "from a layout.", ""]
