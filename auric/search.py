@@ -1236,8 +1236,17 @@ def summary(settings, entries, table, runs, base):
     if settings.short:
         lines += ["This is the short form: level 3 (layout in the loop) was left out, so no figure here comes "
                   "from a layout.", ""]
-    if top is None:
+    near = closest(finished, table) if top is None else None
+    if top is None and near is None:
         lines += ["No trial was feasible.", ""]
+    elif top is None:
+        supply, noise = near["objectives"]
+        units = {row.name: row.unit for row in table}
+        missed = [f"{name} by {-margin:.3g} {units[name]}" for name, margin in sorted(near["margins"].items())
+                  if margin is not None and margin < 0]
+        lines += [f"No trial was feasible. The closest, trial {near['trial']} at level {near['level']} with "
+                  f"{supply:.2f} uA and {noise:.3f} mV, misses " + ", ".join(missed)
+                  + (f", and failed ({near['reason']})." if near["reason"] else "."), ""]
     else:
         supply, noise = top["objectives"]
         lines += [f"## Best feasible sizing", "",
@@ -1275,7 +1284,8 @@ def summary(settings, entries, table, runs, base):
               f"false-reject rate" + (f" ({100 * len(false) / len(sent):.0f} %)." if sent else ", not measured "
                                       "in this study."),
               "",
-              f"{len(failed)} trials failed at some level. The CSV gives the reason of each."
+              f"{len(failed)} trials failed at some level, and the CSV gives the reason of each"
+              + (". The first ten are:\n" if len(failed) > 10 else ":\n" if failed else ".")
               + "".join(f"\n- Trial {entry['trial']}: {entry['reason']}" for entry in failed[:10]), ""]
     laid = [entry for entry in laid if entry["figures"].get(3)]
     if laid:
