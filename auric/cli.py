@@ -24,6 +24,7 @@ COMMANDS = {
     "wiring": ("auric.wiring", "fit the wiring capacitance of each net over laid-out sizings"),
     "devices": ("auric.devices", "per-um device figures at every corner for the hand model"),
     "hand": ("auric.hand", "hand figures of every row for a sizing, or a scan over the search space"),
+    "search": ("auric.search", "sizing search with the hand model, batch ngspice and the layout in the loop"),
 }
 
 
