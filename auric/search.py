@@ -1026,6 +1026,12 @@ def progress(study, settings):
 
 def closest(entries, table):
     """The trial that misses the fewest rows and then the least in sum, failed ones last."""
+    order = nearest(entries, table)
+    return order[0] if order else None
+
+
+def nearest(entries, table):
+    """Trials by the number of rows they miss, then by the summed miss, failed ones last."""
     targets = {row.name: row.target if row.target > 0 else 1.0 for row in table}
 
     def order(entry):
@@ -1035,7 +1041,7 @@ def closest(entries, table):
                 tuple(sorted((name, float(value)) for name, value in entry["sizes"].items())))
 
     scored = [entry for entry in entries if entry["objectives"] and entry["margins"]]
-    return min(scored, key=order) if scored else None
+    return sorted(scored, key=order)
 
 
 @dataclass
@@ -1115,9 +1121,12 @@ class Search:
         return results
 
     def finalists(self, study):
-        """The best trials that passed level 2 and have not been laid out, as many as the settings ask."""
-        entries = [entry for entry in trial_entries(study) if entry["level"] == 2 and entry["feasible"]]
-        return [entry for entry in ranked(entries, self.table)][:self.settings.finalists]
+        """The best trials that passed level 2, or while none did, the simulated ones that miss the least."""
+        simulated = [entry for entry in trial_entries(study) if entry["level"] == 2 and not entry["reason"]]
+        passed = [entry for entry in simulated if entry["feasible"]]
+        if passed:
+            return ranked(passed, self.table)[:self.settings.finalists]
+        return nearest(simulated, self.table)[:self.settings.finalists]
 
     def lay_out(self, study, entry, say=print):
         number = entry["trial"]
@@ -1224,7 +1233,8 @@ def summary(settings, entries, table, runs, base):
     elif not settings.finalists:
         level3 = "left out (--finalists 0)"
     else:
-        level3 = (f"to run on the best {settings.finalists} that passed level 2, "
+        level3 = (f"to run on the best {settings.finalists} that passed level 2 (or, while none did, the "
+                  f"{settings.finalists} simulated at level 2 with the least summed miss), "
                   + ("with" if settings.noise else "without") + f" the noise bench, and ran on {len(laid)}")
     lines += [
         f"The study ran {len(finished)} trials in batches of {settings.batch_size} with NSGA-II (sampler seed "
@@ -1473,7 +1483,7 @@ def main(argv=None):
         if settings.finalists:
             chosen = search.finalists(study)
             if not chosen:
-                say("search: no trial passed level 2, so level 3 has no finalist")
+                say("search: no trial was simulated at level 2 without failing, so level 3 has no finalist")
             for entry in chosen:
                 if f"layout:{entry['trial']}" not in study.user_attrs:
                     search.lay_out(study, entry, say)

@@ -725,3 +725,11 @@ def test_layout_level_reproduces_signoff_decision_time_ss_cold(committed_layout)
     assert measured is not None and expected is not None, (
         f"decision time at ss_cold: level 3 gave {measured}, the sign-off {expected}; {committed_layout.reason}")
     assert measured == pytest.approx(expected, rel=0.10)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_finalists_while_none_is_feasible_are_the_nearest_in_either_order(order):
+    one = dict(entry(0, 30.0, 0.4, 2.0, feasible=False), margins={"noise": -0.1, "memory": -2.0}, reason="")
+    two = dict(entry(1, 35.0, 0.5, 2.5, feasible=False), margins={"noise": -0.3, "memory": 0.5}, reason="")
+    three = dict(entry(2, 20.0, 0.3, 1.5, feasible=False), margins={"noise": 0.1}, reason="level 2: time-out")
+    assert [item["trial"] for item in search.nearest([one, two, three][::order], TABLE)] == [1, 0, 2]
