@@ -54,9 +54,10 @@ test: netlist layout devices
 clean:
 	rm -rf build
 
-# search the sizing with seeds 1, 2 and 3, each with one worker
+# search the sizing with seeds 1, 2 and 3; each seed's best trial, or its nearest while none is feasible,
+# is laid out and measured with the noise bench
 .PHONY: study
-study: setup
-	$(PY) -m auric.search --seed 1
-	$(PY) -m auric.search --seed 2
-	$(PY) -m auric.search --seed 3
+study: devices
+	$(PY) -m auric.search --seed 1 --finalists 1 --noise --workers 2 --fresh
+	$(PY) -m auric.search --seed 2 --finalists 1 --noise --workers 2 --fresh
+	$(PY) -m auric.search --seed 3 --finalists 1 --noise --workers 2 --fresh

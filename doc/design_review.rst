@@ -159,18 +159,28 @@ Findings of the review of the plan's second part
      - Severity
      - Fix
      - Covered by
+   * - P1
+     - The search's guard bands were looser than the sign-off's scatter: a true noise of 0.61 mV passes a corner's 200-decision bound only about 70 % of the time, and a 7.9 mV threshold sigma met the rows only with no mean error
+     - serious
+     - The search holds a 400-decision noise estimate to 0.46 mV and a predicted true noise to 0.535 mV, and each threshold row to its mean error plus 3.62 sigma (3 + 1.65 x 0.375) within 30 mV at every corner. Decision time and supply current from the hand model or the schematic are held 16 % and 8 % under their limits, the largest shortfall of the schematic against the sign-off on the committed sizing (runs/search-agreement.md)
+     - ``test_a_figure_just_past_its_guard_band_is_infeasible``, ``test_threshold_error_just_past_its_guard_band_is_infeasible``, ``test_predicted_noise_is_held_to_the_true_noise_bound`` and ``test_guard_bands_are_those_of_the_specification`` in ``tests/test_search.py``
    * - P3
      - Wiring terms fitted on one layout cannot show how wiring grows with the devices, and those of the first layout (106 fF on the clock nets, 40.7 fF on xp) would have made the hand model reject cells that meet the current and noise rows before any simulation, with no count of such rejects
      - serious
      - The wiring of every net is fitted on 21 sizings drawn over the search space, each laid out by ``auric.layout`` and extracted by ``signoff extract``. The fit stores a hash of the layout generator, so a changed generator fails a test until the fit is made again. The search screens with a slack equal to the hand model's measured error and passes a fixed share of its rejects to simulation
      - ``runs/wiring-fit.toml`` with its command (``python -m auric.wiring --fit --sizings 20 --seed 1``), ``tests/test_wiring.py`` (``test_fixture_matches_the_layout_generator`` among them), and ``runs/agreement.md`` for the errors that set the slack; the false-reject rate belongs to the search benchmark, which is not run yet
-   * - Minor
-     - No hand current budget was closed before the search, so three seeds could have been run against rows that no sizing can meet together
-     - minor
-     - A feasibility chain by hand comes before the search: noise sets Ci and the integration charge, memory at ss_cold sets the switches, and the switches and wiring set the current at ff_hot
-     - ``runs/feasibility.md``, which finds that this topology cannot meet noise and supply current together and lists the topology changes for the search to explore, and ``python -m auric.hand --scan 2000 --seed 1``
    * - P4
      - Noise sources that switch on only shortly before the clk1a fall catch part of the sampled noise, because its variance grows as 1 - exp(-2t/tau) from that moment. At the 1.04 ns loop of the first cell at ss_cold, a 0.5 ns window keeps 62 % of the variance, and neither the static checks nor the injected-noise test would notice
      - serious
      - Each sampling window opens five time constants of that corner's slowest sampling loop before the clk1a fall, and never later than the rise of clk1, and closes at the rise of clk2, after the local clock gates have opened the top-plate switches; the shorts and anchors carry noise from the fall of clk1 to the latch reset
      - ``test_windowed_rc_sampler_reads_kt_over_c`` (windows of five time constants give kT/C within 10 %), ``test_window_of_half_a_time_constant_reads_low`` (the failing case), ``test_windows_open_five_loop_constants_before_the_sample_and_never_overlap``, and the bench's line that prints the slowest sampling loop and the window at every corner (0.974 ns and 4.869 ns at ss_cold); and runs/noise-windows.md, where windowed and full sources on the extracted cell at ss_cold agree within the fit's standard error at two seeds (0.872 against 0.971 mV and 0.962 against 0.996 mV), a study run from the command line and not part of CI
+   * - P5
+     - A search level that extracted and judged the finalists itself could differ from the sign-off by more than 5 %, and a seed could leave the pending list on figures that the sign-off never measured
+     - serious
+     - Level 3 lays each finalist out in a copy of the project, extracts it with ``signoff extract`` and measures it with ``signoff sim`` at every corner, so the search writes no extraction or figure of its own there
+     - ``test_layout_level_reproduces_signoff_supply_current`` (tt and ss_cold) and ``test_layout_level_reproduces_signoff_decision_time_tt`` in ``tests/test_search.py``, within 10 % of the sign-off on the committed sizing; at ss_cold neither gives a decision time (``auric:miss:layout_level_reproduces_signoff_decision_time_ss_cold``). The seed reports ``runs/search-seedN.md`` give the level-3 figures of each seed's nearest trial
+   * - Minor
+     - No hand current budget was closed before the search, so three seeds could have been run against rows that no sizing can meet together
+     - minor
+     - A feasibility chain by hand comes before the search: noise sets Ci and the integration charge, memory at ss_cold sets the switches, and the switches and wiring set the current at ff_hot
+     - ``runs/feasibility.md``, which finds that this topology cannot meet noise and supply current together and lists the topology changes for the search to explore, and ``python -m auric.hand --scan 2000 --seed 1``

@@ -11,7 +11,7 @@ make          # set up, render the netlist and benches, lay out and sign off the
 make test     # run the tests
 ```
 
-`make netlist`, `make layout` and `make signoff` run single steps. After `make`, the `auric` command in `.venv/bin` is the entry to every step and study of the tool (`auric --help` lists them, and the user guide describes each). The layout lands in `build/gds/comparator.gds` and the sign-off report in `build/signoff/comparator/`.
+`make netlist`, `make layout` and `make signoff` run single steps, `make devices` simulates the device table of the hand model, and `make study` runs the sizing search with seeds 1, 2 and 3. After `make`, the `auric` command in `.venv/bin` is the entry to every step and study of the tool (`auric --help` lists them, and the user guide describes each). The layout lands in `build/gds/comparator.gds` and the sign-off report in `build/signoff/comparator/`.
 
 ## Tools
 
