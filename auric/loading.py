@@ -40,6 +40,22 @@ def total_loading(parameters, sar_bits):
     return front + feedback + following + last
 
 
+def pure_pipeline(parameters):
+    """The 1.5-bit/stage pipeline of the same resolution with a 2-bit flash last stage, Fig. 10(b).
+
+    It is Eq. (6) at two back-end bits with the flash's input capacitance, taken as Csubadc, in place of
+    the SA ADC's capacitor array.
+    """
+    sar_bits = 2
+    array = 2 ** (sar_bits - 1) * parameters.sar_unit_ff
+    return total_loading(parameters, sar_bits) - array + parameters.subadc_ff
+
+
+def pure_sa(parameters):
+    """An SA ADC of the whole resolution, Fig. 10(c): its capacitor array alone loads the input."""
+    return 2 ** (parameters.resolution - 1) * parameters.sar_unit_ff
+
+
 def curve(parameters, sar_bits=range(2, 9)):
     return {bits: total_loading(parameters, bits) for bits in sar_bits}
 
@@ -59,6 +75,8 @@ def main(argv=None):
     for bits, value in curve(parameters).items():
         print(f"Nsa = {bits}: {value:.0f} fF")
     print(f"minimum at Nsa = {best(parameters)}")
+    print(f"pure pipeline with a 2-bit flash last stage: {pure_pipeline(parameters):.0f} fF")
+    print(f"pure SA ADC of {parameters.resolution} bits: {pure_sa(parameters):.0f} fF")
     return 0
 
 

@@ -37,3 +37,22 @@ def test_no_pipelined_stage_is_refused():
         loading.total_loading(PAPER, 9)
     with pytest.raises(ValueError):
         loading.total_loading(PAPER, 0)
+
+
+def test_pure_pipeline_by_hand():
+    # front end 2 x 400 + 50, feedback 200 + 100 + 4 x 50, following 2 x (200 + 5 x 100) + 6 x 50,
+    # last stage 400 // ... 100 // 100 = 50 and the flash's 50 fF
+    assert loading.pure_pipeline(loading.Parameters()) == pytest.approx(850 + 500 + 1700 + 100)
+
+
+def test_pure_sa_by_hand():
+    assert loading.pure_sa(loading.Parameters()) == pytest.approx(256 * 20)
+
+
+def test_the_paper_order_of_the_three_lines():
+    parameters = loading.Parameters()
+    lines = loading.curve(parameters)
+    assert min(lines.values()) < loading.pure_pipeline(parameters) < loading.pure_sa(parameters)
+    # below the pure pipeline for every back end under 8 bits, as the paper reads its Fig. 11
+    assert all(lines[bits] < loading.pure_pipeline(parameters) for bits in range(2, 8))
+    assert lines[8] > loading.pure_pipeline(parameters)

@@ -79,7 +79,7 @@ A missing, unknown or garbled key stops the generator with a message that names 
 | `auric simulate [SIZING ...]` | runs a bench on many sizings, or on mismatch samples of one, in one ngspice deck a worker (see Batch simulation) | `--bench`, `--corner`, `--samples`, `--workers`, `--timeout`, `--folder` |
 | `auric benchmark` | measures batch ngspice against one process per candidate in CPU seconds and writes `runs/batch-benchmark.md` | `--candidates`, `--seed`, `--corner`, `--processes`, `--copies`, `--timeout`, `--folder`, `--out` |
 | `auric equations` | prints the fitted A_VT, and with `--fit` fits it again | `--fit`, `--folder FOLDER` |
-| `auric loading` | evaluates the total-loading model of Eq. (6) over the SA ADC bits | `--subadc-ff VALUE` |
+| `auric loading` | evaluates the total-loading model of Eq. (6) over the SA ADC bits, and the lines of the pure pipeline (2-bit flash last stage, taken as Eq. (6) at two bits with Csubadc in place of the SA array) and of the pure SA ADC (its 2^8 x 20 fF array) | `--subadc-ff VALUE` |
 | `auric noise` | the noise bench on a netlist at one corner, as the sign-off runs it | `--netlist`, `--corner`, `--folder`, `--decisions`, `--seed`, `--full-sources` |
 | `auric devices` | simulates the per-um device figures of the hand model at every corner into `build/devices/device-table.json` (`make devices`), or prints a summary of it | `--table`, `--output FILE` |
 | `auric wiring` | lays out and extracts sizings drawn over the search space and fits the wiring of every net into `runs/wiring-fit.toml`, or refits from the stored figures | `--fit`, `--refit`, `--sizings N`, `--seed N` |
