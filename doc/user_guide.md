@@ -84,6 +84,7 @@ A missing, unknown or garbled key stops the generator with a message that names 
 | `auric devices` | simulates the per-um device figures of the hand model at every corner into `build/devices/device-table.json` (`make devices`), or prints a summary of it | `--table`, `--output FILE` |
 | `auric wiring` | lays out and extracts sizings drawn over the search space and fits the wiring of every net into `runs/wiring-fit.toml`, or refits from the stored figures | `--fit`, `--refit`, `--sizings N`, `--seed N` |
 | `auric hand` | prints the hand figure of every row for a sizing at every corner, or scans sizings drawn over the search space | `--sizing FILE`, `--corner NAME`, `--scan N`, `--seed N` |
+| `auric search` | runs the sizing search of one seed over three levels and writes `runs/search-seedN.csv` and `.md` (see Sizing search) | `--seed`, `--batches`, `--batch-size`, `--finalists`, `--noise`, `--short`, `--workers`, `--worker`, `--fresh`, `--agreement` |
 
 Every command works on the checkout that holds the current folder, wherever the package was installed from, and `auric --help` names that checkout. Outside a checkout, the commands fall back to the tree the package lies in, and the help says so.
 
@@ -199,6 +200,20 @@ A batch saves only the model loading of every candidate but the first, less the 
 The wiring fit records a hash of `auric/layout`, and `tests/test_wiring.py` fails when the generator changes without a refit. The layout generator draws the input pair with 4 or 8 fingers only, so the search space offers those two counts.
 
 `runs/agreement.md` compares every hand figure with ngspice on the extracted cell. Noise and offset agree within 30 % at tt and ss_cold, the decision time within 5 % at the corners not used to set its four delay factors, and the supply current reads 11 % to 19 % low. `auric hand --scan 2000 --seed 1` counts the drawn sizings that meet each row by hand, and `runs/feasibility.md` uses it with the hand terms to show that this topology cannot meet the noise and supply current rows together.
+
+### Sizing search
+
+`auric search --seed N` runs an Optuna study (NSGA-II, sampler seed N) over the sizes of `designs/comparator/space.toml`, with supply current and noise as its two objectives and every binding row as a constraint. Each batch of trials climbs three levels, and a level runs only on the trials that passed the one below.
+
+| Level | What it runs | Corners |
+|---|---|---|
+| 1 | the hand model, with a slack equal to its measured error (`auric.hand.ERROR`); every fifth reject by count goes on to level 2, so that the false-reject rate is measured | every corner |
+| 2 | batch ngspice of the threshold, decision and power benches on the schematic with the fitted wiring written into the cell as capacitors | tt, ss_cold, ff_hot |
+| 3 | the finalist laid out in a copy of the project, `signoff extract`, and `signoff sim` of every bench with 40 mismatch samples for the threshold rows (with `--noise`, the noise bench with 400 decisions) | every corner |
+
+The guard bands follow the sign-off's scatter. A predicted noise is held to 0.535 mV and a 400-decision estimate to 0.46 mV, each threshold row to its mean error plus 3.62 sigma within 30 mV, and a decision time or supply current from level 1 or 2 to 16 % or 8 % under its limit, because level 2 read that much low against the sign-off on the committed sizing (`runs/search-agreement.md`). Level 3 gives the sign-off's own figures and is held to the limits. While no trial is feasible, level 3 takes the simulated trials that miss the fewest rows.
+
+The study keeps its trials in an Optuna journal under `build/search/seedN/`, so it can be resumed, opened with Optuna's dashboard, or shared by several workers (`--worker K`). It writes `runs/search-seedN.csv` with every trial and `runs/search-seedN.md` with the cost of each level and the best or nearest sizing. `auric search --short` runs two batches of 8 at tt without level 3, as CI does, and `make study` runs seeds 1, 2 and 3.
 
 ## Sign-off
 
