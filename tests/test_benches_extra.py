@@ -280,3 +280,12 @@ def test_load_against_hand_value(tmp_path):
     hand = hand_input_capacitance_ff()
     print(f"load at tt: {measured:.1f} fF simulated, {hand:.1f} fF by hand")
     assert measured == pytest.approx(hand, rel=0.2)
+
+
+def test_range_reads_each_decision_as_a_whole_number_before_counting():
+    deck = rendered("range")
+    counts = [line for line in deck.splitlines() if re.match(r"\.meas tran (upper|lower)_wrong ", line)]
+    assert len(counts) == 2
+    for line in counts:
+        terms = line.split("param=", 1)[1].strip("'").split("+")
+        assert terms and all(re.fullmatch(r"\((upper|lower)_\d+ > 0\.5 \? [01] : [01]\)", term) for term in terms), line
