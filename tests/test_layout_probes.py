@@ -158,3 +158,25 @@ def test_input_pair_of_six_fingers_matches_its_layout(tmp_path):
 
 def test_input_pair_of_two_fingers_lays_out(tmp_path):
     lay_out_and_extract(tmp_path, 2)
+
+
+def test_noise_static_checks_hold_on_a_search_candidate(tmp_path):
+    copy = tmp_path / "checkout"
+    print(f"probe: copied {copy_checkout(copy)} files to {copy}")
+    shutil.copy2(ROOT / "tests" / "cases" / "sizing_seed3_trial79.toml", copy / "designs" / "comparator" / "sizing.toml")
+    print("probe: sizing of trial 79 of seed 3 of the search")
+    for module in ("auric.netlist", "auric.layout"):
+        done = step([sys.executable, "-m", module], copy, module)
+        if done.returncode != 0:
+            pytest.fail(f"{module} exited with {done.returncode}, see {copy / module}.log")
+    done = step(["signoff", "extract", "signoff/comparator.toml"], copy, "extract")
+    if done.returncode != 0:
+        pytest.fail(f"signoff extract exited with {done.returncode}, see {copy / 'extract.log'}")
+    done = step([sys.executable, "-m", "auric.noise", "--netlist", "build/extracted/comparator.spice", "--corner",
+                 "ss_cold", "--decisions", "20", "--folder", str(copy / "build" / "noise")], copy, "noise")
+    checks = [line for line in (done.stdout + done.stderr).splitlines() if "(within 10 %)" in line]
+    for line in checks:
+        print(f"probe: {line}")
+    if len(checks) != 3:
+        pytest.fail(f"the noise bench printed {len(checks)} static checks, not 3; see {copy / 'noise.log'}")
+    assert all(line.endswith(": pass") for line in checks)
