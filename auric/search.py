@@ -1299,6 +1299,21 @@ def summary(settings, entries, table, runs, base):
               + "".join(f"\n- Trial {entry['trial']}: {entry['reason']}" for entry in failed[:10]), ""]
     laid = [entry for entry in laid if entry["figures"].get(3)]
     if laid:
+        lines += ["## Layout level", "",
+                  "Each trial laid out in the loop, judged on the figures that signoff sim printed for its extracted "
+                  "layout. A threshold row is |mean| + "
+                  f"{THRESHOLD_SIGMAS:.4g} sigma of its 40 samples.", "",
+                  "| Trial | Row | Worst figure | Corner | Target | Met |", "|---|---|---|---|---|---|"]
+        for entry in laid:
+            _, worst = judge(*evidence({3: (entry["figures"][3], {})}), table)
+            for row in table:
+                if row.name in worst:
+                    value, corner = worst[row.name]
+                    met = "yes" if value <= row.target else "no"
+                    lines.append(f"| {entry['trial']} | {row.name} | {value:.4g} | {corner} | {row.target:g} | {met} |")
+                else:
+                    lines.append(f"| {entry['trial']} | {row.name} | not measured | | {row.target:g} | no |")
+        lines.append("")
         lines += ["## Level 2 against level 3", "",
                   "The margins on decision time and supply current must cover these differences.", "",
                   "| Trial | Figure | Corner | Level 2 | Level 3 | Difference |", "|---|---|---|---|---|---|"]
