@@ -1122,11 +1122,13 @@ class Search:
 
     def finalists(self, study):
         """The best trials that passed level 2, or while none did, the simulated ones that miss the least."""
-        simulated = [entry for entry in trial_entries(study) if entry["level"] == 2 and not entry["reason"]]
+        entries = trial_entries(study)
+        # a trial already laid out counts, so a resumed study lays out no more than asked
+        laid = [entry for entry in entries if entry["level"] == 3]
+        simulated = [entry for entry in entries if entry["level"] == 2 and not entry["reason"]]
         passed = [entry for entry in simulated if entry["feasible"]]
-        if passed:
-            return ranked(passed, self.table)[:self.settings.finalists]
-        return nearest(simulated, self.table)[:self.settings.finalists]
+        chosen = ranked(passed, self.table) if passed else nearest(simulated, self.table)
+        return (laid + chosen)[:self.settings.finalists]
 
     def lay_out(self, study, entry, say=print):
         number = entry["trial"]
@@ -1302,17 +1304,27 @@ def summary(settings, entries, table, runs, base):
         lines += ["## Layout level", "",
                   "Each trial laid out in the loop, judged on the figures that signoff sim printed for its extracted "
                   "layout. A threshold row is |mean| + "
-                  f"{THRESHOLD_SIGMAS:.4g} sigma of its 40 samples.", "",
+                  f"{THRESHOLD_SIGMAS:.4g} sigma of its 40 samples, and the memory row of the hand model is left "
+                  "out, because the decision bench measures what it stands for.", "",
                   "| Trial | Row | Worst figure | Corner | Target | Met |", "|---|---|---|---|---|---|"]
+        every_corner = list(limits()[0])
         for entry in laid:
-            _, worst = judge(*evidence({3: (entry["figures"][3], {})}), table)
+            figures3 = entry["figures"][3]
+            _, worst = judge(*evidence({3: (figures3, {})}), table)
             for row in table:
-                if row.name in worst:
-                    value, corner = worst[row.name]
-                    met = "yes" if value <= row.target else "no"
-                    lines.append(f"| {entry['trial']} | {row.name} | {value:.4g} | {corner} | {row.target:g} | {met} |")
-                else:
-                    lines.append(f"| {entry['trial']} | {row.name} | not measured | | {row.target:g} | no |")
+                if row.name == "memory":
+                    continue
+                corners_ = [CELL_CORNER] if row.name == "area" else every_corner
+                names = ["area_um2"] if row.name == "area" else row.figures
+                missing = [corner for corner in corners_ if not all(key(name, corner) in figures3 for name in names)]
+                if row.name not in worst:
+                    lines.append(f"| {entry['trial']} | {row.name} | no value | | {row.target:g} | no |")
+                    continue
+                value, corner = worst[row.name]
+                met = "yes" if value <= row.target and not missing else "no"
+                if missing:
+                    met += f", no value at {', '.join(missing)}"
+                lines.append(f"| {entry['trial']} | {row.name} | {value:.4g} | {corner} | {row.target:g} | {met} |")
         lines.append("")
         lines += ["## Level 2 against level 3", "",
                   "The margins on decision time and supply current must cover these differences.", "",
@@ -1443,6 +1455,8 @@ def main(argv=None):
     parser.add_argument("--worker", type=int, default=0, help="number of this worker on a shared journal (default 0)")
     parser.add_argument("--timeout", type=float, default=600, help="seconds a level-2 run may take (default 600)")
     parser.add_argument("--fresh", action="store_true", help="delete the study's journal and start again")
+    parser.add_argument("--report", action="store_true",
+                        help="write the CSV and summary again from the study's journal, running nothing")
     parser.add_argument("--out", help="folder of the journal and runs (default build/search/seedN)")
     parser.add_argument("--hand", default="auric.hand", help="hand model, a module or a .py file (default auric.hand)")
     parser.add_argument("--wiring", default="auric.wiring",
@@ -1492,6 +1506,9 @@ def main(argv=None):
         if settings.short:
             print("search: short form, level 3 (layout in the loop) is left out", flush=True)
         study = open_study(settings)
+        if args.report:
+            write_reports(settings, study, search.table, space.base, lambda line: print(line, flush=True))
+            return 0
         record_run(study, settings, revision)
         say = lambda line: print(line, flush=True)  # noqa: E731
         run_trials(settings, study, space, search.evaluate, say)

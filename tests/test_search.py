@@ -733,3 +733,12 @@ def test_finalists_while_none_is_feasible_are_the_nearest_in_either_order(order)
     two = dict(entry(1, 35.0, 0.5, 2.5, feasible=False), margins={"noise": -0.3, "memory": 0.5}, reason="")
     three = dict(entry(2, 20.0, 0.3, 1.5, feasible=False), margins={"noise": 0.1}, reason="level 2: time-out")
     assert [item["trial"] for item in search.nearest([one, two, three][::order], TABLE)] == [1, 0, 2]
+
+
+def test_a_trial_already_laid_out_fills_the_finalists_of_a_resumed_study(tmp_path, monkeypatch):
+    study_settings, study, searcher = small_study(tmp_path)
+    laid = dict(entry(3, 40.0, 0.9, 2.0, feasible=False, level=3), margins={"noise": -0.4}, reason="")
+    waiting = dict(entry(5, 35.0, 0.8, 2.5, feasible=False), margins={"noise": -0.1}, reason="")
+    monkeypatch.setattr(search, "trial_entries", lambda study: [waiting, laid])
+    monkeypatch.setattr(searcher.settings, "finalists", 1)
+    assert [item["trial"] for item in searcher.finalists(study)] == [3]

@@ -33,6 +33,23 @@ Level 1 rejected 120 trials, and 24 of them (one in 5, by count) went on to leve
 - Trial 49: level 2: decision at ss_cold: measure upper_plus failed
 - Trial 54: level 2: decision at ss_cold: measure upper_plus failed
 
+## Layout level
+
+Each trial laid out in the loop, judged on the figures that signoff sim printed for its extracted layout. A threshold row is |mean| + 3.619 sigma of its 40 samples, and the memory row of the hand model is left out, because the decision bench measures what it stands for.
+
+| Trial | Row | Worst figure | Corner | Target | Met |
+|---|---|---|---|---|---|
+| 79 | noise | 0.6535 | tt | 0.46 | no, no value at ss_hot, ss_cold, ff_cold, ff_hot |
+| 79 | threshold_error_upper | 42.1 | ff_hot | 30 | no |
+| 79 | threshold_error_lower | 29.32 | ff_hot | 30 | yes |
+| 79 | threshold_nominal_upper | 7.22 | ff_hot | 30 | yes |
+| 79 | threshold_nominal_lower | 2.74 | ff_cold | 30 | yes |
+| 79 | decision_time | 1.692 | ss_hot | 2 | no, no value at ss_cold |
+| 79 | supply_current | 59.44 | ff_hot | 40 | no |
+| 79 | kickback | 12.28 | ff_hot | 10 | no |
+| 79 | range | 1.6e-11 | tt | 0 | no |
+| 79 | area | 3545 | cell | 2500 | no |
+
 ## Level 2 against level 3
 
 The margins on decision time and supply current must cover these differences.
