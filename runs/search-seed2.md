@@ -32,6 +32,23 @@ Level 1 rejected 120 trials, and 24 of them (one in 5, by count) went on to leve
 - Trial 59: level 3: signoff sim: decision ss_cold: the measure upper_plus, upper_plus_held, upper_minus, upper_minus_held, lower_plus and 9 more found nothing, and other figures rest on it; see build/search-sim/benches/spec/decision/ss_cold/run.log
 - Trial 64: level 2: decision at ss_cold: measure upper_plus failed
 
+## Layout level
+
+Each trial laid out in the loop, judged on the figures that signoff sim printed for its extracted layout. A threshold row is |mean| + 3.619 sigma of its 40 samples, and the memory row of the hand model is left out, because the decision bench measures what it stands for.
+
+| Trial | Row | Worst figure | Corner | Target | Met |
+|---|---|---|---|---|---|
+| 59 | noise | 0.8755 | ff_hot | 0.46 | no |
+| 59 | threshold_error_upper | 42.63 | ss_cold | 30 | no |
+| 59 | threshold_error_lower | 36.29 | ss_cold | 30 | no |
+| 59 | threshold_nominal_upper | 12.51 | ss_cold | 30 | yes |
+| 59 | threshold_nominal_lower | 9.576 | ss_cold | 30 | yes |
+| 59 | decision_time | 1.472 | ss_hot | 2 | no, no value at ss_cold |
+| 59 | supply_current | 62.05 | ff_hot | 40 | no |
+| 59 | kickback | 7.856 | ff_cold | 10 | yes |
+| 59 | range | 0 | tt | 0 | yes |
+| 59 | area | 3339 | cell | 2500 | no |
+
 ## Level 2 against level 3
 
 The margins on decision time and supply current must cover these differences.
