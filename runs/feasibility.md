@@ -44,3 +44,8 @@ The search should therefore explore these topology changes as choices, each of w
 4. Size the local clock inverters by their load. Their own drains and the second inverter's gates take about a third of the clock current today.
 
 Each change needs its own layout and faults before the search can take it as a categorical variable. Until then the search runs on the present topology with noise and current as its two objectives, and it is expected to find no sizing that meets every binding row.
+
+## What the search found
+
+The three seed studies of `auric search` (runs/search-seed1.md to -seed3.md, 120 trials each) found no feasible trial, as this chain predicts. The trial of each seed that missed the fewest rows at level 2 was laid out in the loop and measured with signoff sim. All three drew 58.9 uA to 62.1 uA at ff_hot and covered 3193 um2 to 3545 um2, against the area limit of 2500 um2, and the best noise point estimate was 0.654 mV at tt with an input pair of 8 fingers of 3.53/0.25 um. The area row therefore caps Ci and the input pair as well, which the chain above leaves out, and makes the noise row harder still.
+
