@@ -14,7 +14,7 @@ import sys
 import threading
 import time
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import optuna
@@ -475,12 +475,16 @@ def simulated_level(candidates, wiring, corners, folder, workers, timeout, run=s
                     keep_going=False):
     """Figures of each candidate from batch decks, one a bench and corner, and the first reason it failed.
 
-    A candidate that failed leaves the later decks unless keep_going is set.
+    A candidate that failed leaves the later decks unless keep_going is set. Without a wiring fit (None) the
+    plain schematic is simulated.
     """
     figures = {label: {} for label in candidates}
     reasons = {}
     wired = {}
     for label, data in candidates.items():
+        if wiring is None:
+            wired[label] = data
+            continue
         try:
             wired[label] = with_wiring(data, wiring)
         except SearchError as error:
@@ -850,10 +854,11 @@ class Settings:
     noise: bool = False
     short: bool = False
     command: str = ""
+    baseline: bool = False
 
     @property
     def study_name(self):
-        return f"comparator-seed{self.seed}"
+        return f"comparator-baseline-seed{self.seed}" if self.baseline else f"comparator-seed{self.seed}"
 
     @property
     def journal(self):
@@ -880,10 +885,14 @@ def journal_storage(path):
 
 def open_study(settings):
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sampler = optuna.samplers.NSGAIISampler(population_size=settings.batch_size, seed=settings.sampler_seed)
+    if settings.baseline:
+        sampler = optuna.samplers.TPESampler(seed=settings.sampler_seed)
+        directions = ["minimize"]
+    else:
+        sampler = optuna.samplers.NSGAIISampler(population_size=settings.batch_size, seed=settings.sampler_seed)
+        directions = ["minimize", "minimize"]
     study = optuna.create_study(storage=journal_storage(settings.journal), sampler=sampler,
-                                study_name=settings.study_name, directions=["minimize", "minimize"],
-                                load_if_exists=True)
+                                study_name=settings.study_name, directions=directions, load_if_exists=True)
     held = study.user_attrs.get("settings")
     if held is None:
         study.set_user_attr("settings", settings.fixed())
@@ -893,7 +902,7 @@ def open_study(settings):
     return study
 
 
-def run_trials(settings, study, space, evaluate, say=print):
+def run_trials(settings, study, space, evaluate, say=print, report=None):
     """Ask the study for batches until it holds its count of trials, evaluate each batch and tell the results.
 
     A worker first takes up the trials that it left running, so that a resumed study loses none. The count is
@@ -930,7 +939,7 @@ def run_trials(settings, study, space, evaluate, say=print):
                 study.tell(trial, state=TrialState.FAIL)
             else:
                 study.tell(trial, values)
-        say(progress(study, settings))
+        say((report or progress)(study, settings))
 
 
 def trial_entries(study):
@@ -1152,6 +1161,119 @@ class Search:
         return record
 
 
+def climb(settings, study, space, method, say=print, report=None):
+    """Run the study's batches, then level 3 on the finalists that have no layout yet."""
+    run_trials(settings, study, space, method.evaluate, say, report)
+    if settings.finalists:
+        chosen = method.finalists(study)
+        if not chosen:
+            say("search: no trial was simulated at level 2 without failing, so level 3 has no finalist")
+        for entry in chosen:
+            if f"layout:{entry['trial']}" not in study.user_attrs:
+                method.lay_out(study, entry, say)
+    elif not settings.short:
+        say("search: --finalists 0, level 3 is left out")
+
+
+# baseline: plain TPE on the schematic
+
+def worst_supply(figures):
+    values = [value for text, value in figures.items() if split_key(text)[0] == "supply_current_ua"]
+    return max(values) if values else None
+
+
+@dataclass
+class Baseline:
+    """Optuna's TPE on the same variables, with every trial simulated on the schematic without wiring.
+
+    Level 2 has no noise bench, so the one objective is the worst supply current, the rows that level 2
+    measures are the constraints, and noise is left to level 3.
+    """
+    settings: Settings
+    space: Space
+    simulate: object = simulate.simulate_batch
+    layout: object = None
+    table: tuple = field(default_factory=rows)
+
+    def evaluate(self, batch, study):
+        first = min(batch)
+        results, candidates = {}, {}
+        for number in sorted(batch):
+            try:
+                candidates[number] = self.space.sizing(batch[number])
+            except (SearchError, sizing.SizingError) as error:
+                results[number] = ({"batch": first, "level": 0, "reason": f"sizing: {error}", "feasible": False},
+                                   None)
+        if not candidates:
+            return results
+        folder = self.settings.folder / f"w{self.settings.worker}-trials{first:04d}"
+        simulated = simulated_level({f"t{number}": data for number, data in candidates.items()}, None,
+                                    self.settings.corners, folder, self.settings.workers, self.settings.timeout,
+                                    self.simulate)
+        for number, data in candidates.items():
+            label = f"t{number}"
+            figures = simulated.figures[label]
+            reason = simulated.reasons.get(label)
+            margins, _ = judge(*evidence({2: (figures, {})}), self.table)
+            attributes = {
+                "batch": first, "level": 2, "sizes": self.space.sizes(data), "figures2": figures,
+                "runs2": simulated.runs / len(candidates), "cpu2": simulated.cpu_seconds / len(candidates),
+                "reason": f"level 2: {reason}" if reason else "", "margins": margins,
+                "feasible": reason is None and feasible(margins),
+                "constraints": constraints(margins, self.table, reason is not None),
+            }
+            supply = worst_supply(figures)
+            results[number] = (attributes, None if supply is None else [supply])
+        return results
+
+    def finalists(self, study):
+        """The trials of least supply current that met every row at level 2, or while none did, the nearest."""
+        simulated = [entry for entry in trial_entries(study) if entry["level"] == 2 and not entry["reason"]]
+        passed = [entry for entry in simulated if entry["feasible"]]
+        if passed:
+            order = sorted(passed, key=lambda entry: (entry["objectives"][0],
+                                                      tuple(sorted(entry["sizes"].items()))))
+            return order[:self.settings.finalists]
+        return nearest(simulated, self.table)[:self.settings.finalists]
+
+    def lay_out(self, study, entry, say=print):
+        number = entry["trial"]
+        trial = study.get_trials(deepcopy=False)[number]
+        data = self.space.sizing({variable.name: trial.user_attrs["sizes"][variable.name]
+                                  for variable in self.space.variables})
+        folder = self.settings.folder / f"layout-trial{number}"
+        say(f"search: baseline level 3 on trial {number} in {folder}")
+        outcome = self.layout(data, folder)
+        levels = {2: (trial.user_attrs["figures2"], {}), 3: (outcome.figures, {})}
+        figures, factors = evidence(levels)
+        margins, _ = judge(figures, factors, self.table)
+        supply = worst_supply(figures)
+        record = {
+            "figures": outcome.figures, "margins": margins,
+            "reason": f"level 3: {outcome.reason}" if outcome.reason else "",
+            "feasible": outcome.reason is None and feasible(margins),
+            "objectives": [supply] if supply is not None else list(trial.values or []),
+            "runs": outcome.runs, "cpu": outcome.cpu_seconds, "folder": str(outcome.folder),
+        }
+        study.set_user_attr(f"layout:{number}", record)
+        verdict = "met every row it judged" if record["feasible"] else f"not feasible {record['reason']}".rstrip()
+        say(f"search: baseline level 3 on trial {number}: {verdict}, {outcome.runs} runs, "
+            f"{outcome.cpu_seconds:.0f} CPU s")
+        return record
+
+
+def baseline_progress(study, settings):
+    done = [entry for entry in trial_entries(study) if entry["state"] != "running"]
+    failed = sum(1 for entry in done if entry["reason"])
+    met = [entry for entry in done if entry["feasible"]]
+    line = (f"search: baseline seed {settings.seed}, {len(done)} of {settings.trials} trials done, {failed} failed, "
+            f"{len(met)} met every row that level 2 measures")
+    if met:
+        least = min(met, key=lambda entry: entry["objectives"][0])
+        line += f"; least supply current {least['objectives'][0]:.2f} uA (trial {least['trial']})"
+    return line
+
+
 # reports
 
 def csv_rows(entries, table):
@@ -1165,7 +1287,7 @@ def csv_rows(entries, table):
               + [f"level{level}_{what}" for level in (1, 2, 3) for what in ("runs", "cpu_s")])
     lines = [header]
     for entry in sorted(entries, key=lambda item: item["trial"]):
-        objectives_ = entry["objectives"] or ["", ""]
+        objectives_ = ((entry["objectives"] or []) + ["", ""])[:2]
         line = [entry["trial"], entry["worker"], entry["batch"], entry["state"], entry["level"], entry["screen"],
                 entry["sent_on"], entry["feasible"], entry["reason"], *[number(value) for value in objectives_]]
         line += [entry["sizes"].get(name, "") for name in sizes]
@@ -1340,6 +1462,306 @@ def write_reports(settings, study, table, base, say=print):
     return entries
 
 
+# benchmark against plain TPE
+
+BENCHMARK = RUNS / "search-benchmark.md"
+# memory is the screen of level 1, not a row of the specification
+SCREENS = ("memory",)
+LEVEL_NAMES = {
+    "search": {1: "1, hand model", 2: "2, schematic with wiring", 3: "3, layout and signoff sim"},
+    "baseline": {2: "2, schematic without wiring", 3: "3, layout and signoff sim"},
+}
+
+
+@dataclass
+class MethodRun:
+    name: str
+    settings: Settings
+    entries: list
+    process_cpu: float
+
+
+def level2_rows(table):
+    """Rows that level 2 measures without help from another level."""
+    measured = {name for bench in BENCH_NAMES.values() for names in bench.values() for name in names}
+    return [row.name for row in table if set(row.figures) <= measured]
+
+
+def unjudged(entry, table):
+    return [row.name for row in table if row.name not in SCREENS and entry["margins"].get(row.name) is None]
+
+
+def missed_rows(margins, table):
+    units = {row.name: row.unit for row in table}
+    return [f"{name} by {-margin:.3g} {units[name]}" for name, margin in sorted(margins.items())
+            if margin is not None and margin < 0]
+
+
+def passed(entry, table):
+    """A trial passes level 3 when its layout meets every row of the specification and none is left unjudged."""
+    if entry["level"] != 3 or entry["reason"] or not entry["feasible"]:
+        return False
+    margins = [entry["margins"].get(row.name) for row in table if row.name not in SCREENS]
+    return all(margin is not None and margin >= 0 for margin in margins)
+
+
+def first_pass(entries, table):
+    """The passing trial that the study drew first, whatever order the entries come in."""
+    found = [entry for entry in entries if passed(entry, table)]
+    return min(found, key=lambda entry: entry["trial"]) if found else None
+
+
+def spent(entries, upto=None):
+    """Trials, runs and CPU seconds at each level, of the trials numbered up to upto or of every trial.
+
+    A layout's cost counts with its trial, so the cost up to a pass holds the layouts of every trial drawn
+    before it, in whatever order level 3 took them.
+    """
+    counts = {level: {"trials": 0, "runs": 0.0, "cpu": 0.0} for level in (1, 2, 3)}
+    for entry in entries:
+        if upto is not None and entry["trial"] > upto:
+            continue
+        for level in (1, 2, 3):
+            runs, cpu = entry["cost"][level]
+            for value in (runs, cpu):
+                if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                        or value < 0):
+                    raise SearchError(f"search: trial {entry['trial']} has a level-{level} cost of {value!r}")
+            if runs or cpu:
+                counts[level]["trials"] += 1
+                counts[level]["runs"] += runs
+                counts[level]["cpu"] += cpu
+    return counts
+
+
+def simulations(counts):
+    return counts[2]["runs"] + counts[3]["runs"]
+
+
+def cpu_seconds(counts):
+    return sum(counts[level]["cpu"] for level in (1, 2, 3))
+
+
+def screened(entries, table):
+    """Each level-1 reject sent on to level 2 with its verdict there, True when it met every row level 2 measures.
+
+    The verdict is None for a trial that failed at level 2. A trial without a level-2 figure for one of those
+    rows and without a reason is a garbled record and stops the report.
+    """
+    names = level2_rows(table)
+    verdicts = []
+    for entry in entries:
+        if entry["screen"] != "reject" or not entry["sent_on"] or entry["state"] == "running":
+            continue
+        if entry["level"] < 2:
+            raise SearchError(f"search: trial {entry['trial']} was sent on to level 2 and has no level-2 record")
+        if entry["level"] == 2 and entry["reason"]:
+            verdicts.append((entry, None, entry["reason"]))
+            continue
+        margins, _ = judge(*evidence({2: (entry["figures"].get(2, {}), {})}), table)
+        missing = [name for name in names if margins.get(name) is None]
+        if missing:
+            raise SearchError(f"search: trial {entry['trial']} has no level-2 figure for {missing[0]}")
+        missed = missed_rows({name: margins[name] for name in names}, table)
+        verdicts.append((entry, not missed, "misses " + ", ".join(missed) if missed else "met every row"))
+    return verdicts
+
+
+def near_text(run, table):
+    """The closest trial of a method, taken among the trials at the highest level that it reached."""
+    finished = [entry for entry in run.entries if entry["state"] != "running"]
+    top = max((entry["level"] for entry in finished), default=0)
+    near = closest([entry for entry in finished if entry["level"] == top], table)
+    if near is None:
+        return f"The {run.name} has no trial with margins to compare."
+    missed = missed_rows(near["margins"], table)
+    left = unjudged(near, table)
+    return (f"The closest trial of the {run.name} at level {top}, the highest it reached, is trial {near['trial']}, "
+            f"which misses " + (", ".join(missed) if missed else "no row")
+            + (f" and leaves {', '.join(left)} unjudged" if left else "")
+            + (f". It failed ({near['reason']})." if near["reason"] else "."))
+
+
+def cost_text(counts):
+    return f"{simulations(counts):.0f} simulations and {cpu_seconds(counts):.0f} CPU s"
+
+
+def benchmark_report(command, revision, settings, runs, table):
+    """The benchmark in Markdown; runs are the search and the baseline, in that order."""
+    search_run, baseline_run = runs
+    total = {run.name: spent(run.entries) for run in runs}
+    first = {run.name: first_pass(run.entries, table) for run in runs}
+    upto = {run.name: spent(run.entries, first[run.name]["trial"]) if first[run.name] else None for run in runs}
+    lines = [
+        f"Generated by `{command}` at commit {revision}; do not edit.", "",
+        f"# Search benchmark, seed {settings.seed}", "",
+        f"The sizing search and a plain Optuna TPE baseline were each run afresh on the variables of "
+        f"`designs/comparator/space.toml`, with sampler seed {settings.sampler_seed}, "
+        f"{simulate.plural(settings.batches, 'batch', 'es')} of {settings.batch_size} trials and "
+        f"{simulate.plural(settings.finalists, 'finalist')} at level 3. Level 2 "
+        f"ran batch ngspice with the threshold, decision and power benches at {', '.join(settings.corners)}. Level 3 "
+        f"laid each finalist out in a copy of the project and ran `signoff extract` and `signoff sim` at every "
+        f"corner, " + ("with" if settings.noise else "without") + " the noise bench, for both methods.", "",
+        "| Method | Sampler | Level 1 | Level 2 | Objectives |", "|---|---|---|---|---|",
+        f"| Search | NSGA-II | hand model at every corner, one reject in {REJECT_SHARE} sent on | schematic with the "
+        "fitted wiring | worst supply current and worst noise |",
+        "| Baseline | TPE | none | schematic without wiring capacitors | worst supply current |", "",
+        "Both methods hold every row to the same guard bands. Each takes as finalists its best trials that met "
+        "every row at level 2 or, while none did, the simulated trials with the least summed miss. Level 2 has no "
+        "noise bench, so the constraints of the baseline are the rows that level 2 measures ("
+        + ", ".join(level2_rows(table)) + ") and noise is left to level 3. A candidate passes level 3 when it meets "
+        "every row of the specification there and none is left unjudged.", ""]
+    if not settings.noise:
+        lines += ["Without the noise bench, level 3 of the search judges noise by the hand model's figure. The "
+                  "baseline has no noise figure at any level, so no baseline candidate can pass level 3 in this "
+                  "run.", ""]
+
+    # result
+    lines += ["## Result", ""]
+    passing = [run.name for run in runs if first[run.name]]
+    if not passing:
+        lines.append(f"No candidate passed level 3 in either method within {settings.trials} trials, so no ratio "
+                     f"of cost is given. By the count limit the search had spent {cost_text(total['search'])}, and "
+                     f"the baseline {cost_text(total['baseline'])}.")
+    elif len(passing) == 2:
+        ratios = []
+        for measure, what in ((simulations, "simulations"), (cpu_seconds, "CPU seconds")):
+            mine, theirs = measure(upto["search"]), measure(upto["baseline"])
+            ratios.append(f"{theirs / mine:.2g} times the {what}" if mine > 0 else f"the {what} of a search that "
+                          "spent none")
+        lines.append(f"The search had its first pass at level 3 with trial {first['search']['trial']}, after "
+                     f"{cost_text(upto['search'])}. The baseline had its first pass with trial "
+                     f"{first['baseline']['trial']}, after {cost_text(upto['baseline'])}. The baseline took "
+                     f"{ratios[0]} and {ratios[1]} of the search, against a goal of ten.")
+    else:
+        one = passing[0]
+        other = "baseline" if one == "search" else "search"
+        lines.append(f"Only the {one} had a candidate pass level 3, trial {first[one]['trial']} after "
+                     f"{cost_text(upto[one])}. The {other} had none within {settings.trials} trials, by "
+                     f"which it had spent {cost_text(total[other])}, so no ratio is given.")
+    for run in runs:
+        if not first[run.name]:
+            lines += ["", near_text(run, table)]
+    lines += ["", "| Method | Trials at level 2 | Trials at level 3 | First pass at level 3 | Trials drawn to it | "
+              "Simulations to it | CPU s to it |", "|---|---|---|---|---|---|---|"]
+    for run in runs:
+        reached = sum(1 for entry in run.entries if entry["level"] == 3)
+        simulated = sum(1 for entry in run.entries if entry["level"] >= 2)
+        found = first[run.name]
+        if found:
+            cells = [f"trial {found['trial']}", str(found["trial"] + 1), f"{simulations(upto[run.name]):.0f}",
+                     f"{cpu_seconds(upto[run.name]):.0f}"]
+        else:
+            cells = ["none", "", "", ""]
+        lines.append(f"| {run.name.capitalize()} | {simulated} | {reached} | " + " | ".join(cells) + " |")
+
+    # cost by level
+    lines += ["", "## Cost by level", "",
+              "| Method | Level | Trials | Runs | CPU s |", "|---|---|---|---|---|"]
+    for run in runs:
+        counts = total[run.name]
+        for level, title in LEVEL_NAMES[run.name].items():
+            kind = "hand evaluations" if level == 1 else "simulations"
+            lines.append(f"| {run.name.capitalize()} | {title} | {counts[level]['trials']} | "
+                         f"{counts[level]['runs']:.0f} {kind} | {counts[level]['cpu']:.{2 if level == 1 else 1}f} |")
+        done = sum(1 for entry in run.entries if entry["state"] != "running")
+        lines.append(f"| {run.name.capitalize()} | all levels | {done} | {simulations(counts):.0f} simulations | "
+                     f"{cpu_seconds(counts):.1f} |")
+    per_trial = {name: total[name][2]["cpu"] / total[name][2]["trials"] if total[name][2]["trials"] else None
+                 for name in total}
+    lines += ["", "A simulation is one bench at one corner for one candidate, and each mismatch sample counts as "
+              "one. A hand evaluation is the hand model at one corner. The CPU seconds are those of ngspice, Magic "
+              "and signoff under each level, and of the hand model at level 1."
+              + (" Level 2 took " + " and ".join(f"{per_trial[name]:.1f} CPU s a trial in the {name}"
+                                                 for name in per_trial if per_trial[name] is not None) + "."
+                 if any(value is not None for value in per_trial.values()) else "")
+              + f" The Python process of each method (Optuna's sampler, writing decks and reading logs, and the "
+              f"hand model in the search) used {search_run.process_cpu:.1f} CPU s in the search and "
+              f"{baseline_run.process_cpu:.1f} CPU s in the baseline, which the table leaves out except for level 1.",
+              ""]
+
+    # laid-out trials
+    lines += ["## Level 3", ""]
+    if not settings.finalists:
+        lines += ["Level 3 was left out (--finalists 0).", ""]
+    laid = [(run, entry) for run in runs for entry in run.entries if entry["level"] == 3]
+    for run in runs:
+        if settings.finalists and not any(entry["level"] == 3 for entry in run.entries):
+            lines.append(f"The {run.name} sent no trial to level 3, because every trial that it simulated "
+                         "failed at level 2.")
+            lines.append("")
+    if laid:
+        lines += ["| Method | Trial | Passed | Missed rows | Rows not judged | Failure | Simulations | CPU s |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for run, entry in laid:
+            runs3, cpu3 = entry["cost"][3]
+            lines.append(f"| {run.name.capitalize()} | {entry['trial']} | {'yes' if passed(entry, table) else 'no'} | "
+                         f"{', '.join(missed_rows(entry['margins'], table)) or 'none'} | "
+                         f"{', '.join(unjudged(entry, table)) or 'none'} | {entry['reason'] or 'none'} | "
+                         f"{runs3:.0f} | {cpu3:.0f} |")
+        lines.append("")
+
+    # screen
+    verdicts = screened(search_run.entries, table)
+    finished = [entry for entry in search_run.entries if entry["state"] != "running"]
+    rejects = sum(1 for entry in finished if entry["screen"] == "reject")
+    passes = sum(1 for entry in finished if entry["screen"] == "pass")
+    failed = sum(1 for _, met, _ in verdicts if met is None)
+    met = sum(1 for _, verdict, _ in verdicts if verdict)
+    measured = ", ".join(level2_rows(table))
+    lines += ["## Level 1 screen", "",
+              f"Level 1 of the search passed {passes} of its {len(finished)} trials and rejected {rejects}. "]
+    if verdicts:
+        lines[-1] += (f"Of the rejects, {len(verdicts)} (one in {REJECT_SHARE}, by count) were sent on to level 2 "
+                      f"anyway. {failed} of those failed there, and {met} met every row that level 2 measures "
+                      f"({measured}). The false-reject rate of level 1 is therefore {met} in {len(verdicts)} "
+                      f"({100 * met / len(verdicts):.0f} %)"
+                      + (f", or {met} in the {len(verdicts) - failed} that level 2 decided." if failed else ".")
+                      + " Noise is not measured at level 2, so a reject that met every row there may still miss "
+                      "noise.")
+    else:
+        lines[-1] += "No reject was sent on to level 2, so the false-reject rate of level 1 was not measured."
+    lines.append("")
+    if verdicts:
+        lines += ["| Trial | At level 2 |", "|---|---|"]
+        lines += [f"| {entry['trial']} | {text} |" for entry, _, text in verdicts]
+        lines.append("")
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def baseline_summary(settings, entries, table, runs):
+    """Summary of a baseline study alone, in Markdown."""
+    lines = [f"# Plain TPE baseline, seed {settings.seed}", ""]
+    lines += [f"Generated by these runs, in order; do not edit.", ""]
+    lines += [f"- `{run['command']}` at commit {run['commit']} ({run['worker']})" for run in runs] + [""]
+    finished = [entry for entry in entries if entry["state"] != "running"]
+    laid = [entry for entry in finished if entry["level"] == 3]
+    lines += [f"The baseline ran {len(finished)} trials in batches of {settings.batch_size} with Optuna's TPE "
+              f"(sampler seed {settings.sampler_seed}) on the variables of the search, with no hand model. Every "
+              f"trial was simulated on the schematic without wiring capacitors at {', '.join(settings.corners)}, "
+              "with the worst supply current as the objective and the rows that level 2 measures as constraints. "
+              f"Level 3 ran on {len(laid)} of them, " + ("with" if settings.noise else "without")
+              + " the noise bench.", "",
+              f"`{settings.csv_path.name}` beside this file holds every trial.", ""]
+    top = first_pass(finished, table)
+    near = closest(finished, table)
+    if top:
+        lines += [f"Trial {top['trial']} passed level 3.", ""]
+    elif near:
+        lines += [f"No trial passed level 3. The closest, trial {near['trial']} at level {near['level']}, misses "
+                  + (", ".join(missed_rows(near["margins"], table)) or "no row")
+                  + (f" and leaves {', '.join(unjudged(near, table))} unjudged" if unjudged(near, table) else "")
+                  + (f", and failed ({near['reason']})." if near["reason"] else "."), ""]
+    else:
+        lines += ["No trial passed level 3, and none has margins to compare.", ""]
+    counts = spent(finished)
+    lines += ["| Level | Trials | Simulations | CPU s |", "|---|---|---|---|"]
+    for level, title in LEVEL_NAMES["baseline"].items():
+        lines.append(f"| {title} | {counts[level]['trials']} | {counts[level]['runs']:.0f} | "
+                     f"{counts[level]['cpu']:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
 # agreement of level 2 with the sign-off
 
 AGREEMENT = RUNS / "search-agreement.md"
@@ -1393,6 +1815,60 @@ def agreement(wiring, folder, workers, timeout, command, revision, corners=SIMUL
     return shortfall
 
 
+# baseline and benchmark runs
+
+def run_baseline(settings, space, layout, revision, fresh=False, run=simulate.simulate_batch, say=print):
+    """The baseline study with level 3 on its finalists, and its CSV and summary."""
+    if fresh and settings.journal.exists():
+        settings.journal.unlink()
+    method = Baseline(settings, space, simulate=run, layout=layout)
+    study = open_study(settings)
+    record_run(study, settings, revision)
+    climb(settings, study, space, method, say, baseline_progress)
+    entries = trial_entries(study)
+    write_csv(settings.csv_path, entries, method.table)
+    settings.summary_path.write_text(baseline_summary(settings, entries, method.table, study_runs(study)))
+    say(f"search: wrote {settings.csv_path} ({len(entries)} trials) and {settings.summary_path}")
+    return entries
+
+
+def benchmark(settings, space, hand, wiring, layout, revision, path=BENCHMARK, run=simulate.simulate_batch,
+              say=print):
+    """Run the search and the baseline afresh with the same seed and counts, then write the benchmark report."""
+    table = rows()
+    results = []
+    for name in ("search", "baseline"):
+        folder = settings.folder / name
+        prefix = "search-baseline" if name == "baseline" else "search"
+        method_settings = replace(settings, folder=folder, baseline=name == "baseline",
+                                  csv_path=folder / f"{prefix}-seed{settings.seed}.csv",
+                                  summary_path=folder / f"{prefix}-seed{settings.seed}.md")
+        say(f"search: benchmark, the {name} afresh in {folder}")
+        started = time.process_time()
+        if name == "baseline":
+            entries = run_baseline(method_settings, space, layout, revision, fresh=True, run=run, say=say)
+        else:
+            if method_settings.journal.exists():
+                method_settings.journal.unlink()
+            method = Search(method_settings, space, hand, wiring, simulate=run, layout=layout, table=table)
+            study = open_study(method_settings)
+            record_run(study, method_settings, revision)
+            climb(method_settings, study, space, method, say)
+            entries = write_reports(method_settings, study, table, space.base, say)
+        results.append(MethodRun(name, method_settings, entries, time.process_time() - started))
+    text = benchmark_report(settings.command, revision, settings, results, table)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+    for result in results:
+        found = first_pass(result.entries, table)
+        upto = f"trial {found['trial']} after {cost_text(spent(result.entries, found['trial']))}" if found else ""
+        say(f"search: benchmark, {result.name}: "
+            + (f"first pass at level 3 with {upto}" if found else "no candidate passed level 3")
+            + f"; {cost_text(spent(result.entries))} in all")
+    say(f"search: wrote {path}")
+    return results
+
+
 # command
 
 def load_module(name):
@@ -1412,8 +1888,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="auric search",
                                      description="Search the comparator sizing with the layout in the loop.")
     parser.add_argument("--seed", type=int, help="seed of the study and its sampler")
-    parser.add_argument("--agreement", action="store_true",
-                        help=f"compare level 2 with level 3 on the committed sizing and write {AGREEMENT.name}")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--agreement", action="store_true",
+                       help=f"compare level 2 with level 3 on the committed sizing and write {AGREEMENT.name}")
+    modes.add_argument("--baseline", action="store_true",
+                       help="plain Optuna TPE on the same variables, every trial on the schematic without wiring "
+                            "(build/search/baseline-seedN)")
+    modes.add_argument("--benchmark", action="store_true",
+                       help=f"run the search and the baseline afresh with the same seed and counts and write "
+                            f"{BENCHMARK.name}")
     parser.add_argument("--batches", type=int, default=10, help="batches of the study (default 10)")
     parser.add_argument("--batch-size", type=int, default=12, help="trials a batch, the NSGA-II population (default 12)")
     parser.add_argument("--finalists", type=int, default=2,
@@ -1428,7 +1911,8 @@ def main(argv=None):
     parser.add_argument("--worker", type=int, default=0, help="number of this worker on a shared journal (default 0)")
     parser.add_argument("--timeout", type=float, default=600, help="seconds a level-2 run may take (default 600)")
     parser.add_argument("--fresh", action="store_true", help="delete the study's journal and start again")
-    parser.add_argument("--out", help="folder of the journal and runs (default build/search/seedN)")
+    parser.add_argument("--out", help="folder of the journal and runs (default build/search/seedN, or "
+                                      "baseline-seedN or benchmark-seedN there)")
     parser.add_argument("--hand", default="auric.hand", help="hand model, a module or a .py file (default auric.hand)")
     parser.add_argument("--wiring", default="auric.wiring",
                         help="wiring fit, a module or a .py file with load() (default auric.wiring)")
@@ -1448,15 +1932,18 @@ def main(argv=None):
     if args.short:
         args.batches, args.batch_size, args.finalists = 2, 8, 0
         args.corners = ",".join(SHORT_CORNERS)
-    name = f"seed{args.seed}" + ("-short" if args.short else "")
+    kind = "benchmark-" if args.benchmark else "baseline-" if args.baseline else ""
+    name = f"{kind}seed{args.seed}" + ("-short" if args.short else "")
     folder = Path(args.out) if args.out else BUILD / name
-    reports = folder if args.short or args.out else RUNS
+    reports = folder if args.short or args.out or args.baseline else RUNS
+    prefix = "search-baseline" if args.baseline else "search"
     settings = Settings(
         seed=args.seed, batches=args.batches, batch_size=args.batch_size, finalists=args.finalists,
         corners=tuple(corner.strip() for corner in args.corners.split(",") if corner.strip()), folder=folder,
-        csv_path=reports / f"search-seed{args.seed}.csv", summary_path=reports / f"search-seed{args.seed}.md",
+        csv_path=reports / f"{prefix}-seed{args.seed}.csv", summary_path=reports / f"{prefix}-seed{args.seed}.md",
         workers=args.workers, timeout=args.timeout, worker=args.worker, noise=args.noise, short=args.short,
-        command=command)
+        command=command, baseline=args.baseline)
+    say = lambda line: print(line, flush=True)  # noqa: E731
     try:
         corners_, _ = limits()
         unknown = [corner for corner in settings.corners if corner not in corners_]
@@ -1464,13 +1951,24 @@ def main(argv=None):
             raise SearchError(f"search: no corner {unknown[0] if unknown else '(none given)'} in the specification")
         if settings.batch_size < 2 or settings.batches < 1 or settings.finalists < 0:
             raise SearchError("search: a batch holds at least 2 trials and a study at least one batch")
+        space = load_space()
+        level3 = LayoutLevel(corners_, noise=args.noise, cores=args.workers)
+        if args.baseline:
+            say(f"search: baseline seed {settings.seed}, TPE, {settings.batches} batches of {settings.batch_size}, "
+                f"level 2 on the schematic without wiring at {', '.join(settings.corners)}, no hand model")
+            run_baseline(settings, space, level3, revision, args.fresh, say=say)
+            return 0
         hand = load_module(args.hand)
         wiring = load_module(args.wiring).load()
-        space = load_space()
         check_hand(hand, space.base, corners_)
+        if args.benchmark:
+            say(f"search: benchmark of seed {settings.seed}, {settings.batches} batches of {settings.batch_size}, "
+                f"{settings.finalists} finalists, level 3 " + ("with" if settings.noise else "without")
+                + " the noise bench")
+            benchmark(settings, space, hand, wiring, level3, revision, reports / BENCHMARK.name, say=say)
+            return 0
         if args.fresh and settings.journal.exists():
             settings.journal.unlink()
-        level3 = LayoutLevel(corners_, noise=args.noise, cores=args.workers)
         search = Search(settings, space, hand, wiring, layout=level3)
         print(f"search: seed {settings.seed}, {settings.batches} batches of {settings.batch_size}, level 2 at "
               f"{', '.join(settings.corners)}, hand model {args.hand}, wiring {args.wiring}", flush=True)
@@ -1478,17 +1976,7 @@ def main(argv=None):
             print("search: short form, level 3 (layout in the loop) is left out", flush=True)
         study = open_study(settings)
         record_run(study, settings, revision)
-        say = lambda line: print(line, flush=True)  # noqa: E731
-        run_trials(settings, study, space, search.evaluate, say)
-        if settings.finalists:
-            chosen = search.finalists(study)
-            if not chosen:
-                say("search: no trial was simulated at level 2 without failing, so level 3 has no finalist")
-            for entry in chosen:
-                if f"layout:{entry['trial']}" not in study.user_attrs:
-                    search.lay_out(study, entry, say)
-        elif not settings.short:
-            say("search: --finalists 0, level 3 is left out")
+        climb(settings, study, space, search, say)
         entries = write_reports(settings, study, search.table, space.base, say)
     except ImportError as error:
         print(f"search: can't import a level's model: {error}", file=sys.stderr)

@@ -733,3 +733,227 @@ def test_finalists_while_none_is_feasible_are_the_nearest_in_either_order(order)
     two = dict(entry(1, 35.0, 0.5, 2.5, feasible=False), margins={"noise": -0.3, "memory": 0.5}, reason="")
     three = dict(entry(2, 20.0, 0.3, 1.5, feasible=False), margins={"noise": 0.1}, reason="level 2: time-out")
     assert [item["trial"] for item in search.nearest([one, two, three][::order], TABLE)] == [1, 0, 2]
+
+
+# baseline and benchmark
+
+def recording_batch(supply=25.0):
+    """A stand-in for simulate.simulate_batch that records each call and whether its candidates carry wiring."""
+    calls = []
+
+    def run(bench, candidates, corner, folder, workers, timeout):
+        wired = {"wiring" in data for data in candidates.values()}
+        assert len(wired) == 1, "a batch mixes wired and plain candidates"
+        calls.append({"bench": bench, "corner": corner, "labels": sorted(candidates), "wired": wired.pop(),
+                      "folder": Path(folder)})
+        printed = {"threshold": {"upper_error_mv": 4.0, "lower_error_mv": -2.0},
+                   "decision": {"decision_time_ns": 0.9}, "power": {"supply_current_ua": supply}}[bench]
+        outcomes = [simulate.Outcome(label, figures=dict(printed)) for label in candidates]
+        return simulate.Batch(outcomes, [simulate.Process("", 0, 1.5, False, Path(folder) / "batch1.log")])
+
+    run.calls = calls
+    return run
+
+
+class FakeLayout:
+    """A stand-in for level 3 that gives the same figures, runs and CPU seconds for every finalist."""
+
+    def __init__(self, figures, reason=None, runs=7, cpu=100.0):
+        self.figures, self.reason, self.runs, self.cpu = figures, reason, runs, cpu
+        self.folders = []
+
+    def __call__(self, data, folder):
+        self.folders.append(Path(folder))
+        return search.Layout(dict(self.figures), self.reason, self.runs, self.cpu, Path(folder))
+
+
+def refuse(*args, **kwargs):
+    raise AssertionError("the baseline called a level it does not have")
+
+
+def test_baseline_never_calls_the_hand_model_nor_adds_wiring(tmp_path, monkeypatch):
+    monkeypatch.setattr(search, "hand_level", refuse)
+    monkeypatch.setattr(search, "with_wiring", refuse)
+    run = recording_batch()
+    study_settings = settings(tmp_path, batches=2, batch_size=6, finalists=1, baseline=True)
+    entries = search.run_baseline(study_settings, search.load_space(), FakeLayout(inside()), "abc1234", run=run,
+                                  say=print)
+    print(f"search: the baseline ran {len(run.calls)} batches, none with wiring", flush=True)
+    assert len(entries) == 12 and all(entry["level"] >= 2 for entry in entries)
+    assert run.calls and not any(call["wired"] for call in run.calls)
+    assert all(not entry["figures"][1] and entry["cost"][1] == (0, 0.0) for entry in entries)
+    study = optuna.load_study(study_name="comparator-baseline-seed1", storage=search.journal_storage(
+        study_settings.journal))
+    assert len(study.directions) == 1
+    assert "Plain TPE baseline" in study_settings.summary_path.read_text()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_baseline_finalist_has_the_least_supply_current_in_either_order(order, tmp_path, monkeypatch):
+    low = dict(entry(0, 31.0, 0.0, 2.0), reason="", objectives=[31.0])
+    high = dict(entry(1, 33.0, 0.0, 1.0), reason="", objectives=[33.0])
+    monkeypatch.setattr(search, "trial_entries", lambda study: [low, high][::order])
+    baseline = search.Baseline(settings(tmp_path, finalists=1, baseline=True), search.load_space())
+    assert [item["trial"] for item in baseline.finalists(None)] == [0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_supply_current_is_the_greatest_in_either_order(order):
+    pairs = [("supply_current_ua@tt", 30.0), ("supply_current_ua@ff_hot", 33.0), ("noise_mv@tt", 40.0)][::order]
+    assert search.worst_supply(dict(pairs)) == 33.0
+    assert search.worst_supply({"noise_mv@tt": 0.4}) is None
+
+
+def run_benchmark(tmp_path, figures, noise=True):
+    run = recording_batch()
+    layout = FakeLayout(figures)
+    study_settings = settings(tmp_path, batches=2, batch_size=6, finalists=1, noise=noise,
+                              command="auric search --benchmark --seed 1 (test)")
+    path = tmp_path / "search-benchmark.md"
+    results = search.benchmark(study_settings, search.load_space(), HAND, WIRING, layout, "abc1234", path, run=run,
+                               say=print)
+    return results, run, layout, path.read_text()
+
+
+def test_benchmark_counts_simulations_and_cpu_seconds_per_level(tmp_path):
+    results, run, layout, text = run_benchmark(tmp_path, inside())
+    assert [result.name for result in results] == ["search", "baseline"]
+    for result in results:
+        calls = [call for call in run.calls if call["folder"].is_relative_to(result.settings.folder)]
+        counts = search.spent(result.entries)
+        print(f"search: {result.name} made {len(calls)} batch calls, counted {counts}", flush=True)
+        assert calls and all(call["wired"] is (result.name == "search") for call in calls)
+        assert counts[2]["runs"] == pytest.approx(sum(len(call["labels"]) for call in calls))
+        assert counts[2]["cpu"] == pytest.approx(1.5 * len(calls))
+        assert counts[3] == {"trials": 1, "runs": 7, "cpu": 100.0}
+        lines = [line for line in text.splitlines() if line.startswith(f"| {result.name.capitalize()} | 2, ")]
+        assert lines == [f"| {result.name.capitalize()} | {search.LEVEL_NAMES[result.name][2]} | "
+                         f"{counts[2]['trials']} | {counts[2]['runs']:.0f} simulations | {counts[2]['cpu']:.1f} |"]
+    search_counts, baseline_counts = (search.spent(result.entries) for result in results)
+    assert search_counts[1]["trials"] == 12 and search_counts[1]["runs"] == 12 * len(CORNERS)
+    assert baseline_counts[1] == {"trials": 0, "runs": 0, "cpu": 0.0} and baseline_counts[2]["trials"] == 12
+    assert text.startswith("Generated by `auric search --benchmark --seed 1 (test)` at commit abc1234")
+    assert len(layout.folders) == 2
+
+
+def test_benchmark_with_a_pass_in_each_method_gives_the_ratio(tmp_path):
+    results, _, _, text = run_benchmark(tmp_path, inside())
+    for result in results:
+        laid = [item for item in result.entries if item["level"] == 3]
+        found = search.first_pass(result.entries, TABLE)
+        assert found is not None and found["trial"] == laid[0]["trial"]
+        upto = search.spent(result.entries, found["trial"])
+        assert upto[1]["trials"] == (found["trial"] + 1 if result.name == "search" else 0)
+        assert f"| trial {found['trial']} | {found['trial'] + 1} |" in text
+    assert "times the simulations" in text and "against a goal of ten" in text
+
+
+def test_report_says_no_candidate_passed(tmp_path):
+    figures = inside()
+    figures["supply_current_ua@ss_hot"] = 45.0
+    _, _, _, text = run_benchmark(tmp_path, figures)
+    print(text.split("## Result")[1].split("##")[0], flush=True)
+    assert "No candidate passed level 3 in either method within 12 trials, so no ratio" in text
+    assert "times the" not in text
+    assert "supply_current by 5 uA" in text
+
+
+def test_baseline_without_the_noise_bench_can_not_pass(tmp_path):
+    figures = {name: value for name, value in inside().items() if not name.startswith("noise_mv")}
+    results, _, _, text = run_benchmark(tmp_path, figures, noise=False)
+    baseline = results[1]
+    laid = [item for item in baseline.entries if item["level"] == 3]
+    assert laid and laid[0]["feasible"] and search.unjudged(laid[0], TABLE) == ["noise"]
+    assert search.first_pass(baseline.entries, TABLE) is None
+    assert "no baseline candidate can pass level 3 in this run" in text
+    assert "| Baseline | 12 | 1 | none |" in text
+
+
+def benchmark_entry(number, level=2, margins=None, cost3=(0, 0.0), reason=""):
+    margins = {row.name: 1.0 for row in TABLE} if margins is None else margins
+    return {"trial": number, "state": "complete", "level": level, "screen": "", "sent_on": False,
+            "feasible": not reason and search.feasible(margins), "reason": reason,
+            "sizes": {"latch.tail.w": 1.0 + number}, "figures": {1: {}, 2: {}}, "margins": margins,
+            "objectives": [30.0], "cost": {1: (5, 0.01), 2: (9, 70.0), 3: cost3}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("passing, first", [((7,), 7), ((3, 7), 3)])
+def test_first_pass_is_counted_at_its_trial_in_either_order(order, passing, first):
+    missed = {row.name: 1.0 for row in TABLE} | {"supply_current": -2.0}
+    entries = [benchmark_entry(number) for number in range(10) if number not in (3, 7)]
+    entries += [benchmark_entry(number, 3, None if number in passing else missed, (200, 3000.0)) for number in (3, 7)]
+    found = search.first_pass(entries[::order], TABLE)
+    upto = search.spent(entries[::order], found["trial"])
+    print(f"search: first pass at trial {found['trial']}, {search.cost_text(upto)}", flush=True)
+    assert found["trial"] == first
+    layouts = len([number for number in (3, 7) if number <= first])
+    assert search.simulations(upto) == (first + 1) * 9 + layouts * 200
+    assert search.cpu_seconds(upto) == pytest.approx((first + 1) * 70.01 + layouts * 3000.0)
+
+
+@pytest.mark.parametrize("margin, expected", [(0.0, True), (-1e-9, False), (None, False), (float("nan"), False)])
+def test_pass_at_level_3_needs_every_row_met_and_judged(margin, expected):
+    margins = {row.name: 1.0 for row in TABLE} | {"noise": margin}
+    item = benchmark_entry(0, 3, margins)
+    item["feasible"] = margin is None or margin >= 0
+    assert search.passed(item, TABLE) is expected
+    assert not search.passed(benchmark_entry(0, 2), TABLE)
+    assert not search.passed(benchmark_entry(0, 3, reason="level 3: extract exited with 1"), TABLE)
+
+
+@pytest.mark.parametrize("cost", [(-1, 2.0), (3, float("nan")), (3, "lots"), (None, 1.0)])
+def test_garbled_cost_stops_the_benchmark(cost):
+    item = benchmark_entry(4)
+    item["cost"][2] = cost
+    with pytest.raises(search.SearchError, match="trial 4 has a level-2 cost"):
+        search.spent([benchmark_entry(0), item])
+
+
+def level2_figures(supply):
+    figures = {}
+    for corner in search.SIMULATED_CORNERS:
+        figures.update({f"upper_mean_mv@{corner}": 4.0, f"upper_nominal_mv@{corner}": 4.0,
+                        f"lower_mean_mv@{corner}": -2.0, f"lower_nominal_mv@{corner}": -2.0,
+                        f"decision_time_ns@{corner}": 0.9, f"supply_current_ua@{corner}": 20.0})
+    figures["supply_current_ua@ff_hot"] = supply
+    return figures
+
+
+def sent_on(number, supply, reason=""):
+    item = benchmark_entry(number, margins={"noise": -0.5})
+    item.update(screen="reject", sent_on=True, reason=reason, feasible=False)
+    item["figures"][2] = level2_figures(supply)
+    return item
+
+
+@pytest.mark.parametrize("step, rate", [(-1e-6, "1 in 2 (50 %)"), (1e-6, "0 in 2 (0 %)")])
+def test_false_reject_rate_just_past_the_supply_guard_band(step, rate):
+    edge = 40.0 * (1 - search.SUPPLY_MARGIN)
+    entries = [sent_on(0, edge + step), sent_on(1, 50.0), benchmark_entry(2)]
+    verdicts = search.screened(entries, TABLE)
+    print(f"search: sent-on rejects at level 2: {[text for _, _, text in verdicts]}", flush=True)
+    assert [met for _, met, _ in verdicts] == [step < 0, False]
+    runs = [search.MethodRun("search", settings(Path("/tmp")), entries, 1.0),
+            search.MethodRun("baseline", settings(Path("/tmp"), baseline=True), [benchmark_entry(0)], 1.0)]
+    text = search.benchmark_report("auric search --benchmark (test)", "abc1234", settings(Path("/tmp")), runs, TABLE)
+    assert f"false-reject rate of level 1 is therefore {rate}" in text
+
+
+def test_sent_on_reject_that_failed_at_level_2_is_no_false_reject():
+    verdicts = search.screened([sent_on(0, 20.0, reason="level 2: decision at ss_cold: measure upper_plus failed")],
+                               TABLE)
+    assert verdicts[0][1] is None and "measure upper_plus failed" in verdicts[0][2]
+
+
+def test_sent_on_reject_without_a_level_2_figure_stops_the_report():
+    item = sent_on(5, 20.0)
+    del item["figures"][2]["decision_time_ns@tt"], item["figures"][2]["decision_time_ns@ss_cold"]
+    del item["figures"][2]["decision_time_ns@ff_hot"]
+    with pytest.raises(search.SearchError, match="trial 5 has no level-2 figure for decision_time"):
+        search.screened([item], TABLE)
+
+
+def test_baseline_and_benchmark_are_modes_apart():
+    with pytest.raises(SystemExit):
+        search.main(["--baseline", "--benchmark", "--seed", "1"])
