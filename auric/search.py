@@ -1582,6 +1582,15 @@ def near_text(run, table):
             + (f". It failed ({near['reason']})." if near["reason"] else "."))
 
 
+def failures(entries):
+    """Reasons of the failed trials with the count of each, most first."""
+    counts = {}
+    for entry in entries:
+        if entry["reason"] and entry["state"] != "running":
+            counts[entry["reason"]] = counts.get(entry["reason"], 0) + 1
+    return sorted(counts.items(), key=lambda item: (-item[1], item[0]))
+
+
 def cost_text(counts):
     return f"{simulations(counts):.0f} simulations and {cpu_seconds(counts):.0f} CPU s"
 
@@ -1679,6 +1688,18 @@ def benchmark_report(command, revision, settings, runs, table):
               f"hand model in the search) used {search_run.process_cpu:.1f} CPU s in the search and "
               f"{baseline_run.process_cpu:.1f} CPU s in the baseline, which the table leaves out except for level 1.",
               ""]
+
+    # failures
+    lines += ["## Failures", ""]
+    reasons = {run.name: failures(run.entries) for run in runs}
+    if any(reasons.values()):
+        lines += ["A trial that failed at a level is never a pass, and a trial that failed at level 2 is no finalist.",
+                  "", "| Method | Reason | Trials |", "|---|---|---|"]
+        lines += [f"| {run.name.capitalize()} | {reason} | {count} |" for run in runs
+                  for reason, count in reasons[run.name]]
+    else:
+        lines.append("No trial failed at any level.")
+    lines.append("")
 
     # laid-out trials
     lines += ["## Level 3", ""]

@@ -957,3 +957,21 @@ def test_sent_on_reject_without_a_level_2_figure_stops_the_report():
 def test_baseline_and_benchmark_are_modes_apart():
     with pytest.raises(SystemExit):
         search.main(["--baseline", "--benchmark", "--seed", "1"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_failures_are_counted_by_reason_most_first(order):
+    ss_cold = "level 2: decision at ss_cold: measure upper_plus failed"
+    entries = [benchmark_entry(0, reason=ss_cold), benchmark_entry(1, reason="level 2: power at tt: time-out"),
+               benchmark_entry(2, reason=ss_cold), benchmark_entry(3)]
+    assert search.failures(entries[::order]) == [(ss_cold, 2), ("level 2: power at tt: time-out", 1)]
+
+
+def test_report_lists_the_failures_of_each_method():
+    ss_cold = "level 2: decision at ss_cold: measure upper_plus failed"
+    runs = [search.MethodRun("search", settings(Path("/tmp")), [benchmark_entry(0, reason=ss_cold)], 1.0),
+            search.MethodRun("baseline", settings(Path("/tmp"), baseline=True),
+                             [benchmark_entry(0, reason=ss_cold), benchmark_entry(1, reason=ss_cold)], 1.0)]
+    text = search.benchmark_report("auric search --benchmark (test)", "abc1234", settings(Path("/tmp")), runs, TABLE)
+    assert f"| Search | {ss_cold} | 1 |" in text and f"| Baseline | {ss_cold} | 2 |" in text
+    assert "No candidate passed level 3 in either method" in text
