@@ -1636,7 +1636,7 @@ def benchmark_report(command, revision, settings, runs, table):
         ratios = []
         for measure, what in ((simulations, "simulations"), (cpu_seconds, "CPU seconds")):
             mine, theirs = measure(upto["search"]), measure(upto["baseline"])
-            ratios.append(f"{theirs / mine:.2g} times the {what}" if mine > 0 else f"the {what} of a search that "
+            ratios.append(f"{theirs / mine:.1f} times the {what}" if mine > 0 else f"the {what} of a search that "
                           "spent none")
         lines.append(f"The search had its first pass at level 3 with trial {first['search']['trial']}, after "
                      f"{cost_text(upto['search'])}. The baseline had its first pass with trial "
@@ -1651,18 +1651,22 @@ def benchmark_report(command, revision, settings, runs, table):
     for run in runs:
         if not first[run.name]:
             lines += ["", near_text(run, table)]
-    lines += ["", "| Method | Trials at level 2 | Trials at level 3 | First pass at level 3 | Trials drawn to it | "
-              "Simulations to it | CPU s to it |", "|---|---|---|---|---|---|---|"]
+    lines += ["", "| Method | Trials at level 2 | Met level 2 | Trials at level 3 | First pass at level 3 | "
+              "Trials drawn to it | Simulations to it | CPU s to it |", "|---|---|---|---|---|---|---|---|"]
     for run in runs:
         reached = sum(1 for entry in run.entries if entry["level"] == 3)
-        simulated = sum(1 for entry in run.entries if entry["level"] >= 2)
+        simulated = [entry for entry in run.entries if entry["level"] >= 2]
+        met = sum(1 for entry in simulated if entry["feasible2"])
         found = first[run.name]
         if found:
             cells = [f"trial {found['trial']}", str(found["trial"] + 1), f"{simulations(upto[run.name]):.0f}",
                      f"{cpu_seconds(upto[run.name]):.0f}"]
         else:
             cells = ["none", "", "", ""]
-        lines.append(f"| {run.name.capitalize()} | {simulated} | {reached} | " + " | ".join(cells) + " |")
+        lines.append(f"| {run.name.capitalize()} | {len(simulated)} | {met} | {reached} | " + " | ".join(cells)
+                     + " |")
+    lines += ["", "A trial met level 2 when it did not fail there and met every row as its method judges it at that "
+              "level, which in the search includes noise and memory from the hand model."]
 
     # cost by level
     lines += ["", "## Cost by level", "",
@@ -1732,14 +1736,21 @@ def benchmark_report(command, revision, settings, runs, table):
     measured = ", ".join(level2_rows(table))
     lines += ["## Level 1 screen", "",
               f"Level 1 of the search passed {passes} of its {len(finished)} trials and rejected {rejects}. "]
+    decided = len(verdicts) - failed
     if verdicts:
         lines[-1] += (f"Of the rejects, {len(verdicts)} (one in {REJECT_SHARE}, by count) were sent on to level 2 "
                       f"anyway. {failed} of those failed there, and {met} met every row that level 2 measures "
-                      f"({measured}). The false-reject rate of level 1 is therefore {met} in {len(verdicts)} "
-                      f"({100 * met / len(verdicts):.0f} %)"
-                      + (f", or {met} in the {len(verdicts) - failed} that level 2 decided." if failed else ".")
-                      + " Noise is not measured at level 2, so a reject that met every row there may still miss "
-                      "noise.")
+                      f"({measured}). ")
+        if decided:
+            lines[-1] += (f"The false-reject rate of level 1 is therefore {met} in {len(verdicts)} "
+                          f"({100 * met / len(verdicts):.0f} %)"
+                          + (f", or {met} in the {decided} that level 2 decided ({100 * met / decided:.0f} %)."
+                             if failed else ".")
+                          + " Noise is not measured at level 2, so a reject that met every row there may still "
+                          "miss noise.")
+        else:
+            lines[-1] += ("Level 2 decided none of them, so the false-reject rate of level 1 was not measured in "
+                          "this run.")
     else:
         lines[-1] += "No reject was sent on to level 2, so the false-reject rate of level 1 was not measured."
     lines.append("")

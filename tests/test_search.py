@@ -866,7 +866,7 @@ def test_baseline_without_the_noise_bench_can_not_pass(tmp_path):
     assert laid and laid[0]["feasible"] and search.unjudged(laid[0], TABLE) == ["noise"]
     assert search.first_pass(baseline.entries, TABLE) is None
     assert "no baseline candidate can pass level 3 in this run" in text
-    assert "| Baseline | 12 | 1 | none |" in text
+    assert "| Baseline | 12 | 12 | 1 | none |" in text
 
 
 def benchmark_entry(number, level=2, margins=None, cost3=(0, 0.0), reason=""):
@@ -874,7 +874,7 @@ def benchmark_entry(number, level=2, margins=None, cost3=(0, 0.0), reason=""):
     return {"trial": number, "state": "complete", "level": level, "screen": "", "sent_on": False,
             "feasible": not reason and search.feasible(margins), "reason": reason,
             "sizes": {"latch.tail.w": 1.0 + number}, "figures": {1: {}, 2: {}}, "margins": margins,
-            "objectives": [30.0], "cost": {1: (5, 0.01), 2: (9, 70.0), 3: cost3}}
+            "objectives": [30.0], "cost": {1: (5, 0.01), 2: (9, 70.0), 3: cost3}, "feasible2": False}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -975,3 +975,13 @@ def test_report_lists_the_failures_of_each_method():
     text = search.benchmark_report("auric search --benchmark (test)", "abc1234", settings(Path("/tmp")), runs, TABLE)
     assert f"| Search | {ss_cold} | 1 |" in text and f"| Baseline | {ss_cold} | 2 |" in text
     assert "No candidate passed level 3 in either method" in text
+
+
+def test_false_reject_rate_is_not_measured_when_level_2_decided_none():
+    failed = "level 2: decision at ss_cold: measure upper_plus failed"
+    entries = [sent_on(0, 20.0, reason=failed), sent_on(1, 20.0, reason=failed)]
+    runs = [search.MethodRun("search", settings(Path("/tmp")), entries, 1.0),
+            search.MethodRun("baseline", settings(Path("/tmp"), baseline=True), [benchmark_entry(0)], 1.0)]
+    text = search.benchmark_report("auric search --benchmark (test)", "abc1234", settings(Path("/tmp")), runs, TABLE)
+    assert "Level 2 decided none of them, so the false-reject rate of level 1 was not measured" in text
+    assert "false-reject rate of level 1 is therefore" not in text
