@@ -22,6 +22,7 @@ from optuna.storages.journal import JournalFileBackend
 from optuna.trial import TrialState
 
 from auric import ROOT, simulate, sizing
+from auric.benchmark import commit
 
 SPACE = ROOT / "designs" / "comparator" / "space.toml"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
@@ -1315,17 +1316,6 @@ def write_csv(path, entries, table):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
         csv.writer(stream).writerows(csv_rows(entries, table))
-
-
-def commit(root=ROOT):
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (no git checkout)"
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 def totals(entries):
