@@ -84,7 +84,7 @@ A missing, unknown or garbled key stops the generator with a message that names 
 | `auric devices` | simulates the per-um device figures of the hand model at every corner into `build/devices/device-table.json` (`make devices`), or prints a summary of it | `--table`, `--output FILE` |
 | `auric wiring` | lays out and extracts sizings drawn over the search space and fits the wiring of every net into `runs/wiring-fit.toml`, or refits from the stored figures | `--fit`, `--refit`, `--sizings N`, `--seed N` |
 | `auric hand` | prints the hand figure of every row for a sizing at every corner, or scans sizings drawn over the search space | `--sizing FILE`, `--corner NAME`, `--scan N`, `--seed N` |
-| `auric search` | runs the sizing search of one seed over three levels and writes `runs/search-seedN.csv` and `.md` (see Sizing search) | `--seed`, `--batches`, `--batch-size`, `--finalists`, `--noise`, `--short`, `--workers`, `--worker`, `--fresh`, `--agreement` |
+| `auric search` | runs the sizing search of one seed over three levels and writes `runs/search-seedN.csv` and `.md` (see Sizing search) | `--seed`, `--batches`, `--batch-size`, `--finalists`, `--noise`, `--short`, `--workers`, `--worker`, `--fresh`, `--report`, `--agreement`, `--baseline`, `--benchmark` |
 
 Every command works on the checkout that holds the current folder, wherever the package was installed from, and `auric --help` names that checkout. Outside a checkout, the commands fall back to the tree the package lies in, and the help says so.
 
@@ -213,7 +213,9 @@ The wiring fit records a hash of `auric/layout`, and `tests/test_wiring.py` fail
 
 The guard bands follow the sign-off's scatter. A predicted noise is held to 0.535 mV and a 400-decision estimate to 0.46 mV, each threshold row to its mean error plus 3.62 sigma within 30 mV, and a decision time or supply current from level 1 or 2 to 16 % or 8 % under its limit, because level 2 read that much low against the sign-off on the committed sizing (`runs/search-agreement.md`). Level 3 gives the sign-off's own figures and is held to the limits. While no trial is feasible, level 3 takes the simulated trials that miss the fewest rows.
 
-The study keeps its trials in an Optuna journal under `build/search/seedN/`, so it can be resumed, opened with Optuna's dashboard, or shared by several workers (`--worker K`). It writes `runs/search-seedN.csv` with every trial and `runs/search-seedN.md` with the cost of each level and the best or nearest sizing. `auric search --short` runs two batches of 8 at tt without level 3, as CI does, and `make study` runs seeds 1, 2 and 3.
+The study keeps its trials in an Optuna journal under `build/search/seedN/`, so it can be resumed, opened with Optuna's dashboard, or shared by several workers (`--worker K`). It writes `runs/search-seedN.csv` with every trial and `runs/search-seedN.md` with the cost of each level and the best or nearest sizing. `auric search --short` runs two batches of 8 at tt without level 3, as CI does, and `make study` runs seeds 1, 2 and 3. `--report` writes the CSV and summary again from a journal without running anything. `--baseline` runs plain Optuna TPE over the same variables with every trial simulated on the schematic without wiring, and `--benchmark` runs the study and the baseline afresh with one seed and the same counts and writes `runs/search-benchmark.md`.
+
+The three seed studies found no feasible sizing (`runs/search-seed1.md` to `-seed3.md`). The trial of each seed that missed the fewest rows was laid out in the loop, and each drew about 59 uA to 62 uA at ff_hot on 3193 um2 to 3545 um2, so the committed sizing stays. `runs/feasibility.md` explains why.
 
 ## Sign-off
 
