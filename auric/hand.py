@@ -52,6 +52,7 @@ ERROR = {
     "threshold_sigma_mv": 0.41,
     "threshold_mean_mv": 3.0,
     "noise_mv": 0.58,
+    "area_um2": 0.105,
 }
 
 
@@ -331,6 +332,7 @@ def figures(data, corner_name, parts):
         "threshold_mean_mv": 1e3 * (REFERENCE_V * cr / ci - REFERENCE_V * size(data, "capacitor.cr_units")
                                      / size(data, "capacitor.ci_units")),
         "noise_mv": 1e3 * noise["total"],
+        "area_um2": wiring.area(data),
         "terms": terms,
     }
 

@@ -369,6 +369,12 @@ def hand_level(hand, data, corners):
         figures[key("decision_time_ns", corner)] = value["decision_time_ns"]
         figures[key("memory_mv", corner)] = value["memory_mv"]
         figures[key("noise_mv", corner)] = value["noise_mv"]
+        # a hand model that knows the layout's area judges the area row too
+        if "area_um2" in predicted:
+            problem = check_figure("area_um2", predicted["area_um2"], "hand model")
+            if problem:
+                return None, problem
+            figures[key("area_um2", CELL_CORNER)] = float(predicted["area_um2"])
         for side in ("upper", "lower"):
             figures[key(f"{side}_mean_mv", corner)] = value["threshold_mean_mv"]
             figures[key(f"{side}_nominal_mv", corner)] = value["threshold_mean_mv"]
@@ -404,6 +410,7 @@ def hand_slack(hand):
         "lower_nominal_mv": error["threshold_mean_mv"],
         "upper_sigma_mv": error["threshold_sigma_mv"],
         "lower_sigma_mv": error["threshold_sigma_mv"],
+        "area_um2": error.get("area_um2", 0.0),
     }
 
 

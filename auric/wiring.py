@@ -38,7 +38,10 @@ SNAP_UM = 0.01
 COUPLINGS = {"xp-xn": ("xp", "xn"), "xp-cip": ("xp", "cip"), "xp-crp": ("xp", "crp")}
 BOTTOM_PLATES = ("cip", "cin", "crp", "crn")
 LOGIC = ("tail", "opb", "opd", "qi", "qbi", "q")
-NETS = ("xp", "xn", *COUPLINGS, *parasitics.SWITCH_CLOCKS, *parasitics.LATCH_NODES, *BOTTOM_PLATES, *LOGIC)
+# the layout's area in um2 is fitted beside the nets, with the same features
+AREA = "area"
+AREA_LINE = re.compile(r"^layout: [\d.]+ x [\d.]+ um, ([\d.]+) um2$", re.M)
+NETS = ("xp", "xn", *COUPLINGS, *parasitics.SWITCH_CLOCKS, *parasitics.LATCH_NODES, *BOTTOM_PLATES, *LOGIC, AREA)
 
 
 class WiringError(ValueError):
@@ -73,6 +76,10 @@ def array_span(get):
     return math.sqrt(units) * get("capacitor.unit_w")
 
 
+def array_area(get):
+    return array_span(get) ** 2
+
+
 def input_row(get):
     pitch = get("latch.input_n.l") + 2 * latch_layout.DIFF_MARGIN + latch_layout.FINGER_SPACE
     return (2 * get("latch.input_n.fingers") + 2) * pitch
@@ -103,6 +110,7 @@ def total(*keys):
 FEATURES = {
     "array_span": (array_span, "um", "unit side times the square root of the active unit count"),
     "input_row": (input_row, "um", "length of the input pair row with its two dummy fingers"),
+    "array_area": (array_area, "um2", "square of the array span"),
     "input_width": (total("latch.input_n.w"), "um", "width of one input finger"),
     "switch_fingers": (switch_fingers, "finger", "switch fingers of the whole switch row"),
     "s1_gates": (gate_width("s1"), "um", "switch gate width on s1"),
@@ -140,6 +148,7 @@ CHOICE = {
     "tail": ("input_row",),
     # the buffers and the SR latch are not searched, so their wiring is one figure
     **{net: () for net in LOGIC if net != "tail"},
+    AREA: ("array_area", "switch_fingers"),
 }
 
 
@@ -348,13 +357,19 @@ def extract(name, folder, sizes, commands, say=print):
     except parasitics.ParasiticError as error:
         say(f"wiring: {name} failed, {error}")
         return Sample(name, sizes, {}, str(error))
-    missing = [net for net in NETS if net not in extraction.nets and net not in COUPLINGS]
+    missing = [net for net in NETS if net not in extraction.nets and net not in COUPLINGS and net != AREA]
     if missing:
         reason = f"the extracted netlist has no net {', '.join(missing)}"
         say(f"wiring: {name} failed, {reason}")
         return Sample(name, sizes, {}, reason)
+    areas = AREA_LINE.findall("\n".join(log))
+    if len(areas) != 1:
+        reason = f"the layout printed {len(areas)} area lines, not one"
+        say(f"wiring: {name} failed, {reason}")
+        return Sample(name, sizes, {}, reason)
     wiring = {net: extraction.between(*COUPLINGS[net]) if net in COUPLINGS else extraction.wiring(net)
-              for net in NETS}
+              for net in NETS if net != AREA}
+    wiring[AREA] = float(areas[0])
     say(f"wiring: {name} xp {wiring['xp']:.2f} fF, s nets "
         f"{sum(wiring[net] for net in parasitics.SWITCH_CLOCKS):.2f} fF")
     return Sample(name, sizes, wiring)
@@ -541,7 +556,13 @@ class Fit:
 
     def capacitance(self, net, data):
         """Wiring capacitance of a net in farads for a sizing."""
+        if net == AREA:
+            raise WiringError("wiring: the area is no capacitance; ask area() for it")
         return self._net(net).predict_ff(data) * 1e-15
+
+    def area(self, data):
+        """Area of the layout in um2 for a sizing."""
+        return self._net(AREA).predict_ff(data)
 
     def error(self, net):
         return self._net(net).largest_error

@@ -49,6 +49,9 @@ class Wiring:
     def capacitance(self, net, data):
         return self.values.get(net, 0.0) * FEMTO
 
+    def area(self, data):
+        return self.values.get("area", 2000.0)
+
 
 AVT = {"input_pair": {"avt_mv_um": 7.0}, "cross_n": {"avt_mv_um": 9.0}, "cross_p": {"avt_mv_um": 5.0}}
 
@@ -148,3 +151,7 @@ def test_table_errors_become_equation_errors(data):
 
     with pytest.raises(equations.EquationError, match="no table"):
         hand.predict(data, "tt", (Broken(), Wiring(), AVT))
+
+
+def test_area_comes_from_the_fit(data):
+    assert hand.predict(data, "tt", (Table(), Wiring({"area": 2501.0}), AVT))["area_um2"] == 2501.0

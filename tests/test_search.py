@@ -994,3 +994,22 @@ def test_false_reject_rate_is_not_measured_when_level_2_decided_none():
     text = search.benchmark_report("auric search --benchmark (test)", "abc1234", settings(Path("/tmp")), runs, TABLE)
     assert "Level 2 decided none of them, so the false-reject rate of level 1 was not measured" in text
     assert "false-reject rate of level 1 is therefore" not in text
+
+
+class SizedHand:
+    ERROR = dict(HAND.ERROR, area_um2=0.0)
+
+    def __init__(self, area):
+        self.area = area
+
+    def predict(self, data, corner):
+        return dict(HAND.predict(data, corner), area_um2=self.area)
+
+
+@pytest.mark.parametrize("area, met", [(2499.0, True), (2501.0, False)])
+def test_hand_area_just_past_its_limit_misses_the_area_row(area, met):
+    hand = SizedHand(area)
+    figures, reason = search.hand_level(hand, search.load_space().base, ["tt"])
+    assert reason is None
+    margins, _ = search.judge(*search.evidence({1: (figures, search.hand_slack(hand))}), TABLE)
+    assert (margins["area"] >= 0) == met

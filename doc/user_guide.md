@@ -194,7 +194,7 @@ A batch saves only the model loading of every candidate but the first, less the 
 | Source | Made by | What it holds |
 |---|---|---|
 | `build/devices/device-table.json` | `make devices` (`python -m auric.devices --table`, about 2 min on two cores) | on-resistance, gate charge, junction charge, drain current, gm and gate capacitance of the four device types per um at every corner |
-| `runs/wiring-fit.toml` | `python -m auric.wiring --fit --sizings 20 --seed 1` | the wiring of every net as a linear fit over 21 sizings drawn over `designs/comparator/space.toml`, each laid out and run through `signoff extract` |
+| `runs/wiring-fit.toml` | `python -m auric.wiring --fit --sizings 20 --seed 1` | the wiring of every net and the layout's area as linear fits over 21 sizings drawn over `designs/comparator/space.toml`, each laid out and run through `signoff extract` |
 | `runs/avt-fit.toml` | `python -m auric.equations --fit` | A_VT of the input pair and the cross-coupled devices |
 
 The wiring fit records a hash of `auric/layout`, and `tests/test_wiring.py` fails when the generator changes without a refit. The layout generator draws the input pair with 4 or 8 fingers only, so the search space offers those two counts.
