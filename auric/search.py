@@ -1408,12 +1408,14 @@ def summary(settings, entries, table, runs, base):
     sent = [entry for entry in rejects if entry["sent_on"]]
     false = [entry for entry in sent if entry["level"] >= 2 and not entry["reason"]
              and all(margin is None or margin >= 0 for margin in entry["margins"].values())]
+    decided = [entry for entry in sent if entry["level"] >= 2 and not entry["reason"]]
     failed = [entry for entry in finished if entry["reason"]]
     lines += ["## Screen and failures", "",
               f"Level 1 rejected {len(rejects)} trials, and {len(sent)} of them (one in {REJECT_SHARE}, by count) went "
-              f"on to level 2 anyway. {len(false)} of those met every row at level 2, which is the measured "
-              f"false-reject rate" + (f" ({100 * len(false) / len(sent):.0f} %)." if sent else ", not measured "
-                                      "in this study."),
+              f"on to level 2 anyway. {len(sent) - len(decided)} of those failed there, so level 2 decided "
+              f"{len(decided)}, and {len(false)} of those met every row at level 2"
+              + (f", a false-reject rate of {len(false)} in {len(decided)}." if decided
+                 else ", so the false-reject rate was not measured in this study."),
               "",
               f"{len(failed)} trials failed at some level, and the CSV gives the reason of each"
               + (". The first ten are:\n" if len(failed) > 10 else ":\n" if failed else ".")

@@ -168,7 +168,7 @@ Findings of the review of the plan's second part
      - Wiring terms fitted on one layout cannot show how wiring grows with the devices, and those of the first layout (106 fF on the clock nets, 40.7 fF on xp) would have made the hand model reject cells that meet the current and noise rows before any simulation, with no count of such rejects
      - serious
      - The wiring of every net is fitted on 21 sizings drawn over the search space, each laid out by ``auric.layout`` and extracted by ``signoff extract``. The fit stores a hash of the layout generator, so a changed generator fails a test until the fit is made again. The search screens with a slack equal to the hand model's measured error and passes a fixed share of its rejects to simulation
-     - ``runs/wiring-fit.toml`` with its command (``python -m auric.wiring --fit --sizings 20 --seed 1``), ``tests/test_wiring.py`` (``test_fixture_matches_the_layout_generator`` among them), ``runs/agreement.md`` for the errors that set the slack, and the false-reject rate in each seed report (``runs/search-seed1.md`` to ``-seed3.md``: none of the 24 rejects that went on to level 2 met every row there)
+     - ``runs/wiring-fit.toml`` with its command (``python -m auric.wiring --fit --sizings 20 --seed 1``), ``tests/test_wiring.py`` (``test_fixture_matches_the_layout_generator`` among them), ``runs/agreement.md`` for the errors that set the slack, and the false-reject rate in each seed report (``runs/search-seed1.md`` to ``-seed3.md``: of the 24 rejects of each seed that went on to level 2, level 2 decided 6, 15 and 11, and none of those met every row) and in ``runs/search-benchmark.md`` (not measured there, because every reject sent on failed at level 2)
    * - P4
      - Noise sources that switch on only shortly before the clk1a fall catch part of the sampled noise, because its variance grows as 1 - exp(-2t/tau) from that moment. At the 1.04 ns loop of the first cell at ss_cold, a 0.5 ns window keeps 62 % of the variance, and neither the static checks nor the injected-noise test would notice
      - serious

@@ -5,6 +5,7 @@ import importlib.util
 import multiprocessing
 import re
 import shutil
+import time
 from pathlib import Path
 
 import optuna
@@ -558,18 +559,27 @@ def quick_evaluate(log):
     return evaluate
 
 
-def worker(folder, number, trials):
+def worker(folder, number, trials, start):
     study_settings = settings(Path(folder), worker=number, batches=trials // 4, batch_size=4)
     space = search.load_space()
     study = search.open_study(study_settings)
-    search.run_trials(study_settings, study, space, quick_evaluate(Path(folder) / f"worker{number}.txt"),
-                      say=lambda line: None)
+    evaluate = quick_evaluate(Path(folder) / f"worker{number}.txt")
+
+    # wait for the other worker and take a little time a batch, so that a loaded machine cannot let one
+    # worker run the whole study before the other asks for its first batch
+    def paced(batch, study):
+        time.sleep(0.05)
+        return evaluate(batch, study)
+
+    start.wait(60)
+    search.run_trials(study_settings, study, space, paced, say=lambda line: None)
 
 
 def test_two_workers_share_one_journal(tmp_path):
     trials = 40
     context = multiprocessing.get_context("fork")
-    processes = [context.Process(target=worker, args=(str(tmp_path), number, trials)) for number in (0, 1)]
+    start = context.Barrier(2)
+    processes = [context.Process(target=worker, args=(str(tmp_path), number, trials, start)) for number in (0, 1)]
     for process in processes:
         process.start()
     for process in processes:

@@ -18,7 +18,7 @@ No trial was feasible. The closest, trial 116 at level 1 with 59.81 uA and 1.283
 
 ## Screen and failures
 
-Level 1 rejected 120 trials, and 24 of them (one in 5, by count) went on to level 2 anyway. 0 of those met every row at level 2, which is the measured false-reject rate (0 %).
+Level 1 rejected 120 trials, and 24 of them (one in 5, by count) went on to level 2 anyway. 9 of those failed there, so level 2 decided 15, and 0 of those met every row at level 2, a false-reject rate of 0 in 15.
 
 9 trials failed at some level, and the CSV gives the reason of each:
 
