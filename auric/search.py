@@ -1238,13 +1238,16 @@ class Baseline:
 
     def finalists(self, study):
         """The trials of least supply current that met every row at level 2, or while none did, the nearest."""
-        simulated = [entry for entry in trial_entries(study) if entry["level"] == 2 and not entry["reason"]]
+        entries = trial_entries(study)
+        # a trial already laid out counts, as in the study
+        laid = [entry for entry in entries if entry["level"] == 3]
+        simulated = [entry for entry in entries if entry["level"] == 2 and not entry["reason"]]
         passed = [entry for entry in simulated if entry["feasible"]]
         if passed:
-            order = sorted(passed, key=lambda entry: (entry["objectives"][0],
-                                                      tuple(sorted(entry["sizes"].items()))))
-            return order[:self.settings.finalists]
-        return nearest(simulated, self.table)[:self.settings.finalists]
+            chosen = sorted(passed, key=lambda entry: (entry["objectives"][0], tuple(sorted(entry["sizes"].items()))))
+        else:
+            chosen = nearest(simulated, self.table)
+        return (laid + chosen)[:self.settings.finalists]
 
     def lay_out(self, study, entry, say=print):
         number = entry["trial"]
