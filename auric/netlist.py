@@ -24,6 +24,10 @@ BENCH = {
     "settle_cycles": 2,
 }
 
+# benches whose peaks are shorter than the shared step; the kickback peak at vcm lasts
+# about 100 ps after the rise of clkl, and a 50 ps step cuts it
+MAX_STEP_PS = {"kickback": 10}
+
 # clock edges within the period, in ns; width is rise to start of fall
 CLOCK = {
     name: {"rise": rise, "fall": fall, "width": round(fall - rise - BENCH["edge_ns"], 3)}
@@ -60,7 +64,8 @@ def bench_templates():
 
 def bench(template):
     name = template.name.removeprefix("bench_").removesuffix(".sp.j2")
-    return name, render(template.name, name=name, bench=BENCH, clock=CLOCK)
+    conditions = dict(BENCH, max_step_ps=MAX_STEP_PS.get(name, BENCH["max_step_ps"]))
+    return name, render(template.name, name=name, bench=conditions, clock=CLOCK)
 
 
 def write_benches(folder=BENCHES):

@@ -394,8 +394,8 @@ def verdict_lines(run):
     return lines
 
 
-def figure_lines(run):
-    """The figures table, the size rows and the open rows with their reasons."""
+def figure_lines(run, note=None):
+    """The figures table, the size rows, a note under them and the open rows with their reasons."""
     rows = [row for row in run.rows if not row.is_size]
     lines = ["| Row | Limit | " + " | ".join(run.corners) + " | Status |",
              "|---|---|" + "---|" * len(run.corners) + "---|"]
@@ -412,6 +412,8 @@ def figure_lines(run):
             values = [value for figure in row.figures.values() for value in figure]
             lines.append(f"| {row.name} | {bound(row.spec)} | {cell(values or None, row.spec.get('unit', ''))} "
                          f"| {row.status} |")
+    if note:
+        lines += ["", note]
     logged = [row.name for row in run.rows if row.from_logs]
     if logged:
         lines += ["", f"The run's figures file leaves out {' and '.join(logged)}, because a run of "

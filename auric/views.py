@@ -212,6 +212,11 @@ def plot_decision_time(row, corners, path, source):
         save(figure, path, "comparator decision time", source)
 
 
+# the conditions of the trip points, under the figures table
+TRIP_CONDITIONS = ("The trip points are measured with a steady input; at ss_cold a full-scale sample of the other sign"
+                   " in the cycle before moves them by the top-plate residue named in the decision_time row.")
+
+
 def datasheet(run, commit=None, plots=(TRIP_PLOT, DECISION_PLOT), command=report.COMMAND):
     lines = [
         "# comparator",
@@ -235,7 +240,7 @@ def datasheet(run, commit=None, plots=(TRIP_PLOT, DECISION_PLOT), command=report
     lines += ["", "## Sign-off", "", *report.verdict_lines(run)]
     lines += ["", "## Figures after extraction", "",
               report.READING, ""]
-    lines += report.figure_lines(run)
+    lines += report.figure_lines(run, note=TRIP_CONDITIONS)
     trip, decision = (Path(plot).name for plot in plots)
     lines += ["", "## Plots", "",
               "The first plot shows the trip point error of each mismatch sample at each corner, for the upper and the"

@@ -181,6 +181,22 @@ def test_kickback_agrees_with_waveforms(tmp_path):
     assert measured == pytest.approx(largest * 1e3, rel=0.01)
 
 
+def test_kickback_step_resolves_the_peak(tmp_path):
+    # the deck's step against half of it; on this schematic at tt a 50 ps step read 3.44 mV,
+    # 25 ps 3.77 mV, 20 ps 3.67 mV, 10 ps 3.76 mV and 5 ps 3.70 mV
+    step = netlist.MAX_STEP_PS["kickback"]
+    figures = {}
+    for label, step_ps in [("deck", step), ("half", step / 2)]:
+        deck = netlist.render("bench_kickback.sp.j2", name="kickback",
+                              bench=dict(netlist.BENCH, max_step_ps=step_ps), clock=netlist.CLOCK)
+        code, result = run(deck, tmp_path / label, CELL.read_text())
+        assert code == 0, f"ngspice exited with {code} at a {step_ps} ps step, see {tmp_path / label}"
+        figures[label] = figure(result, "kickback_mv")
+    assert f".tran {step}p " in rendered("kickback")
+    print(f"kickback at tt: {figures['deck']:.3f} mV at {step} ps, {figures['half']:.3f} mV at {step / 2} ps")
+    assert figures["deck"] == pytest.approx(figures["half"], rel=0.03)
+
+
 def test_kickback_moves_with_unbalanced_latch(tmp_path):
     cell = CELL.read_text()
     unbalanced = re.sub(r"^(Xmcnp .*) w=1\.0 ", r"\1 w=4.0 ", cell, flags=re.M)

@@ -92,6 +92,9 @@ def test_datasheet_lists_ports_clocks_verdict_and_marks(tmp_path):
     assert "| threshold_error_upper | outside -30 to 30 mV at ss_hot | mean plus and minus" in text
     assert "(trip.png)" in text and "(decision.png)" in text
     assert "python3 -m auric.views --datasheet" in text
+    # the trip-point conditions stand once, between the figures tables and the open rows
+    assert text.count(views.TRIP_CONDITIONS) == 1
+    assert text.index("| kickback |") < text.index(views.TRIP_CONDITIONS) < text.index("### Open rows")
     for plot in plots:
         assert_small_png(plot)
 

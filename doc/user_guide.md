@@ -118,7 +118,7 @@ Every bench is a plain ngspice deck in `benches/`, rendered by `auric netlist` f
 | threshold | upper_error_mv, lower_error_mv | an upper and a lower cell in one deck, each with a 14-step successive-approximation search in a window of plus or minus 100 mV, made by a behavioural integrator whose step halves every cycle; a search whose decisions all agree fails the run |
 | decision | decision_time_ns | the same search, then the found trip point plus 1 mV after a -0.8 V cycle and minus 1 mV after a +0.8 V cycle, on both cells; the larger delay from the 50 % point of clkl to the 50 % point of the later of q and qb within half a period, and a missing edge or a wrong final state fails the run |
 | power | supply_current_ua | one cell, the average vdd current over 16 cycles with the input stepping from -0.8 V to +0.8 V |
-| kickback | kickback_mv | two cells on the same sources, every pin behind its own 1 kOhm, one with clkl held low; the largest difference of corresponding pins from the rise of clkl to the next fall of clk1a, at 1 mV beyond the trip point and at full scale, both signs |
+| kickback | kickback_mv | two cells on the same sources, every pin behind its own 1 kOhm, one with clkl held low; the largest difference of corresponding pins from the rise of clkl to the next fall of clk1a, at 1 mV beyond the trip point and at full scale, both signs; a maximum step of 10 ps, against 50 ps in the other deck benches, because the peak at vcm lasts about 100 ps after the rise of clkl |
 | range | wrong_decisions | both cells, -0.8 V to +0.8 V in 0.1 V steps without the points within 50 mV of a trip point, alternating far and near values; a decision that is not a clean logic level fails the run |
 | load | input_capacitance_ff | the charge drawn from inp during the sample phase for a 0.1 V step, minus the same charge without a step, divided by the step |
 | noise | input_noise_mv | a command bench (`auric noise`), described below |
@@ -230,7 +230,7 @@ The figures of every row at every corner are in `runs/signoff-comparator.md` and
 | threshold_error_upper, worst corner | -42.2 to 48.4 mV | -25.3 to 40.1 mV | 30 mV |
 | threshold_error_lower, worst corner | -43.7 to 37.5 mV | -31.1 to 30.5 mV | 30 mV |
 | decision_time | 1.26 ns at tt, no value at ss_cold | 0.915 ns at tt, no value at ss_cold | 2 ns |
-| supply_current | 51.0 uA at tt, 63.1 uA at ff_hot | 37.0 uA at tt, 47.2 uA at ff_hot | 40 uA |
+| supply_current, on the power bench's slow ramp | 51.0 uA at tt, 63.1 uA at ff_hot | 37.0 uA at tt, 47.2 uA at ff_hot; with a decision that changes every cycle the row also fails at tt, ss_hot and ff_cold, a pattern that no bench of the project runs | 40 uA |
 | noise, 95 % upper bound | not measured | 1.34 mV at tt, 1.67 mV at ss_hot (CI run of commit 932739f, windows closing at the rise of clk2) | 0.8 mV |
 
 The threshold rows with mismatch, the decision time at ss_cold, the supply current at ff_hot and the noise row are open, each with its reason in `signoff/pending`. `runs/noise-agreement.md` compares the hand noise figure with the bench on the first layout, and the agreement row of `signoff/pending` gives the same comparison on the reworked one.
