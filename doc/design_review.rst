@@ -1,7 +1,7 @@
 Design review of the comparator
 ===============================
 
-Findings R1 to R8 and the minor ones (R9 to R12 here) come from the design review of the plan that preceded the design work. The S cases were found later by reading the plan and the specification, and the D findings came up while the first cut was sized and laid out. Each finding is kept here with its fix and the test or run that covers it. A finding without a covering test or run has an ``auric:review:R<n>`` row in ``signoff/pending``. No limit was changed for any of them.
+Findings R1 to R8 and the minor ones (R9 to R12 here) come from the design review of the plan that preceded the design work. The S cases were found later by reading the plan and the specification, and the D findings came up while the cell was sized, laid out and signed off. Each finding is kept here with its fix and the test or run that covers it. A finding without a covering test or run has an ``auric:review:R<n>`` row in ``signoff/pending``. No limit was changed for any of them.
 
 Findings of the first review
 ----------------------------
@@ -146,6 +146,11 @@ Findings while sizing the first cut
      - serious
      - Mirrored latch block, twisted p and n tracks, and a check of the extracted couplings of every p and n pair
      - ``python3 -m auric.symmetry`` and ``tests/test_symmetry.py``, the threshold_nominal rows in sign-off
+   * - D6
+     - The kickback deck's 50 ps step cut the 100 ps peak at vcm: 4.99 mV at tt against 5.64 mV at 10 ps
+     - minor
+     - A 10 ps step in the kickback deck
+     - ``test_kickback_step_resolves_the_peak``
 
 Findings of the review of the plan's second part
 ------------------------------------------------

@@ -223,7 +223,7 @@ The three seed studies found no feasible sizing (`runs/search-seed1.md` to `-see
 
 ### Results
 
-The figures of every row at every corner are in `runs/signoff-comparator.md` and in the datasheet `doc/comparator_datasheet.md`, from the CI run of commit 932739f on a clean clone (the deck benches gave the same figures in the CI run of commit 10af449, which the table below names) (`bash .ci/run` with CI=true, an empty HOME and six cores). The verdict was `SIGNOFF OPEN`. DRC, LVS, extraction, the LEF and the lock pass, the area is 2380 um2, and the nominal threshold, kickback and range rows pass at every corner. The faults cr_ci_half and input_switch_in_decide are caught.
+The figures of every row at every corner are in `runs/signoff-comparator.md` and in the datasheet `doc/comparator_datasheet.md`, from the CI run of commit 322deed on a clean clone (`bash .ci/run` with CI=true, an empty HOME and six cores, `taskset -c 2-7`). Every row but kickback gave the figures of the CI run of commit 932739f, and the deck benches those of the CI run of commit 10af449, which the table below names. The kickback bench now steps at 10 ps and reads 5.64 mV at tt and 6.38 mV at ff_hot, where the 50 ps step of the earlier runs read 4.99 mV and 5.68 mV. The verdict was `SIGNOFF OPEN`. DRC, LVS, extraction, the LEF and the lock pass, the area is 2380 um2, and the nominal threshold, kickback and range rows pass at every corner. The faults cr_ci_half and input_switch_in_decide are caught.
 
 | Row | First layout (commit 08aae99) | Reworked layout (commit 10af449) | Limit |
 |---|---|---|---|
@@ -278,7 +278,7 @@ The sign-off runs every bench as a separate ngspice run, one thread each, on eve
 | threshold, mismatch | 200 | 7.7 s |
 | decision | 5 | 15.2 s |
 | power | 5 | 5.9 s |
-| kickback | 5 | 6.1 s |
+| kickback | 5 | 6.1 s at a 50 ps step; 19.6 s at the present 10 ps step on the reworked layout, in the sign-off of the CI run of commit 322deed on six cores |
 | range | 5 | 13.9 s |
 | load | 5 | 1.9 s |
 | noise, 200 decisions | 5 | 6 min 48 s |
