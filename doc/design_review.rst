@@ -147,7 +147,7 @@ Findings while sizing the first cut
      - Mirrored latch block, twisted p and n tracks, and a check of the extracted couplings of every p and n pair
      - ``python3 -m auric.symmetry`` and ``tests/test_symmetry.py``, the threshold_nominal rows in sign-off
    * - D6
-     - The kickback deck's 50 ps step cut the 100 ps peak at vcm: 4.99 mV at tt against 5.64 mV at 10 ps
+     - The kickback deck's 50 ps step cut the 100 ps peak at vcm: tt read 4.99 mV (CI run 932739f), 5.64 mV at 10 ps (CI run 322deed)
      - minor
      - A 10 ps step in the kickback deck
      - ``test_kickback_step_resolves_the_peak``
