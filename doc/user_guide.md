@@ -283,6 +283,6 @@ The sign-off runs every bench as a separate ngspice run, one thread each, on eve
 | load | 5 | 1.9 s |
 | noise, 200 decisions | 5 | 6 min 48 s |
 
-The CI run of commit 10af449 on a clean clone took 37 min 8 s of wall time on six cores (`taskset -c 2-7`), of which the tests took 11 min 6 s and the sign-off about 25 min. The same clone on two cores (`taskset -c 0,1`) took 63 min 57 s, with the other six cores of the machine busy with other runs: the tests took 13 min 5 s (453 tests, against 3 min 20 s for 258 tests before), and its noise runs about 12 min each, two at a time. The project's CI on its own two-core machine passed the same work (stop 13) in 1678 s. The largest terms are the noise bench, the tests that simulate (the noise, batch, bench and review tests) and the 200 threshold runs. A noise run at ss_cold on the present layout took 3 min 17 s on one core of the 8-core machine (runs/noise-windows.md).
+The CI run of commit 10af449 on a clean clone took 37 min 8 s of wall time on six cores (`taskset -c 2-7`), of which the tests took 11 min 6 s and the sign-off about 25 min. The same clone on two cores (`taskset -c 0,1`) took 63 min 57 s, with the other six cores of the machine busy with other runs: the tests took 13 min 5 s (453 tests, against 3 min 20 s for 258 tests before), and its noise runs about 12 min each, two at a time. The project's CI on its own two-core machine passed the same work (stop 13) in 1678 s. A clean clone of commit 21ea434 with `taskset -c 0,1` and the other six cores idle took 62 min 4 s, over the 60-minute budget: the tests took 18 min 20 s (687 tests), the spec rows 36 min 17 s and the faults 3 min 15 s (`auric:review:P2`). The largest terms are the noise bench, the tests that simulate (the noise, batch, bench and review tests) and the 200 threshold runs. A noise run at ss_cold on the present layout took 3 min 17 s on one core of the 8-core machine (runs/noise-windows.md).
 
 The sign-off extracts capacitance only. With `parasitics = "rc"` a two-cycle threshold deck on the reworked layout, whose extraction has 1973 wire resistors, took 51 s of CPU against about 1.5 s with capacitance only, so the deck benches with wire resistance do not fit in CI (`auric:layout:rc`). The noise bench is not affected, because it joins the pieces of every net.
